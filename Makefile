@@ -18,7 +18,7 @@ netlist: $(NETLISTS)
 # xschem comments out the top .subckt line, so restore it for plain ngspice use
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.raw.spice $< >/dev/null
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/xschem" -o build/netlist -N $*.raw.spice $< >/dev/null
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' build/netlist/$*.raw.spice > $@
 	rm -f build/netlist/$*.raw.spice
 

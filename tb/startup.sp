@@ -22,9 +22,9 @@ cok bias_ok 0 5f
 .control
 set num_threads=1
 * the voltage across RB is the constant-gm current times RB; the reference is read at its output device
-save vdd bias_ok xdut.xopen.xcore.rb @m.xdut.xopen.xiref.xm3.msky130_fd_pr__pfet_01v8[id]
+save vdd bias_ok xdut.xopen.rb_core @m.xdut.xopen.xiref.xm3.msky130_fd_pr__pfet_01v8[id]
 tran 2n 12u 0 5n
-let bias = v(xdut.xopen.xcore.rb)
+let bias = v(xdut.xopen.rb_core)
 let reference = @m.xdut.xopen.xiref.xm3.msky130_fd_pr__pfet_01v8[id]
 let last = length(bias) - 1
 let bias_error = abs(bias/bias[last] - 1)

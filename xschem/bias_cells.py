@@ -4,7 +4,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 from cellgen import Cell
 
 COL, ROW = 480, 260
-MIR = dict(model='pfet_01v8', w=32, l=1, nf=4, det=2.25 / 8, cc_mf=6, ota_tail=2, in_w=10, in_l=2, ld_w=2, ld_l=4, rz=2, cas_w=0.42, steer_l=33, steer_units=11, shift_units=4)
+MIR = dict(model='pfet_01v8', w=32, l=1, nf=4, det=2.25 / 8, cc_mf=6, ota_tail=2, in_w=10, in_l=2, ld_w=2, ld_l=4, rz=2, cas_w=0.84, steer_l=33, steer_units=11, shift_units=4)
 
 
 def at(col, row):
@@ -79,7 +79,7 @@ def bias():
     c.add('nfet_01v8', 'M16', dict(D='ref_bias_drain', G='vtn', S='vss', B='vss'), *at(12, 2), None, W=2, L=0.5, nf=1)
     # vcas and vcd
     c.add('nfet_01v8', 'M17', dict(D='vcas', G='vcas', S='steer', B='vss'), *at(4, 1),
-          'steering unit replica, w=4 l=0.25\nat 75 uA scaled to i_b/8', W=MIR['cas_w'], L=0.25, nf=1)
+          'steering unit replica, w=8 l=0.5\nat 75 uA scaled to i_b/8', W=MIR['cas_w'], L=0.5, nf=1)
     # start-up and bias_ok
     c.add('pfet_01v8', 'M19', dict(D='startup', G='vss', S='vdd', B='vdd'), *at(10, 0), 'about 0.3 uA', W=0.42, L=20, nf=1)
     c.add('nfet_01v8', 'M21', dict(D='startup', G='nb1', S='vss', B='vss'), *at(10, 1),

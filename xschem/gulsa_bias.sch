@@ -151,11 +151,11 @@ C {devices/lab_pin.sym} 5780 490 0 1 {name=l59 lab=ref_bias_drain}
 C {devices/lab_pin.sym} 5740 520 0 0 {name=l60 lab=vtn}
 C {devices/lab_pin.sym} 5780 550 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 5780 520 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 260 0 0 {name=M17 W=0.42 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1920 260 0 0 {name=M17 W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {steering unit replica, w=4 l=0.25
+T {steering unit replica, w=8 l=0.5
 at 75 uA scaled to i_b/8} 2050 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1940 230 0 1 {name=l63 lab=vcas}
 C {devices/lab_pin.sym} 1900 260 0 0 {name=l64 lab=vcas}

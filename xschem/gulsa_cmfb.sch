@@ -38,345 +38,365 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l20 lab=icm}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l21 lab=rsa}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l22 lab=rsa}
 T {input device finger at its density, holds the tail drain} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MRSa W=2 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {gulsa_pw2dn.sym} 800 200 0 0 {name=DWa area=12 perim=15 spiceprefix=X}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l23 lab=rsa}
+C {devices/lab_pin.sym} 800 170 0 0 {name=l24 lab=vdd}
+T {own p-well in the deep n-well} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MRSa W=2 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 170 0 0 {name=l23 lab=vgp}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l24 lab=vdd}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l25 lab=rca}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l26 lab=vss}
-T {always on, matches the switches} 840 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l25 lab=vgp}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l27 lab=rca}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l28 lab=vss}
+T {always on, matches the switches} 1240 240 0 0 0.2 0.2 {}
 T {replica, weight 1} -200 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MRT0 W=3 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l27 lab=rs0}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l28 lab=vtn}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l29 lab=rs0}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l30 lab=vtn}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l32 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MRC0 W=2.25 L=0.3 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l31 lab=rc0}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l32 lab=icm}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l33 lab=rs0}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l34 lab=rs0}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l33 lab=rc0}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l34 lab=icm}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l35 lab=rs0}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l36 lab=rs0}
 T {input device finger at its density, holds the tail drain} 440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MRS0 W=2 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {gulsa_pw2dn.sym} 800 400 0 0 {name=DW0 area=12 perim=15 spiceprefix=X}
+C {devices/lab_pin.sym} 800 430 0 0 {name=l37 lab=rs0}
+C {devices/lab_pin.sym} 800 370 0 0 {name=l38 lab=vdd}
+T {own p-well in the deep n-well} 840 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MRS0 W=2 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l35 lab=vgp}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l36 lab=b0}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l37 lab=rc0}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l38 lab=vss}
-T {switch to the diode} 840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MRD0 W=2 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l39 lab=vdd}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l40 lab=b0n}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l39 lab=vgp}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l40 lab=b0}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l41 lab=rc0}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l42 lab=vss}
-T {switch to vdd, keeps the source running} 1240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MIPb0 W=1 L=0.15 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
+T {switch to the diode} 1240 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MRD0 W=2 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l43 lab=b0n}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l44 lab=b0}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l46 lab=vdd}
-T {inverter} 1640 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MINb0 W=0.5 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l44 lab=b0n}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l45 lab=rc0}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l46 lab=vss}
+T {switch to vdd, keeps the source running} 1640 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MIPb0 W=1 L=0.15 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l47 lab=b0n}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l47 lab=b0n}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l48 lab=b0}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 2020 400 0 0 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l50 lab=vdd}
 T {inverter} 2040 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MINb0 W=0.5 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 370 0 0 {name=l51 lab=b0n}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l52 lab=b0}
+C {devices/lab_pin.sym} 2420 430 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 2420 400 0 0 {name=l54 lab=vss}
+T {inverter} 2440 440 0 0 0.2 0.2 {}
 T {replica, weight 2} -200 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MRT1 W=6 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l51 lab=rs1}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l52 lab=vtn}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l55 lab=rs1}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l56 lab=vtn}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l58 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MRC1 W=4.5 L=0.3 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 570 0 0 {name=l55 lab=rc1}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l56 lab=icm}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l57 lab=rs1}
-C {devices/lab_pin.sym} 420 600 0 0 {name=l58 lab=rs1}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l59 lab=rc1}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l60 lab=icm}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l61 lab=rs1}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l62 lab=rs1}
 T {input device finger at its density, holds the tail drain} 440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MRS1 W=4 L=0.15 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {gulsa_pw2dn.sym} 800 600 0 0 {name=DW1 area=16 perim=18 spiceprefix=X}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l63 lab=rs1}
+C {devices/lab_pin.sym} 800 570 0 0 {name=l64 lab=vdd}
+T {own p-well in the deep n-well} 840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MRS1 W=4 L=0.15 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 570 0 0 {name=l59 lab=vgp}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l60 lab=b1}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l61 lab=rc1}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l62 lab=vss}
-T {switch to the diode} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MRD1 W=4 L=0.15 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l65 lab=vgp}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l66 lab=b1}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l67 lab=rc1}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l68 lab=vss}
+T {switch to the diode} 1240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MRD1 W=4 L=0.15 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 570 0 0 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l64 lab=b1n}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l65 lab=rc1}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l66 lab=vss}
-T {switch to vdd, keeps the source running} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MIPb1 W=1 L=0.15 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 630 0 0 {name=l67 lab=b1n}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l68 lab=b1}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l69 lab=vdd}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=l70 lab=vdd}
-T {inverter} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MINb1 W=0.5 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l70 lab=b1n}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=l71 lab=rc1}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l72 lab=vss}
+T {switch to vdd, keeps the source running} 1640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MIPb1 W=1 L=0.15 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 570 0 0 {name=l71 lab=b1n}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l72 lab=b1}
-C {devices/lab_pin.sym} 2020 630 0 0 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 2020 600 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 2020 630 0 0 {name=l73 lab=b1n}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l74 lab=b1}
+C {devices/lab_pin.sym} 2020 570 0 0 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 2020 600 0 0 {name=l76 lab=vdd}
 T {inverter} 2040 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MINb1 W=0.5 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 570 0 0 {name=l77 lab=b1n}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l78 lab=b1}
+C {devices/lab_pin.sym} 2420 630 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 2420 600 0 0 {name=l80 lab=vss}
+T {inverter} 2440 640 0 0 0.2 0.2 {}
 T {replica, weight 4} -200 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MRT2 W=12 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l75 lab=rs2}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l76 lab=vtn}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l81 lab=rs2}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l82 lab=vtn}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l84 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MRC2 W=9.0 L=0.3 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 770 0 0 {name=l79 lab=rc2}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l80 lab=icm}
-C {devices/lab_pin.sym} 420 830 0 0 {name=l81 lab=rs2}
-C {devices/lab_pin.sym} 420 800 0 0 {name=l82 lab=rs2}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l85 lab=rc2}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l86 lab=icm}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l87 lab=rs2}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l88 lab=rs2}
 T {input device finger at its density, holds the tail drain} 440 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MRS2 W=8 L=0.15 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {gulsa_pw2dn.sym} 800 800 0 0 {name=DW2 area=24 perim=24 spiceprefix=X}
+C {devices/lab_pin.sym} 800 830 0 0 {name=l89 lab=rs2}
+C {devices/lab_pin.sym} 800 770 0 0 {name=l90 lab=vdd}
+T {own p-well in the deep n-well} 840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MRS2 W=8 L=0.15 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 770 0 0 {name=l83 lab=vgp}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l84 lab=b2}
-C {devices/lab_pin.sym} 820 830 0 0 {name=l85 lab=rc2}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l86 lab=vss}
-T {switch to the diode} 840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MRD2 W=8 L=0.15 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l91 lab=vgp}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l92 lab=b2}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l93 lab=rc2}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l94 lab=vss}
+T {switch to the diode} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MRD2 W=8 L=0.15 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l87 lab=vdd}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l88 lab=b2n}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l89 lab=rc2}
-C {devices/lab_pin.sym} 1220 800 0 0 {name=l90 lab=vss}
-T {switch to vdd, keeps the source running} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MIPb2 W=1 L=0.15 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l96 lab=b2n}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l97 lab=rc2}
+C {devices/lab_pin.sym} 1620 800 0 0 {name=l98 lab=vss}
+T {switch to vdd, keeps the source running} 1640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MIPb2 W=1 L=0.15 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 830 0 0 {name=l91 lab=b2n}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l92 lab=b2}
-C {devices/lab_pin.sym} 1620 770 0 0 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 1620 800 0 0 {name=l94 lab=vdd}
-T {inverter} 1640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MINb2 W=0.5 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 770 0 0 {name=l95 lab=b2n}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l96 lab=b2}
-C {devices/lab_pin.sym} 2020 830 0 0 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 2020 800 0 0 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 2020 830 0 0 {name=l99 lab=b2n}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l100 lab=b2}
+C {devices/lab_pin.sym} 2020 770 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 2020 800 0 0 {name=l102 lab=vdd}
 T {inverter} 2040 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MINb2 W=0.5 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 770 0 0 {name=l103 lab=b2n}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l104 lab=b2}
+C {devices/lab_pin.sym} 2420 830 0 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 2420 800 0 0 {name=l106 lab=vss}
+T {inverter} 2440 840 0 0 0.2 0.2 {}
 T {replica, weight 8} -200 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MRT3 W=24 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 970 0 0 {name=l99 lab=rs3}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l100 lab=vtn}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l107 lab=rs3}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l108 lab=vtn}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l110 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MRC3 W=18.0 L=0.3 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 970 0 0 {name=l103 lab=rc3}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l104 lab=icm}
-C {devices/lab_pin.sym} 420 1030 0 0 {name=l105 lab=rs3}
-C {devices/lab_pin.sym} 420 1000 0 0 {name=l106 lab=rs3}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l111 lab=rc3}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l112 lab=icm}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l113 lab=rs3}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l114 lab=rs3}
 T {input device finger at its density, holds the tail drain} 440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MRS3 W=16 L=0.15 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {gulsa_pw2dn.sym} 800 1000 0 0 {name=DW3 area=40 perim=36 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1030 0 0 {name=l115 lab=rs3}
+C {devices/lab_pin.sym} 800 970 0 0 {name=l116 lab=vdd}
+T {own p-well in the deep n-well} 840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MRS3 W=16 L=0.15 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 970 0 0 {name=l107 lab=vgp}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l108 lab=b3}
-C {devices/lab_pin.sym} 820 1030 0 0 {name=l109 lab=rc3}
-C {devices/lab_pin.sym} 820 1000 0 0 {name=l110 lab=vss}
-T {switch to the diode} 840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MRD3 W=16 L=0.15 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l117 lab=vgp}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l118 lab=b3}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l119 lab=rc3}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l120 lab=vss}
+T {switch to the diode} 1240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MRD3 W=16 L=0.15 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 970 0 0 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l112 lab=b3n}
-C {devices/lab_pin.sym} 1220 1030 0 0 {name=l113 lab=rc3}
-C {devices/lab_pin.sym} 1220 1000 0 0 {name=l114 lab=vss}
-T {switch to vdd, keeps the source running} 1240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=MIPb3 W=1 L=0.15 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
+C {devices/lab_pin.sym} 1620 970 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l122 lab=b3n}
+C {devices/lab_pin.sym} 1620 1030 0 0 {name=l123 lab=rc3}
+C {devices/lab_pin.sym} 1620 1000 0 0 {name=l124 lab=vss}
+T {switch to vdd, keeps the source running} 1640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1000 0 0 {name=MIPb3 W=1 L=0.15 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 1030 0 0 {name=l115 lab=b3n}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l116 lab=b3}
-C {devices/lab_pin.sym} 1620 970 0 0 {name=l117 lab=vdd}
-C {devices/lab_pin.sym} 1620 1000 0 0 {name=l118 lab=vdd}
-T {inverter} 1640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=MINb3 W=0.5 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 970 0 0 {name=l119 lab=b3n}
-C {devices/lab_pin.sym} 1980 1000 0 0 {name=l120 lab=b3}
-C {devices/lab_pin.sym} 2020 1030 0 0 {name=l121 lab=vss}
-C {devices/lab_pin.sym} 2020 1000 0 0 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 2020 1030 0 0 {name=l125 lab=b3n}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l126 lab=b3}
+C {devices/lab_pin.sym} 2020 970 0 0 {name=l127 lab=vdd}
+C {devices/lab_pin.sym} 2020 1000 0 0 {name=l128 lab=vdd}
 T {inverter} 2040 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MINb3 W=0.5 L=0.15 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 970 0 0 {name=l129 lab=b3n}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l130 lab=b3}
+C {devices/lab_pin.sym} 2420 1030 0 0 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 2420 1000 0 0 {name=l132 lab=vss}
+T {inverter} 2440 1040 0 0 0.2 0.2 {}
 T {input common mode for the replica cascodes} -200 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 1200 0 0 {name=RCP L=200 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l123 lab=inp}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l124 lab=icm}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l133 lab=inp}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l134 lab=icm}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l135 lab=vss}
 T {46 kOhm, loads the source by 0.1 %} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 400 1200 0 0 {name=RCN L=200 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l126 lab=inn}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l127 lab=icm}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l128 lab=vss}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=l136 lab=inn}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=l137 lab=icm}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l138 lab=vss}
 T {46 kOhm} 440 1240 0 0 0.2 0.2 {}
 T {cascoded diode, a quarter of one side's load} -200 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPD W=160 L=0.8 nf=8 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1430 0 0 {name=l129 lab=xd}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l130 lab=vgp}
-C {devices/lab_pin.sym} 20 1370 0 0 {name=l131 lab=vdd}
-C {devices/lab_pin.sym} 20 1400 0 0 {name=l132 lab=vdd}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l139 lab=xd}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l140 lab=vgp}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l142 lab=vdd}
 T {1/4 of a load source} 40 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MPDC W=80 L=0.5 nf=8 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1430 0 0 {name=l133 lab=vgp}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l134 lab=vcp}
-C {devices/lab_pin.sym} 420 1370 0 0 {name=l135 lab=xd}
-C {devices/lab_pin.sym} 420 1400 0 0 {name=l136 lab=vdd}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l143 lab=vgp}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l144 lab=vcp}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l145 lab=xd}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l146 lab=vdd}
 T {1/4 of a load cascode} 440 1440 0 0 0.2 0.2 {}
 T {load cascode gate} -200 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNV W=3 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l137 lab=vcp}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l138 lab=vtn}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l139 lab=vss}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l140 lab=vss}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l147 lab=vcp}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l148 lab=vtn}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l149 lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l150 lab=vss}
 T {about 19 uA} 40 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=MPV W=0.8 L=0.5 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1630 0 0 {name=l141 lab=vcp}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l142 lab=vcp}
-C {devices/lab_pin.sym} 420 1570 0 0 {name=l143 lab=vdd}
-C {devices/lab_pin.sym} 420 1600 0 0 {name=l144 lab=vdd}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l151 lab=vcp}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l152 lab=vcp}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 420 1600 0 0 {name=l154 lab=vdd}
 T {narrow, leaves 0.3 V across the load source} 440 1640 0 0 0.2 0.2 {}
 T {error amplifier, output current into the diode} -200 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MEB W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1770 0 0 {name=l145 lab=ibias}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=ibias}
-C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 20 1800 0 0 {name=l148 lab=vss}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l155 lab=ibias}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l156 lab=ibias}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l158 lab=vss}
 T {10 uA in} 40 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MET W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1770 0 0 {name=l149 lab=etail}
-C {devices/lab_pin.sym} 380 1800 0 0 {name=l150 lab=ibias}
-C {devices/lab_pin.sym} 420 1830 0 0 {name=l151 lab=vss}
-C {devices/lab_pin.sym} 420 1800 0 0 {name=l152 lab=vss}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l159 lab=etail}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l160 lab=ibias}
+C {devices/lab_pin.sym} 420 1830 0 0 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 420 1800 0 0 {name=l162 lab=vss}
 T {10 uA tail, sets the correction range} 440 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=ME1 W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 1770 0 0 {name=l153 lab=emirror}
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l154 lab=cm}
-C {devices/lab_pin.sym} 820 1830 0 0 {name=l155 lab=etail}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 820 1770 0 0 {name=l163 lab=emirror}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l164 lab=cm}
+C {devices/lab_pin.sym} 820 1830 0 0 {name=l165 lab=etail}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l166 lab=vss}
 T {gm about 70 uS} 840 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=ME2 W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 1770 0 0 {name=l157 lab=vgp}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=vocm}
-C {devices/lab_pin.sym} 1220 1830 0 0 {name=l159 lab=etail}
-C {devices/lab_pin.sym} 1220 1800 0 0 {name=l160 lab=vss}
+C {devices/lab_pin.sym} 1220 1770 0 0 {name=l167 lab=vgp}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l168 lab=vocm}
+C {devices/lab_pin.sym} 1220 1830 0 0 {name=l169 lab=etail}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=l170 lab=vss}
 T {gm about 70 uS} 1240 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1800 0 0 {name=MEM W=4 L=1 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 1830 0 0 {name=l161 lab=emirror}
-C {devices/lab_pin.sym} 1580 1800 0 0 {name=l162 lab=emirror}
-C {devices/lab_pin.sym} 1620 1770 0 0 {name=l163 lab=vdd}
-C {devices/lab_pin.sym} 1620 1800 0 0 {name=l164 lab=vdd}
+C {devices/lab_pin.sym} 1620 1830 0 0 {name=l171 lab=emirror}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l172 lab=emirror}
+C {devices/lab_pin.sym} 1620 1770 0 0 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 1620 1800 0 0 {name=l174 lab=vdd}
 T {mirror} 1640 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=MEO W=4 L=1 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1830 0 0 {name=l165 lab=vgp}
-C {devices/lab_pin.sym} 1980 1800 0 0 {name=l166 lab=emirror}
-C {devices/lab_pin.sym} 2020 1770 0 0 {name=l167 lab=vdd}
-C {devices/lab_pin.sym} 2020 1800 0 0 {name=l168 lab=vdd}
+C {devices/lab_pin.sym} 2020 1830 0 0 {name=l175 lab=vgp}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l176 lab=emirror}
+C {devices/lab_pin.sym} 2020 1770 0 0 {name=l177 lab=vdd}
+C {devices/lab_pin.sym} 2020 1800 0 0 {name=l178 lab=vdd}
 T {mirror} 2040 1840 0 0 0.2 0.2 {}
 T {common-mode capacitor at the load tap} -200 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=CMID model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1970 0 0 {name=l169 lab=cm}
-C {devices/lab_pin.sym} 0 2030 0 0 {name=l170 lab=vss}
+C {devices/lab_pin.sym} 0 1970 0 0 {name=l179 lab=cm}
+C {devices/lab_pin.sym} 0 2030 0 0 {name=l180 lab=vss}
 T {9.8 pF, sets the loop crossover} 40 2040 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 2000 0 0 {name=CWG value=10f}
-C {devices/lab_pin.sym} 400 1970 0 0 {name=l171 lab=vgp}
-C {devices/lab_pin.sym} 400 2030 0 0 {name=l172 lab=vss}
+C {devices/lab_pin.sym} 400 1970 0 0 {name=l181 lab=vgp}
+C {devices/lab_pin.sym} 400 2030 0 0 {name=l182 lab=vss}
 T {wire estimate} 440 2040 0 0 0.2 0.2 {}

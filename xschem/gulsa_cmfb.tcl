@@ -12,6 +12,7 @@ foreach {group weight bit} {a 1 {} 0 1 b0 1 2 b1 2 4 b2 3 8 b3} {
     sch_row "replica, weight $weight"
     nfet MRT$group nfet_01v8 "rs$group vtn vss vss" [expr {3 * $weight}] 0.5 $weight "1/64 of a tail, same 3 um fingers"
     nfet MRC$group nfet_01v8 "rc$group icm rs$group rs$group" [expr {2.25 * $weight}] 0.3 $weight "input device finger at its density, holds the tail drain"
+    well_diode DW$group "rs$group vdd" [expr {8 + 4 * $weight}] [expr {12 + 3 * $weight}] "own p-well in the deep n-well"
     if {$bit eq ""} {
         nfet MRS$group nfet_01v8 "vgp vdd rc$group vss" 2 0.15 1 "always on, matches the switches"
     } else {

@@ -3,34 +3,32 @@ source [file join [file dirname [info script]] sch.tcl]
 sch_open [file join [file dirname [info script]] gulsa_core.sch]
 sch_ports ipin {inp inn vgp vcp vcl vtn vcas gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0}
 sch_ports opin {outp outn cm}
-sch_ports iopin {nb1 nb2 vdd vss}
+sch_ports iopin {srcp srcn rb nb1 nb2 vdd vss}
 sch_text "written by gulsa_core.tcl" -600 -500
 
-# the p-well to deep n-well junctions are left out: with the kit's pw2dn diode model every
-# supply-ramp transient of the whole circuit stops near 0.13 V of supply
+# the p-wells of the input pair and of MB2 are brought out at srcp, srcn and rb, where the level
+# above adds their junctions to the deep n-well, because the extraction gives no well junctions
 foreach side {p n} {
     sch_row "input pair and tail, side $side"
     nfet MI$side nfet_01v8 "sn$side in$side src$side src$side" 144 0.3 64 "gm/Id 12 at 1.2 mA, L 0.3 for flicker, fingers as the replica"
     nfet MT$side nfet_01v8 "src$side vtn vss vss" 192 0.5 64 "24 x bias unit, 3 um fingers as the replica"
-    wire_load CWS$side "sn$side vss" 5f
 
     sch_row "steering, side $side"
-    nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 4 0.25 1 "always-on unit, 75 uA"
+    nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 8 0.5 1 "always-on unit, 75 uA, 4 um2 for 1.7 mV sigma"
     nfet MCA$side nfet_01v8 "out$side vcl la$side vss" 6 0.25 1 "load cascode, holds Rout at every code"
     foreach bit {0 1 2 3} {
         set weight [expr {1 << $bit}]
-        set w [expr {4 * $weight}]
+        set w [expr {8 * $weight}]
         set wc [expr {6 * $weight}]
-        nfet ML$bit$side nfet_01v8 "l$bit$side gl$bit sn$side vss" $w 0.25 $weight "load, weight $weight"
+        nfet ML$bit$side nfet_01v8 "l$bit$side gl$bit sn$side vss" $w 0.5 $weight "load, weight $weight"
         nfet MCL$bit$side nfet_01v8 "out$side vcl l$bit$side vss" $wc 0.25 $weight "load cascode, weight $weight"
-        nfet MD$bit$side nfet_01v8 "d$bit$side gd$bit sn$side vss" $w 0.25 $weight "dump, weight $weight"
+        nfet MD$bit$side nfet_01v8 "d$bit$side gd$bit sn$side vss" $w 0.5 $weight "dump, weight $weight"
         nfet MCD$bit$side nfet_01v8 "vdd vcl d$bit$side vss" $wc 0.25 $weight "dump cascode, same density as the load one"
     }
 
     sch_row "load, side $side"
     pfet MP$side pfet_01v8 "x$side vgp vdd vdd" 640 0.8 32 "4 x cmfb diode, long for Rout"
     pfet MPC$side pfet_01v8_lvt "out$side vcp x$side vdd" 320 0.5 32 "lvt so vcp fits at 1.62 V"
-    wire_load CWO$side "out$side vss" 5f
 }
 
 sch_row "load resistors, with the common-mode tap"
@@ -53,6 +51,5 @@ nfet MB2 nfet_01v8 "nb2 nb1 rb rb" 24 0.3 4 "K = 4"
 unit_resistor RB1 "rb rbm vss" "RB, one unit"
 unit_resistor RB2 "rbm vss vss" "RB, two units in parallel"
 unit_resistor RB3 "vss rbm vss" "RB, two units in parallel"
-wire_load CWG "vgp vss" 20f
 sch_close
-sch_symbol [file join [file dirname [info script]] gulsa_core.sym] {inp in inn in vgp in vcp in vcl in vtn in vcas in gl3 in gl2 in gl1 in gl0 in gd3 in gd2 in gd1 in gd0 in outp out outn out cm out nb1 inout nb2 inout vdd inout vss inout}
+sch_symbol [file join [file dirname [info script]] gulsa_core.sym] {inp in inn in vgp in vcp in vcl in vtn in vcas in gl3 in gl2 in gl1 in gl0 in gd3 in gd2 in gd1 in gd0 in outp out outn out cm out srcp inout srcn inout rb inout nb1 inout nb2 inout vdd inout vss inout}

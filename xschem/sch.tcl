@@ -94,8 +94,9 @@ proc wire_load {name nets value} {
     sch_device capa devices/capa.sym "name=$name value=$value" $nets "wire estimate"
 }
 
+# the kit's p-well to deep n-well junction without its series resistance, from spice/pw2dn.spice
 proc well_diode {name nets area perimeter comment} {
-    sch_device diode sky130_fd_pr/diode.sym "name=$name model=model__parasitic__diode_pw2dn area=$area perim=$perimeter spiceprefix=X" $nets $comment
+    sch_device diode gulsa_pw2dn.sym "name=$name area=$area perim=$perimeter spiceprefix=X" $nets $comment
 }
 
 # the symbol lists its pins in the schematic's port order, which xschem keeps for the .subckt line

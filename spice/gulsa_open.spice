@@ -13,8 +13,8 @@ xiref iref ra rb rg rib vdd vss gulsa_iref
 xota_ref rb ra rg_o rib vdd vss gulsa_ota
 
 * signal path
-xcore inp inn vgp vcp vcl vtn vcas gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0 outp outn cm srcp srcn rb_core
-+ nb1 nb2 vdd vss gulsa_core
+xcore inp inn vgp vcp vcl vtn vcas gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0 gc3 gc2 gc1 gc0 outp outn cm
++ srcp srcn rb_core nb1 nb2 vdd vss gulsa_core
 
 * well junctions of the core to its deep n-well at vdd, which a capacitance-only extraction
 * does not give; areas and perimeters in um2 and um, estimated from the device sizes
@@ -23,7 +23,8 @@ xwelln srcn vdd gulsa_pw2dn area=250 perim=140
 xwellb2 rb_core vdd gulsa_pw2dn area=40 perim=30
 xwellb1 vss vdd gulsa_pw2dn area=15 perim=16
 
-xsteer gain3 gain2 gain1 gain0 vcas gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0 vdd vss gulsa_steer
+xsteer gain3 gain2 gain1 gain0 vcas vcl gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0 gc3 gc2 gc1 gc0 vdd vss
++ gulsa_steer
 xcmfb cm vocm vtn inp inn gain3 gain2 gain1 gain0 ib_cm vgp_o vcp vdd vss gulsa_cmfb
 
 * offset cancellation

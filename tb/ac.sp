@@ -33,13 +33,16 @@ cok bias_ok 0 2f
 
 .control
 set num_threads=1
-save outp outn inp inn rl_top
+save outp outn inp inn rl_top xdut.xopen.vocm
 let codes = vector(5)
 let gains = vector(5)
 let index = 0
 foreach c 0 1 3 7 15
   alterparam code=$c
   reset
+  op
+  let cm_error = ((v(outp)+v(outn))/2 - v(xdut.xopen.vocm))*1000
+  echo "cm_error_c$&index = $&cm_error"
   ac dec 40 100k 2g
   let vout = v(outp)-v(outn)
   let vin = v(inp)-v(inn)

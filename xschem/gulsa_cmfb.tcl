@@ -10,8 +10,8 @@ sch_text "written by gulsa_cmfb.tcl" -600 -500
 # after a code change and the error amplifier trims only the mismatch
 foreach {group weight bit} {a 1 {} 0 1 b0 1 2 b1 2 4 b2 3 8 b3} {
     sch_row "replica, weight $weight"
-    nfet MRT$group nfet_01v8 "rs$group vtn vss vss" [expr {3 * $weight}] 0.5 $weight "1/64 of a tail, same 3 um fingers"
-    nfet MRC$group nfet_01v8 "rc$group icm rs$group rs$group" [expr {2.25 * $weight}] 0.3 $weight "input device finger at its density, holds the tail drain"
+    nfet MRT$group nfet_01v8 "rs$group vtn vss vss" [expr {6 * $weight}] 1 [expr {2 * $weight}] "1/64 of a tail, same 3 um fingers"
+    nfet MRC$group nfet_01v8 "rc$group icm rs$group rs$group" [expr {3.75 * $weight}] 0.5 $weight "input device finger at its density, holds the tail drain"
     well_diode DW$group "rs$group vdd" [expr {8 + 4 * $weight}] [expr {12 + 3 * $weight}] "own p-well in the deep n-well"
     if {$bit eq ""} {
         nfet MRS$group nfet_01v8 "vgp vdd rc$group vss" 2 0.15 1 "always on, matches the switches"
@@ -32,7 +32,7 @@ pfet MPD pfet_01v8 "xd vgp vdd vdd" 160 0.8 8 "1/4 of a load source"
 pfet MPDC pfet_01v8_lvt "vgp vcp xd vdd" 80 0.5 8 "1/4 of a load cascode"
 
 sch_row "load cascode gate"
-nfet MNV nfet_01v8 "vcp vtn vss vss" 3 0.5 1 "about 19 uA"
+nfet MNV nfet_01v8 "vcp vtn vss vss" 6 1 2 "two tail fingers, 19 uA"
 pfet MPV pfet_01v8_lvt "vcp vcp vdd vdd" 0.8 0.5 1 "narrow, leaves 0.3 V across the load source"
 
 sch_row "error amplifier, output current into the diode"

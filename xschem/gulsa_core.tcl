@@ -1,7 +1,7 @@
 # writes gulsa_core.sch: tclsh xschem/gulsa_core.tcl
 source [file join [file dirname [info script]] sch.tcl]
 sch_open [file join [file dirname [info script]] gulsa_core.sch]
-sch_ports ipin {inp inn vgp vcp vcl vtn vcas gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0}
+sch_ports ipin {inp inn vgp vcp vcl vtn vcas gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0 gc3 gc2 gc1 gc0}
 sch_ports opin {outp outn cm}
 sch_ports iopin {srcp srcn rb nb1 nb2 vdd vss}
 sch_text "written by gulsa_core.tcl" -600 -500
@@ -10,20 +10,20 @@ sch_text "written by gulsa_core.tcl" -600 -500
 # above adds their junctions to the deep n-well, because the extraction gives no well junctions
 foreach side {p n} {
     sch_row "input pair and tail, side $side"
-    nfet MI$side nfet_01v8 "sn$side in$side src$side src$side" 144 0.3 64 "gm/Id 12 at 1.2 mA, L 0.3 for flicker, fingers as the replica"
-    nfet MT$side nfet_01v8 "src$side vtn vss vss" 192 0.5 64 "24 x bias unit, 3 um fingers as the replica"
+    nfet MI$side nfet_01v8 "sn$side in$side src$side src$side" 240 0.5 64 "gm/Id 12 at 1.2 mA, L 0.5 for flicker at 10 MHz"
+    nfet MT$side nfet_01v8 "src$side vtn vss vss" 384 1 128 "3 um fingers as the replica, L 1 for flicker"
 
     sch_row "steering, side $side"
     nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 8 0.5 1 "always-on unit, 75 uA, 4 um2 for 1.7 mV sigma"
-    nfet MCA$side nfet_01v8 "out$side vcl la$side vss" 6 0.25 1 "load cascode, holds Rout at every code"
+    nfet MCA$side nfet_01v8 "out$side vcl la$side vss" 12 0.5 1 "load cascode, L 0.5 for the load and dump split"
     foreach bit {0 1 2 3} {
         set weight [expr {1 << $bit}]
         set w [expr {8 * $weight}]
-        set wc [expr {6 * $weight}]
+        set wc [expr {12 * $weight}]
         nfet ML$bit$side nfet_01v8 "l$bit$side gl$bit sn$side vss" $w 0.5 $weight "load, weight $weight"
-        nfet MCL$bit$side nfet_01v8 "out$side vcl l$bit$side vss" $wc 0.25 $weight "load cascode, weight $weight"
+        nfet MCL$bit$side nfet_01v8 "out$side gc$bit l$bit$side vss" $wc 0.5 $weight "load cascode, off with its segment"
         nfet MD$bit$side nfet_01v8 "d$bit$side gd$bit sn$side vss" $w 0.5 $weight "dump, weight $weight"
-        nfet MCD$bit$side nfet_01v8 "vdd vcl d$bit$side vss" $wc 0.25 $weight "dump cascode, same density as the load one"
+        nfet MCD$bit$side nfet_01v8 "vdd vcl d$bit$side vss" $wc 0.5 $weight "dump cascode, same density as the load one"
     }
 
     sch_row "load, side $side"
@@ -38,18 +38,18 @@ unit_resistor RL3 "rln cm vss" "unit, mirrored"
 unit_resistor RL4 "outn rln vss" "unit, mirrored"
 
 # the kit's poly resistor gives a few mV of offset when every unit points the same way,
-# so the degeneration units alternate; nine units centre the gain at tt
-sch_row "degeneration, nine units in parallel, 133 Ohm"
-foreach unit {0 1 2 3 4 5 6 7 8} {
+# so the degeneration units alternate; eight units centre the gain
+sch_row "degeneration, eight units in parallel, 147 Ohm"
+foreach unit {0 1 2 3 4 5 6 7} {
     if {$unit % 2} {set nets "srcn srcp vss"} else {set nets "srcp srcn vss"}
     unit_resistor RD$unit $nets "unit"
 }
 
 sch_row "constant-gm pair"
-nfet MB1 nfet_01v8 "nb1 nb1 vss vss" 6 0.3 1 "1/24 of an input device, same density"
-nfet MB2 nfet_01v8 "nb2 nb1 rb rb" 24 0.3 4 "K = 4"
+nfet MB1 nfet_01v8 "nb1 nb1 vss vss" 10 0.5 1 "1/24 of an input device, same density"
+nfet MB2 nfet_01v8 "nb2 nb1 rb rb" 40 0.5 4 "K = 4"
 unit_resistor RB1 "rb rbm vss" "RB, one unit"
 unit_resistor RB2 "rbm vss vss" "RB, two units in parallel"
 unit_resistor RB3 "vss rbm vss" "RB, two units in parallel"
 sch_close
-sch_symbol [file join [file dirname [info script]] gulsa_core.sym] {inp in inn in vgp in vcp in vcl in vtn in vcas in gl3 in gl2 in gl1 in gl0 in gd3 in gd2 in gd1 in gd0 in outp out outn out cm out srcp inout srcn inout rb inout nb1 inout nb2 inout vdd inout vss inout}
+sch_symbol [file join [file dirname [info script]] gulsa_core.sym] {inp in inn in vgp in vcp in vcl in vtn in vcas in gl3 in gl2 in gl1 in gl0 in gd3 in gd2 in gd1 in gd0 in gc3 in gc2 in gc1 in gc0 in outp out outn out cm out srcp inout srcn inout rb inout nb1 inout nb2 inout vdd inout vss inout}

@@ -9,9 +9,11 @@ SCRIPTS := $(filter-out xschem/sch.tcl,$(wildcard xschem/*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist schematics symbols sim check test signoff clean
-all: netlist rtl
+all: netlist rtl gds
 
 include mk/rtl.mk
+-include mk/layout.mk
+-include mk/sweeps.mk
 
 netlist: $(NETLISTS)
 

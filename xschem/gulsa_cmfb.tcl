@@ -37,11 +37,29 @@ pfet MPV pfet_01v8_lvt "vcp vcp vdd vdd" 0.8 0.5 1 "narrow, leaves 0.3 V across 
 
 sch_row "error amplifier, output current into the diode"
 nfet MEB nfet_01v8 "ibias ibias vss vss" 2 1 1 "10 uA in"
-nfet MET nfet_01v8 "etail ibias vss vss" 2 1 1 "10 uA tail, sets the correction range"
-nfet ME1 nfet_01v8 "emirror cm etail vss" 2 1 1 "gm about 70 uS"
-nfet ME2 nfet_01v8 "vgp vocm etail vss" 2 1 1 "gm about 70 uS"
+nfet MET nfet_01v8 "etail ibias vss vss" 2 1 1 "10 uA tail"
+nfet ME1 nfet_01v8_lvt "emirror cm etail vss" 2 2 1 "lvt keeps the tail out of triode at ss"
+nfet ME2 nfet_01v8_lvt "vgp vocm etail vss" 2 2 1 "gm sets the loop crossover"
 pfet MEM pfet_01v8 "emirror emirror vdd vdd" 4 1 1 "mirror"
 pfet MEO pfet_01v8 "vgp emirror vdd vdd" 4 1 1 "mirror"
+
+# The error amplifier alone leaves the replica's mismatch divided by its gm on the output common
+# mode, about 180 mV at 3 sigma and code 1111, so a slow integrator beside it supplies the DC
+# correction. Its zero sits near 150 kHz, well below the crossover.
+sch_row "integrator"
+nfet MAT nfet_01v8 "atail ibias vss vss" 0.5 2.5 1 "1 uA"
+nfet MA1 nfet_01v8_lvt "amirror cm atail vss" 0.42 16 1 "gm about 1 uS"
+nfet MA2 nfet_01v8_lvt "vint vocm atail vss" 0.42 16 1 "gm about 1 uS"
+pfet MAM pfet_01v8 "amirror amirror vdd vdd" 2 8 1 "mirror, long for matching"
+pfet MAO pfet_01v8 "vint amirror vdd vdd" 2 8 1 "mirror, long for matching"
+mim CINT "vint vss" 39 39 "3 pF"
+
+sch_row "integrator output, current into the diode"
+nfet MFT nfet_01v8 "ftail ibias vss vss" 4 1 1 "20 uA tail, sets the correction range"
+nfet MF1 nfet_01v8_lvt "fmirror vint ftail vss" 4 1 1 "gm about 150 uS"
+nfet MF2 nfet_01v8_lvt "vgp vocm ftail vss" 4 1 1 "gm about 150 uS"
+pfet MFM pfet_01v8 "fmirror fmirror vdd vdd" 8 1 1 "mirror"
+pfet MFO pfet_01v8 "vgp fmirror vdd vdd" 8 1 1 "mirror"
 
 sch_row "common-mode capacitor at the load tap"
 mim CMID "cm vss" 70 70 "9.8 pF, sets the loop crossover"

@@ -27,16 +27,16 @@ C {devices/lab_pin.sym} 500 -170 0 1 {name=l5 lab=pp}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l6 lab=vss}
 
 T {input pair} -100 -60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mp W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mp W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {40 um2 for about 0.7 mv offset sigma, weak inversion} 40 40 0 0 0.2 0.2 {}
+T {80 um2 for about 0.5 mv offset sigma, weak inversion} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 lab=pn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l8 lab=sp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Mn W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Mn W=40 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -45,11 +45,11 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l11 lab=pp}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l12 lab=sn}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=Mtail W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=Mtail W=60 L=2 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1:1 with mdiode, 20 ua, wide for headroom at ss} 290 240 0 0 0.2 0.2 {}
+T {1:1 with mdiode, 20 ua, wide so the input can sit at 0.75 v} 290 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 270 170 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 230 200 0 0 {name=l16 lab=nb}
 C {devices/lab_pin.sym} 270 230 0 1 {name=l17 lab=vss}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} -380 20 0 1 {name=l19 lab=ibias}
 C {devices/lab_pin.sym} -420 50 0 0 {name=l20 lab=en}
 C {devices/lab_pin.sym} -380 80 0 1 {name=l21 lab=nb}
 C {devices/lab_pin.sym} -380 50 0 1 {name=l22 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=Mdiode W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=Mdiode W=60 L=2 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

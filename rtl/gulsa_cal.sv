@@ -15,6 +15,7 @@ module gulsa_cal (
 );
 
   localparam logic [3:0] SETTLE_LAST = 4'd15;
+  localparam logic [3:0] SYNC_CLOCKS = 4'd2;
   localparam logic [3:0] FINISH_LAST = 4'd7;
 
   typedef enum logic [2:0] {
@@ -28,6 +29,9 @@ module gulsa_cal (
   state_t     state;
   logic [1:0] reset_sync;
   logic [1:0] bias_sync;
+  logic [3:0] gain_meta;
+  logic [3:0] gain_sync;
+  logic       gain_held;
   logic       run;
   logic [3:0] count;
   logic [2:0] bit_index;
@@ -51,6 +55,21 @@ module gulsa_cal (
     else
       bias_sync <= {bias_sync[0], bias_ok};
 
+  // gain_in synchroniser
+  // A code is acted on only once both stages agree, so a sample taken while
+  // the bits of one change arrive is dropped. Like bias_sync it fills during
+  // the reset synchroniser's two clocks.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      gain_meta <= 4'b0000;
+      gain_sync <= 4'b0000;
+    end else begin
+      gain_meta <= gain_in;
+      gain_sync <= gain_meta;
+    end
+
+  assign gain_held = (gain_sync == gain_meta);
+
   // sequencer
   // Each bit takes four clocks. The trial value is set at phase 0, cmp_clk is
   // high from phase 3 to the next phase 0, and cmp is sampled on the edge that
@@ -60,7 +79,7 @@ module gulsa_cal (
     if (!run) begin
       state     <= IDLE;
       gain      <= 4'b0000;
-      trim      <= 6'b000000;
+      trim      <= 6'b100000;
       half      <= 1'b0;
       cal_en    <= 1'b0;
       cmp_clk   <= 1'b0;
@@ -68,16 +87,19 @@ module gulsa_cal (
       count     <= 4'd0;
       bit_index <= 3'd5;
       phase     <= 2'd0;
-    end else if ((state == IDLE && bias_sync[1]) ||
-                 (state != IDLE && gain_in != gain)) begin
+    end else if (gain_held &&
+                 ((state == IDLE && bias_sync[1]) ||
+                  (state != IDLE && gain_sync != gain))) begin
       state     <= SETTLE;
-      gain      <= gain_in;
+      gain      <= gain_sync;
       trim      <= 6'b100000;
       half      <= 1'b0;
       cal_en    <= 1'b1;
       cmp_clk   <= 1'b0;
       ready     <= 1'b0;
-      count     <= 4'd0;
+      // A new code has already waited two clocks in the synchroniser, which
+      // count towards its settle time.
+      count     <= (state == IDLE) ? 4'd0 : SYNC_CLOCKS;
       bit_index <= 3'd5;
       phase     <= 2'd0;
     end else begin

@@ -28,30 +28,45 @@ alogic [clk_logic rst_n_logic bias_ok_logic gain_in3_logic gain_in2_logic
 aoutputs [gain3_logic gain2_logic gain1_logic gain0_logic trim5_logic trim4_logic
 + trim3_logic trim2_logic trim1_logic trim0_logic half_logic cal_en_logic cmp_clk_logic
 + ready_logic]
-+ [%vd(gain3_bridge vss) %vd(gain2_bridge vss) %vd(gain1_bridge vss) %vd(gain0_bridge vss)
-+ %vd(trim5_bridge vss) %vd(trim4_bridge vss) %vd(trim3_bridge vss) %vd(trim2_bridge vss)
-+ %vd(trim1_bridge vss) %vd(trim0_bridge vss) %vd(half_bridge vss) %vd(cal_en_bridge vss)
-+ %vd(cmp_clk_bridge vss) %vd(ready_bridge vss)] output_bridge
++ [%vd(gain3_unit vss) %vd(gain2_unit vss) %vd(gain1_unit vss) %vd(gain0_unit vss)
++ %vd(trim5_unit vss) %vd(trim4_unit vss) %vd(trim3_unit vss) %vd(trim2_unit vss)
++ %vd(trim1_unit vss) %vd(trim0_unit vss) %vd(half_unit vss) %vd(cal_en_unit vss)
++ %vd(cmp_clk_unit vss) %vd(ready_unit vss)] output_bridge
 
-* The bridges swing to 1.98 V, the top of the supply range, so that the
-* buffers' pmos devices are fully off at every vdd and draw no current.
-.model output_bridge dac_bridge out_low=0 out_high=1.98 out_undef=0.99
+* The bridges swing from 0 to 1 V and each B-source scales its level by the
+* supply, so a buffer's input high sits at its own vdd at every corner and its
+* pmos devices are off.
+.model output_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5
 + t_rise=100p t_fall=100p
 
 * output buffers
+bgain3 gain3_bridge vss v = v(vdd,vss)*v(gain3_unit,vss)
 xgain3 gain3_bridge vss vss vdd vdd gain3 sky130_fd_sc_hd__buf_2
+bgain2 gain2_bridge vss v = v(vdd,vss)*v(gain2_unit,vss)
 xgain2 gain2_bridge vss vss vdd vdd gain2 sky130_fd_sc_hd__buf_2
+bgain1 gain1_bridge vss v = v(vdd,vss)*v(gain1_unit,vss)
 xgain1 gain1_bridge vss vss vdd vdd gain1 sky130_fd_sc_hd__buf_2
+bgain0 gain0_bridge vss v = v(vdd,vss)*v(gain0_unit,vss)
 xgain0 gain0_bridge vss vss vdd vdd gain0 sky130_fd_sc_hd__buf_2
+btrim5 trim5_bridge vss v = v(vdd,vss)*v(trim5_unit,vss)
 xtrim5 trim5_bridge vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
+btrim4 trim4_bridge vss v = v(vdd,vss)*v(trim4_unit,vss)
 xtrim4 trim4_bridge vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
+btrim3 trim3_bridge vss v = v(vdd,vss)*v(trim3_unit,vss)
 xtrim3 trim3_bridge vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
+btrim2 trim2_bridge vss v = v(vdd,vss)*v(trim2_unit,vss)
 xtrim2 trim2_bridge vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
+btrim1 trim1_bridge vss v = v(vdd,vss)*v(trim1_unit,vss)
 xtrim1 trim1_bridge vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
+btrim0 trim0_bridge vss v = v(vdd,vss)*v(trim0_unit,vss)
 xtrim0 trim0_bridge vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
+bhalf half_bridge vss v = v(vdd,vss)*v(half_unit,vss)
 xhalf half_bridge vss vss vdd vdd half sky130_fd_sc_hd__buf_2
+bcal_en cal_en_bridge vss v = v(vdd,vss)*v(cal_en_unit,vss)
 xcal_en cal_en_bridge vss vss vdd vdd cal_en sky130_fd_sc_hd__buf_2
+bcmp_clk cmp_clk_bridge vss v = v(vdd,vss)*v(cmp_clk_unit,vss)
 xcmp_clk cmp_clk_bridge vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+bready ready_bridge vss v = v(vdd,vss)*v(ready_unit,vss)
 xready ready_bridge vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
 
 .ends gulsa_logic

@@ -30,30 +30,41 @@ ct0 trim0 0 5f
 
 .control
 set num_threads=1
-save outp outn ready rst_n trim5 trim4 trim3 trim2 trim1 trim0
+save vdd outp outn ready rst_n trim5 trim4 trim3 trim2 trim1 trim0
 tran 0.5n 22.6u 0 1n
 let vd = v(outp)-v(outn)
+
+* A failed meas keeps the value it had, so every figure is first set to one that fails.
+let release = 0
+let ready_first = 1
 meas tran release when v(rst_n)=0.8 rise=1
 meas tran ready_first when v(ready)=0.8 rise=1
 let cal_clocks = (ready_first-release)/50n
 echo "cal_clocks = $&cal_clocks"
 
+* rst_n low, trim at 100000
+let in_reset = 1
+meas tran in_reset avg vd from=5u to=6.3u
+let offset_reset_mv = abs(in_reset)*1000
+echo "offset_reset_mv = $&offset_reset_mv"
+
 * before the search: input shorted, trim at 100000, half cell off
+let pre = 1
 meas tran pre avg vd from=7.1u to=7.3u
 let offset_pre_mv = abs(pre)*1000
 echo "offset_pre_mv = $&offset_pre_mv"
 
 * after each calibration, ready high
+let after_c4 = 1
+let after_c0 = 1
+let after_c1 = 1
+let after_c2 = 1
+let after_c3 = 1
 meas tran after_c4 avg vd from=9.3u to=9.7u
 meas tran after_c0 avg vd from=12.5u to=12.9u
 meas tran after_c1 avg vd from=15.7u to=16.1u
 meas tran after_c2 avg vd from=18.9u to=19.3u
 meas tran after_c3 avg vd from=22.1u to=22.5u
-meas tran ready_c4 min v(ready) from=9.3u to=9.7u
-meas tran ready_c0 min v(ready) from=12.5u to=12.9u
-meas tran ready_c1 min v(ready) from=15.7u to=16.1u
-meas tran ready_c2 min v(ready) from=18.9u to=19.3u
-meas tran ready_c3 min v(ready) from=22.1u to=22.5u
 let offset_mv = abs(after_c4)*1000
 echo "offset_mv = $&offset_mv"
 let offset_c0_mv = abs(after_c0)*1000
@@ -67,14 +78,50 @@ echo "offset_c2_mv = $&offset_c2_mv"
 echo "offset_c3_mv = $&offset_c3_mv"
 echo "offset_c4_mv = $&offset_c4_mv"
 
-* trim code found at code 1111
-meas tran b5 find v(trim5) at=9.5u
-meas tran b4 find v(trim4) at=9.5u
-meas tran b3 find v(trim3) at=9.5u
-meas tran b2 find v(trim2) at=9.5u
-meas tran b1 find v(trim1) at=9.5u
-meas tran b0 find v(trim0) at=9.5u
-let trim_code = 32*(b5 gt 0.8)+16*(b4 gt 0.8)+8*(b3 gt 0.8)+4*(b2 gt 0.8)+2*(b1 gt 0.8)+(b0 gt 0.8)
-echo "trim_code = $&trim_code"
+* windows with ready low
+let supply = 100
+meas tran supply find v(vdd) at=9u
+let ready_c4 = 0
+let ready_c0 = 0
+let ready_c1 = 0
+let ready_c2 = 0
+let ready_c3 = 0
+meas tran ready_c4 min v(ready) from=9.3u to=9.7u
+meas tran ready_c0 min v(ready) from=12.5u to=12.9u
+meas tran ready_c1 min v(ready) from=15.7u to=16.1u
+meas tran ready_c2 min v(ready) from=18.9u to=19.3u
+meas tran ready_c3 min v(ready) from=22.1u to=22.5u
+let high = 0.5*supply
+let ready_low = (ready_c0 lt high)+(ready_c1 lt high)+(ready_c2 lt high)+(ready_c3 lt high)+(ready_c4 lt high)
+echo "ready_low = $&ready_low"
+
+* trim code found at each code, read in the middle of its window
+let b5 = v(trim5) gt high
+let b4 = v(trim4) gt high
+let b3 = v(trim3) gt high
+let b2 = v(trim2) gt high
+let b1 = v(trim1) gt high
+let b0 = v(trim0) gt high
+let trim_word = 32*b5+16*b4+8*b3+4*b2+2*b1+b0
+let code_c4 = -1
+let code_c0 = -1
+let code_c1 = -1
+let code_c2 = -1
+let code_c3 = -1
+meas tran code_c4 find trim_word at=9.5u
+meas tran code_c0 find trim_word at=12.7u
+meas tran code_c1 find trim_word at=15.9u
+meas tran code_c2 find trim_word at=19.1u
+meas tran code_c3 find trim_word at=22.3u
+let trim_code_c0 = floor(code_c0+0.5)
+let trim_code_c1 = floor(code_c1+0.5)
+let trim_code_c2 = floor(code_c2+0.5)
+let trim_code_c3 = floor(code_c3+0.5)
+let trim_code_c4 = floor(code_c4+0.5)
+echo "trim_code_c0 = $&trim_code_c0"
+echo "trim_code_c1 = $&trim_code_c1"
+echo "trim_code_c2 = $&trim_code_c2"
+echo "trim_code_c3 = $&trim_code_c3"
+echo "trim_code_c4 = $&trim_code_c4"
 .endc
 .end

@@ -32,17 +32,34 @@ ct0 trim0 0 5f
 
 .control
 set num_threads=1
-save inp inn outp outn ready rst_n
+save vdd inp inn outp outn ready rst_n
 tran 0.5n 22.6u 0 1n
+
+* A failed meas keeps the value it had, so every figure is first set to one that fails.
+let release = 0
+let ready_first = 1
 meas tran release when v(rst_n)=0.8 rise=1
 meas tran ready_first when v(ready)=0.8 rise=1
 let cal_clocks = (ready_first-release)/50n
 echo "cal_clocks = $&cal_clocks"
+
+* tone windows with ready low
+let supply = 100
+meas tran supply find v(vdd) at=9u
+let ready_c0 = 0
+let ready_c1 = 0
+let ready_c2 = 0
+let ready_c3 = 0
+let ready_c4 = 0
 meas tran ready_c0 min v(ready) from=9.3u to=9.7u
 meas tran ready_c1 min v(ready) from=12.5u to=12.9u
 meas tran ready_c2 min v(ready) from=15.7u to=16.1u
 meas tran ready_c3 min v(ready) from=18.9u to=19.3u
 meas tran ready_c4 min v(ready) from=22.1u to=22.5u
+let high = 0.5*supply
+let ready_low = (ready_c0 lt high)+(ready_c1 lt high)+(ready_c2 lt high)+(ready_c3 lt high)+(ready_c4 lt high)
+echo "ready_low = $&ready_low"
+
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 wrdata system.txt vin vout

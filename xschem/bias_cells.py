@@ -4,7 +4,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 from cellgen import Cell
 
 COL, ROW = 480, 260
-MIR = dict(model='pfet_01v8', w=32, l=1, nf=4, det=2.25 / 8, cc_mf=6, ota_tail=2, in_w=10, in_l=2, ld_w=2, ld_l=4, rz=2, cas_w=0.84, steer_l=33, steer_units=11, shift_units=5)
+MIR = dict(model='pfet_01v8', w=32, l=1, nf=4, det=2.25 / 8, cc_mf=6, ota_tail=2, in_w=10, in_l=2, ld_w=2, ld_l=4, rz=2, cas_w=1.26, steer_l=33, steer_units=11, shift_units=6)
 
 
 def at(col, row):
@@ -79,7 +79,7 @@ def bias():
     c.add('nfet_01v8', 'M16', dict(D='ref_bias_drain', G='vtn', S='vss', B='vss'), *at(12, 2), None, W=3, L=1, nf=1)
     # vcas and vcd
     c.add('nfet_01v8', 'M17', dict(D='vcas', G='vcas', S='steer', B='vss'), *at(4, 1),
-          'steering unit replica, w=8 l=0.5\nat 75 uA scaled to i_b/8', W=MIR['cas_w'], L=0.5, nf=1)
+          'steering unit replica, w=12 l=0.5\nat 75 uA scaled to i_b/8', W=MIR['cas_w'], L=0.5, nf=1)
     # start-up and bias_ok
     c.add('pfet_01v8', 'M19', dict(D='startup', G='vss', S='vdd', B='vdd'), *at(10, 0), 'about 0.3 uA', W=0.42, L=20, nf=1)
     c.add('nfet_01v8', 'M21', dict(D='startup', G='nb1', S='vss', B='vss'), *at(10, 1),
@@ -101,7 +101,7 @@ def bias():
     y = string(c, 'R', 'steer', 'vss', MIR['steer_units'], 0, y, 'steer', l=MIR['steer_l'], start=16,
                note='i_b/8 through this string holds the steering node near 0.5 V')
     y = string(c, 'R', 'vcd', 'vcas', MIR['shift_units'], 0, y, 'cascode_shift', l=MIR['steer_l'], start=70,
-               note='vcd sits i_b/8 x 5 units above vcas, so the\nsteering devices keep about 0.2 V across them')
+               note='vcd sits i_b/8 x 6 units above vcas, so the\nsteering devices keep about 0.2 V across them')
     y = string(c, 'R', 'vdd', 'vocm', 9, 0, y, 'vocm_hi', l=60, start=34, note='vocm = 11/20 vdd, about 6 uA')
     y = string(c, 'R', 'vocm', 'vss', 11, 0, y, 'vocm_lo', l=60, start=43)
     y = string(c, 'R', 'replica_source', 'vss', 6, 0, y, 'replica', start=54,

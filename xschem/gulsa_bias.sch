@@ -151,11 +151,11 @@ C {devices/lab_pin.sym} 5780 490 0 1 {name=l59 lab=ref_bias_drain}
 C {devices/lab_pin.sym} 5740 520 0 0 {name=l60 lab=vtn}
 C {devices/lab_pin.sym} 5780 550 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 5780 520 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 260 0 0 {name=M17 W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1920 260 0 0 {name=M17 W=1.26 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {steering unit replica, w=8 l=0.5
+T {steering unit replica, w=12 l=0.5
 at 75 uA scaled to i_b/8} 2050 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1940 230 0 1 {name=l63 lab=vcas}
 C {devices/lab_pin.sym} 1900 260 0 0 {name=l64 lab=vcas}
@@ -364,120 +364,124 @@ C {devices/lab_pin.sym} 420 1810 0 1 {name=l191 lab=cascode_shift_4}
 C {devices/lab_pin.sym} 400 1780 0 0 {name=l192 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 560 1780 0 0 {name=R74 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 1750 0 1 {name=l193 lab=cascode_shift_4}
-C {devices/lab_pin.sym} 560 1810 0 1 {name=l194 lab=vcas}
+C {devices/lab_pin.sym} 560 1810 0 1 {name=l194 lab=cascode_shift_5}
 C {devices/lab_pin.sym} 540 1780 0 0 {name=l195 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 1780 0 0 {name=R75 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1750 0 1 {name=l196 lab=cascode_shift_5}
+C {devices/lab_pin.sym} 700 1810 0 1 {name=l197 lab=vcas}
+C {devices/lab_pin.sym} 680 1780 0 0 {name=l198 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 2090 0 0 {name=R34 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2060 0 1 {name=l196 lab=vdd}
-C {devices/lab_pin.sym} 0 2120 0 1 {name=l197 lab=vocm_hi_1}
-C {devices/lab_pin.sym} -20 2090 0 0 {name=l198 lab=vss}
+C {devices/lab_pin.sym} 0 2060 0 1 {name=l199 lab=vdd}
+C {devices/lab_pin.sym} 0 2120 0 1 {name=l200 lab=vocm_hi_1}
+C {devices/lab_pin.sym} -20 2090 0 0 {name=l201 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 140 2090 0 0 {name=R35 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2060 0 1 {name=l199 lab=vocm_hi_1}
-C {devices/lab_pin.sym} 140 2120 0 1 {name=l200 lab=vocm_hi_2}
-C {devices/lab_pin.sym} 120 2090 0 0 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 140 2060 0 1 {name=l202 lab=vocm_hi_1}
+C {devices/lab_pin.sym} 140 2120 0 1 {name=l203 lab=vocm_hi_2}
+C {devices/lab_pin.sym} 120 2090 0 0 {name=l204 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 280 2090 0 0 {name=R36 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2060 0 1 {name=l202 lab=vocm_hi_2}
-C {devices/lab_pin.sym} 280 2120 0 1 {name=l203 lab=vocm_hi_3}
-C {devices/lab_pin.sym} 260 2090 0 0 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 280 2060 0 1 {name=l205 lab=vocm_hi_2}
+C {devices/lab_pin.sym} 280 2120 0 1 {name=l206 lab=vocm_hi_3}
+C {devices/lab_pin.sym} 260 2090 0 0 {name=l207 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 420 2090 0 0 {name=R37 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2060 0 1 {name=l205 lab=vocm_hi_3}
-C {devices/lab_pin.sym} 420 2120 0 1 {name=l206 lab=vocm_hi_4}
-C {devices/lab_pin.sym} 400 2090 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 420 2060 0 1 {name=l208 lab=vocm_hi_3}
+C {devices/lab_pin.sym} 420 2120 0 1 {name=l209 lab=vocm_hi_4}
+C {devices/lab_pin.sym} 400 2090 0 0 {name=l210 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 560 2090 0 0 {name=R38 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2060 0 1 {name=l208 lab=vocm_hi_4}
-C {devices/lab_pin.sym} 560 2120 0 1 {name=l209 lab=vocm_hi_5}
-C {devices/lab_pin.sym} 540 2090 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 560 2060 0 1 {name=l211 lab=vocm_hi_4}
+C {devices/lab_pin.sym} 560 2120 0 1 {name=l212 lab=vocm_hi_5}
+C {devices/lab_pin.sym} 540 2090 0 0 {name=l213 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 2090 0 0 {name=R39 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2060 0 1 {name=l211 lab=vocm_hi_5}
-C {devices/lab_pin.sym} 700 2120 0 1 {name=l212 lab=vocm_hi_6}
-C {devices/lab_pin.sym} 680 2090 0 0 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 700 2060 0 1 {name=l214 lab=vocm_hi_5}
+C {devices/lab_pin.sym} 700 2120 0 1 {name=l215 lab=vocm_hi_6}
+C {devices/lab_pin.sym} 680 2090 0 0 {name=l216 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 840 2090 0 0 {name=R40 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 2060 0 1 {name=l214 lab=vocm_hi_6}
-C {devices/lab_pin.sym} 840 2120 0 1 {name=l215 lab=vocm_hi_7}
-C {devices/lab_pin.sym} 820 2090 0 0 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 840 2060 0 1 {name=l217 lab=vocm_hi_6}
+C {devices/lab_pin.sym} 840 2120 0 1 {name=l218 lab=vocm_hi_7}
+C {devices/lab_pin.sym} 820 2090 0 0 {name=l219 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 980 2090 0 0 {name=R41 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 2060 0 1 {name=l217 lab=vocm_hi_7}
-C {devices/lab_pin.sym} 980 2120 0 1 {name=l218 lab=vocm_hi_8}
-C {devices/lab_pin.sym} 960 2090 0 0 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 980 2060 0 1 {name=l220 lab=vocm_hi_7}
+C {devices/lab_pin.sym} 980 2120 0 1 {name=l221 lab=vocm_hi_8}
+C {devices/lab_pin.sym} 960 2090 0 0 {name=l222 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1120 2090 0 0 {name=R42 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 2060 0 1 {name=l220 lab=vocm_hi_8}
-C {devices/lab_pin.sym} 1120 2120 0 1 {name=l221 lab=vocm}
-C {devices/lab_pin.sym} 1100 2090 0 0 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 1120 2060 0 1 {name=l223 lab=vocm_hi_8}
+C {devices/lab_pin.sym} 1120 2120 0 1 {name=l224 lab=vocm}
+C {devices/lab_pin.sym} 1100 2090 0 0 {name=l225 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=R43 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2370 0 1 {name=l223 lab=vocm}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=l224 lab=vocm_lo_1}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l226 lab=vocm}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l227 lab=vocm_lo_1}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l228 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 140 2400 0 0 {name=R44 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2370 0 1 {name=l226 lab=vocm_lo_1}
-C {devices/lab_pin.sym} 140 2430 0 1 {name=l227 lab=vocm_lo_2}
-C {devices/lab_pin.sym} 120 2400 0 0 {name=l228 lab=vss}
+C {devices/lab_pin.sym} 140 2370 0 1 {name=l229 lab=vocm_lo_1}
+C {devices/lab_pin.sym} 140 2430 0 1 {name=l230 lab=vocm_lo_2}
+C {devices/lab_pin.sym} 120 2400 0 0 {name=l231 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 280 2400 0 0 {name=R45 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2370 0 1 {name=l229 lab=vocm_lo_2}
-C {devices/lab_pin.sym} 280 2430 0 1 {name=l230 lab=vocm_lo_3}
-C {devices/lab_pin.sym} 260 2400 0 0 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 280 2370 0 1 {name=l232 lab=vocm_lo_2}
+C {devices/lab_pin.sym} 280 2430 0 1 {name=l233 lab=vocm_lo_3}
+C {devices/lab_pin.sym} 260 2400 0 0 {name=l234 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 420 2400 0 0 {name=R46 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2370 0 1 {name=l232 lab=vocm_lo_3}
-C {devices/lab_pin.sym} 420 2430 0 1 {name=l233 lab=vocm_lo_4}
-C {devices/lab_pin.sym} 400 2400 0 0 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 420 2370 0 1 {name=l235 lab=vocm_lo_3}
+C {devices/lab_pin.sym} 420 2430 0 1 {name=l236 lab=vocm_lo_4}
+C {devices/lab_pin.sym} 400 2400 0 0 {name=l237 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 560 2400 0 0 {name=R47 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2370 0 1 {name=l235 lab=vocm_lo_4}
-C {devices/lab_pin.sym} 560 2430 0 1 {name=l236 lab=vocm_lo_5}
-C {devices/lab_pin.sym} 540 2400 0 0 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 560 2370 0 1 {name=l238 lab=vocm_lo_4}
+C {devices/lab_pin.sym} 560 2430 0 1 {name=l239 lab=vocm_lo_5}
+C {devices/lab_pin.sym} 540 2400 0 0 {name=l240 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 2400 0 0 {name=R48 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2370 0 1 {name=l238 lab=vocm_lo_5}
-C {devices/lab_pin.sym} 700 2430 0 1 {name=l239 lab=vocm_lo_6}
-C {devices/lab_pin.sym} 680 2400 0 0 {name=l240 lab=vss}
+C {devices/lab_pin.sym} 700 2370 0 1 {name=l241 lab=vocm_lo_5}
+C {devices/lab_pin.sym} 700 2430 0 1 {name=l242 lab=vocm_lo_6}
+C {devices/lab_pin.sym} 680 2400 0 0 {name=l243 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 840 2400 0 0 {name=R49 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 2370 0 1 {name=l241 lab=vocm_lo_6}
-C {devices/lab_pin.sym} 840 2430 0 1 {name=l242 lab=vocm_lo_7}
-C {devices/lab_pin.sym} 820 2400 0 0 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 840 2370 0 1 {name=l244 lab=vocm_lo_6}
+C {devices/lab_pin.sym} 840 2430 0 1 {name=l245 lab=vocm_lo_7}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l246 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 980 2400 0 0 {name=R50 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 2370 0 1 {name=l244 lab=vocm_lo_7}
-C {devices/lab_pin.sym} 980 2430 0 1 {name=l245 lab=vocm_lo_8}
-C {devices/lab_pin.sym} 960 2400 0 0 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 980 2370 0 1 {name=l247 lab=vocm_lo_7}
+C {devices/lab_pin.sym} 980 2430 0 1 {name=l248 lab=vocm_lo_8}
+C {devices/lab_pin.sym} 960 2400 0 0 {name=l249 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1120 2400 0 0 {name=R51 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 2370 0 1 {name=l247 lab=vocm_lo_8}
-C {devices/lab_pin.sym} 1120 2430 0 1 {name=l248 lab=vocm_lo_9}
-C {devices/lab_pin.sym} 1100 2400 0 0 {name=l249 lab=vss}
+C {devices/lab_pin.sym} 1120 2370 0 1 {name=l250 lab=vocm_lo_8}
+C {devices/lab_pin.sym} 1120 2430 0 1 {name=l251 lab=vocm_lo_9}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=l252 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1260 2400 0 0 {name=R52 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 2370 0 1 {name=l250 lab=vocm_lo_9}
-C {devices/lab_pin.sym} 1260 2430 0 1 {name=l251 lab=vocm_lo_10}
-C {devices/lab_pin.sym} 1240 2400 0 0 {name=l252 lab=vss}
+C {devices/lab_pin.sym} 1260 2370 0 1 {name=l253 lab=vocm_lo_9}
+C {devices/lab_pin.sym} 1260 2430 0 1 {name=l254 lab=vocm_lo_10}
+C {devices/lab_pin.sym} 1240 2400 0 0 {name=l255 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1400 2400 0 0 {name=R53 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 2370 0 1 {name=l253 lab=vocm_lo_10}
-C {devices/lab_pin.sym} 1400 2430 0 1 {name=l254 lab=vss}
-C {devices/lab_pin.sym} 1380 2400 0 0 {name=l255 lab=vss}
+C {devices/lab_pin.sym} 1400 2370 0 1 {name=l256 lab=vocm_lo_10}
+C {devices/lab_pin.sym} 1400 2430 0 1 {name=l257 lab=vss}
+C {devices/lab_pin.sym} 1380 2400 0 0 {name=l258 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 2710 0 0 {name=R54 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2680 0 1 {name=l256 lab=replica_source}
-C {devices/lab_pin.sym} 0 2740 0 1 {name=l257 lab=replica_1}
-C {devices/lab_pin.sym} -20 2710 0 0 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 0 2680 0 1 {name=l259 lab=replica_source}
+C {devices/lab_pin.sym} 0 2740 0 1 {name=l260 lab=replica_1}
+C {devices/lab_pin.sym} -20 2710 0 0 {name=l261 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 140 2710 0 0 {name=R55 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2680 0 1 {name=l259 lab=replica_1}
-C {devices/lab_pin.sym} 140 2740 0 1 {name=l260 lab=replica_2}
-C {devices/lab_pin.sym} 120 2710 0 0 {name=l261 lab=vss}
+C {devices/lab_pin.sym} 140 2680 0 1 {name=l262 lab=replica_1}
+C {devices/lab_pin.sym} 140 2740 0 1 {name=l263 lab=replica_2}
+C {devices/lab_pin.sym} 120 2710 0 0 {name=l264 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 280 2710 0 0 {name=R56 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2680 0 1 {name=l262 lab=replica_2}
-C {devices/lab_pin.sym} 280 2740 0 1 {name=l263 lab=replica_3}
-C {devices/lab_pin.sym} 260 2710 0 0 {name=l264 lab=vss}
+C {devices/lab_pin.sym} 280 2680 0 1 {name=l265 lab=replica_2}
+C {devices/lab_pin.sym} 280 2740 0 1 {name=l266 lab=replica_3}
+C {devices/lab_pin.sym} 260 2710 0 0 {name=l267 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 420 2710 0 0 {name=R57 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2680 0 1 {name=l265 lab=replica_3}
-C {devices/lab_pin.sym} 420 2740 0 1 {name=l266 lab=replica_4}
-C {devices/lab_pin.sym} 400 2710 0 0 {name=l267 lab=vss}
+C {devices/lab_pin.sym} 420 2680 0 1 {name=l268 lab=replica_3}
+C {devices/lab_pin.sym} 420 2740 0 1 {name=l269 lab=replica_4}
+C {devices/lab_pin.sym} 400 2710 0 0 {name=l270 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 560 2710 0 0 {name=R58 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2680 0 1 {name=l268 lab=replica_4}
-C {devices/lab_pin.sym} 560 2740 0 1 {name=l269 lab=replica_5}
-C {devices/lab_pin.sym} 540 2710 0 0 {name=l270 lab=vss}
+C {devices/lab_pin.sym} 560 2680 0 1 {name=l271 lab=replica_4}
+C {devices/lab_pin.sym} 560 2740 0 1 {name=l272 lab=replica_5}
+C {devices/lab_pin.sym} 540 2710 0 0 {name=l273 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 2710 0 0 {name=R59 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2680 0 1 {name=l271 lab=replica_5}
-C {devices/lab_pin.sym} 700 2740 0 1 {name=l272 lab=vss}
-C {devices/lab_pin.sym} 680 2710 0 0 {name=l273 lab=vss}
+C {devices/lab_pin.sym} 700 2680 0 1 {name=l274 lab=replica_5}
+C {devices/lab_pin.sym} 700 2740 0 1 {name=l275 lab=vss}
+C {devices/lab_pin.sym} 680 2710 0 0 {name=l276 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 3020 0 0 {name=RZ1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2990 0 1 {name=l274 lab=vgpb}
-C {devices/lab_pin.sym} 0 3050 0 1 {name=l275 lab=zero_1}
-C {devices/lab_pin.sym} -20 3020 0 0 {name=l276 lab=vss}
+C {devices/lab_pin.sym} 0 2990 0 1 {name=l277 lab=vgpb}
+C {devices/lab_pin.sym} 0 3050 0 1 {name=l278 lab=zero_1}
+C {devices/lab_pin.sym} -20 3020 0 0 {name=l279 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 140 3020 0 0 {name=RZ2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2990 0 1 {name=l277 lab=zero_1}
-C {devices/lab_pin.sym} 140 3050 0 1 {name=l278 lab=zero}
-C {devices/lab_pin.sym} 120 3020 0 0 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 140 2990 0 1 {name=l280 lab=zero_1}
+C {devices/lab_pin.sym} 140 3050 0 1 {name=l281 lab=zero}
+C {devices/lab_pin.sym} 120 3020 0 0 {name=l282 lab=vss}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=nb1}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=nb2}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vgpb}
@@ -494,7 +498,7 @@ C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vss}
 T {level shift, i_b/4 x 15 units} -20 1070 0 0 0.25 0.25 {}
 T {i_b/8 through this string holds the steering node near 0.5 V} -20 1380 0 0 0.25 0.25 {}
-T {vcd sits i_b/8 x 5 units above vcas, so the
+T {vcd sits i_b/8 x 6 units above vcas, so the
 steering devices keep about 0.2 V across them} -20 1690 0 0 0.25 0.25 {}
 T {vocm = 11/20 vdd, about 6 uA} -20 2000 0 0 0.25 0.25 {}
 T {4 x rb in units, for the bias_ok replica} -20 2620 0 0 0.25 0.25 {}

@@ -14,12 +14,12 @@ foreach side {p n} {
     nfet MT$side nfet_01v8 "src$side vtn vss vss" 384 1 128 "3 um fingers as the replica, L 1 for flicker"
 
     sch_row "steering, side $side"
-    nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 8 0.5 1 "always-on unit, 75 uA, 4 um2 for 1.7 mV sigma"
-    nfet MCA$side nfet_01v8 "out$side vcl la$side vss" 12 0.5 1 "load cascode, L 0.5 for the load and dump split"
+    nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 12 0.5 1 "always-on unit, 75 uA, 6 um2 for matching, W for headroom at ff"
+    nfet MCA$side nfet_01v8 "out$side vcl la$side vss" 10 0.5 1 "load cascode, L 0.5 for the load and dump split"
     foreach bit {0 1 2 3} {
         set weight [expr {1 << $bit}]
-        set w [expr {8 * $weight}]
-        set wc [expr {12 * $weight}]
+        set w [expr {12 * $weight}]
+        set wc [expr {10 * $weight}]
         nfet ML$bit$side nfet_01v8 "l$bit$side gl$bit sn$side vss" $w 0.5 $weight "load, weight $weight"
         nfet MCL$bit$side nfet_01v8 "out$side gc$bit l$bit$side vss" $wc 0.5 $weight "load cascode, off with its segment"
         nfet MD$bit$side nfet_01v8 "d$bit$side gd$bit sn$side vss" $w 0.5 $weight "dump, weight $weight"

@@ -22,11 +22,15 @@ cok bias_ok 0 2f
 
 .control
 set num_threads=1
-noise v(outp,outn) vdiff lin 1 10meg 10meg
+noise v(outp,outn) vdiff lin 1 10meg 10meg 1
 setplot noise1
 let nv = inoise_spectrum*1e9
 let outnv = onoise_spectrum*1e9
 echo "noise_nv = $&nv"
 echo "output_noise_nv = $&outnv"
+
+* every generator, for the breakdown by device group
+set filetype=ascii
+write noise_generators.raw all
 .endc
 .end

@@ -299,5 +299,94 @@ test gain_error-2.6 {a start for each code} -body {
     measure gain_error.tcl $missing 1e7 2 {*}[lrange $windows 0 3]
 } -returnCodes error -match glob -result {*usage*}
 
+# noise groups
+
+# an ASCII raw file of one noise point; generators are {name density}, and each device
+# total is written too, as ngspice does, so the script must count only the generators
+proc noise_raw {name gain generators {garble {}}} {
+    global scratch
+    set totals {}
+    foreach {generator value} $generators {
+        if {[regexp {^(.*)[._](id|1overf|thermal)$} $generator -> device]} {
+            if {![dict exists $totals $device]} {
+                dict set totals $device 0.0
+            }
+            dict set totals $device [expr {[dict get $totals $device] + $value ** 2}]
+        }
+    }
+    set output 0.0
+    set rows {}
+    foreach {generator value} $generators {
+        lappend rows $generator $value
+        set output [expr {$output + $value ** 2}]
+    }
+    dict for {device power} $totals {
+        lappend rows $device [expr {sqrt($power)}]
+    }
+    set output [expr {sqrt($output)}]
+    set rows [linsert $rows 0 inoise_spectrum [expr {$output / $gain}] onoise_spectrum $output]
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts $channel "Title: noise\nPlotname: Noise Spectral Density Curves\nFlags: real"
+    puts $channel "No. Variables: [expr {[llength $rows] / 2 + 1}]\nNo. Points: 1\nVariables:"
+    puts $channel "\t0\tfrequency\tfrequency"
+    set index 0
+    foreach {row value} $rows {
+        puts $channel "\t[incr index]\t$row\tvoltage-density"
+    }
+    puts $channel "Values:\n 0\t1.0e+07"
+    foreach {row value} $rows {
+        if {$row eq $garble} {
+            puts $channel "\tnan"
+        } else {
+            puts $channel "\t[format %.12e $value]"
+        }
+    }
+    close $channel
+    return $path
+}
+
+set generators {
+    onoise_rsp_thermal 3e-9 onoise_rsn_thermal 4e-9
+    onoise.m.xdut.xopen.xcore.xmip.msky130_fd_pr__nfet_01v8.id 12e-9
+    onoise.m.xdut.xopen.xcore.xmip.msky130_fd_pr__nfet_01v8.1overf 5e-9
+    onoise.m.xdut.xopen.xcore.xmpcp.msky130_fd_pr__pfet_01v8_lvt.id 1e-9
+    onoise.m.xdut.xopen.xcore.xmpp.msky130_fd_pr__pfet_01v8.id 20e-9
+    onoise_r.xdut.xopen.xcore.xrd0.x0.rbody_thermal 8e-9
+    onoise_r.xdut.xopen.xcore.xrd1.x0.rbody_thermal 6e-9
+    onoise.m.xdrive.xgain3.x0.msky130_fd_pr__nfet_01v8.id 2e-9
+}
+
+test noise_groups-1.1 {each group referred to the input, totals not counted twice} -body {
+    rounded [measure noise_groups.tcl [noise_raw noise.raw 10 $generators]] %.3f {noise_source_nv noise_pair_nv noise_load_nv noise_load_cascode_nv noise_rdeg_nv noise_other_nv noise_tail_nv}
+} -result {0.500 1.300 2.000 0.100 1.000 0.200 0.000}
+
+test noise_groups-1.2 {a gain of 20 halves every group} -body {
+    rounded [measure noise_groups.tcl [noise_raw noise.raw 20 $generators]] %.3f {noise_source_nv noise_pair_nv noise_load_nv}
+} -result {0.250 0.650 1.000}
+
+test noise_groups-2.1 {missing file} -body {
+    measure noise_groups.tcl $missing
+} -returnCodes error -match glob -result {*cannot read*}
+
+test noise_groups-2.2 {garbled value} -body {
+    measure noise_groups.tcl [noise_raw noise.raw 10 $generators onoise_rsn_thermal]
+} -returnCodes error -match glob -result {*'nan' of onoise_rsn_thermal is not a number*}
+
+test noise_groups-2.3 {generators that miss the output noise} -body {
+    set path [noise_raw noise.raw 10 $generators]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {\t2\.000000000000e-09} $text "\t2.000000000000e-08"]
+    close $channel
+    measure noise_groups.tcl $path
+} -returnCodes error -match glob -result {*add up to*}
+
+test noise_groups-2.4 {a transient file is no noise point} -body {
+    measure noise_groups.tcl [transient tone.txt 1e7 1e-10 20 0 {{0.0 {1 0.1 0}}}]
+} -returnCodes error -match glob -result {*not a one-point ASCII raw file*}
+
 file delete -force $scratch
 cleanupTests

@@ -4,7 +4,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 from cellgen import Cell
 
 COL, ROW = 480, 260
-MIR = dict(model='pfet_01v8', w=32, l=1, nf=4, det=2.25 / 8, cc_mf=6, ota_tail=2, in_w=10, in_l=2, ld_w=2, ld_l=4, rz=2, cas_w=1.26, steer_l=33, steer_units=11, shift_units=6)
+MIR = dict(model='pfet_01v8', w=32, l=1, nf=4, det=2.25 / 8, cc_mf=6, ota_tail=2, in_w=10, in_l=2, ld_w=2, ld_l=4, rz=2, cas_w=1.26, steer_l=33, steer_units=6, shift_units=3)
 
 
 def at(col, row):
@@ -53,7 +53,7 @@ def bias():
     c.add(mirror, 'M1', dict(D='nb1', G='vgpb', S='vdd', B='vdd'), *at(0, 0),
           'i_b into mb1, high threshold keeps vgpb\nwithin the ota output range at ff', **unit)
     c.add(mirror, 'M2', dict(D='nb2', G='vgpb', S='vdd', B='vdd'), *at(1, 0), 'i_b into mb2', **unit)
-    c.add(mirror, 'M3', dict(D='vtn', G='vgpb', S='vdd', B='vdd'), *at(2, 0), '9/8 i_b into the tail reference', **p(9 / 8, 4))
+    c.add(mirror, 'M3', dict(D='vtn', G='vgpb', S='vdd', B='vdd'), *at(2, 0), '9/8 i_b into the tail reference, which also\ntakes the i_b/8 of the steering string, so the\ntails run 11 % above 24 i_b for THD', **p(9 / 8, 4))
     c.add(mirror, 'M4', dict(D='cas_gate', G='vgpb', S='vdd', B='vdd'), *at(3, 0), 'i_b/4', **p(1 / 4))
     c.add(mirror, 'M5', dict(D='vcd', G='vgpb', S='vdd', B='vdd'), *at(4, 0), 'i_b/8 through the shift string\ninto the vcas diode', **p(1 / 8))
     c.add(mirror, 'M7', dict(D='ib_cm', G='vgpb', S='vdd', B='vdd'), *at(6, 0), '10 uA out', **p(1 / 5))
@@ -64,19 +64,19 @@ def bias():
           'dominant pole of the bias loop, 7.6 pF', W=25, L=25, MF=MIR['cc_mf'])
     # tail reference
     c.add('nfet_01v8', 'M10', dict(D='vtn', G='cas_gate', S='tail_drain', B='tail_drain'), *at(2, 1),
-          'input device replica (mb1 density,\nbody at source), puts tail_drain\nat cas_gate - vgs_in', W=11.25, L=0.5, nf=1)
+          'input device replica (input pair density,\nbody at source), puts tail_drain\nat cas_gate - vgs_in', W=10.125, L=0.6, nf=1)
     c.add('nfet_01v8', 'M11', dict(D='tail_drain', G='vtn', S='vss', B='vss'), *at(2, 3),
-          'tail reference, 3 um fingers as the tails,\n9/192 of a tail at 9/8 i_b, drain near 0.23 V', W=18, L=1, nf=6)
+          'tail reference, 3 um fingers as the tails,\n9/192 of a tail at 5/4 i_b, drain near 0.23 V', W=27, L=1.5, nf=9)
     c.add('nfet_01v8', 'M12', dict(D='cas_diode', G='cas_diode', S='vss', B='vss'), *at(3, 3),
-          'mb1 at a quarter, so cas_gate is\nvgs_in + i_b r and tail_drain\nfollows 1 V - vgs_in', W=2.5, L=0.5, nf=1)
+          'mb1 at a quarter, so cas_gate is\nvgs_in + i_b r and tail_drain\nfollows 1 V - vgs_in', W=3, L=0.6, nf=1)
     # ota bias outputs
     c.add('nfet_01v8', 'M13', dict(D='ib_ota', G='cas_gate', S='ota_bias_drain', B='vss'), *at(11, 1),
           'cascode, keeps the drain\nof M14 near tail_drain', W=1.2, L=0.3, nf=1)
     c.add('nfet_01v8', 'M14', dict(D='ota_bias_drain', G='vtn', S='vss', B='vss'), *at(11, 2),
-          '10 uA, the narrow-width\neffect included', W=3, L=1, nf=1)
+          '10 uA, the narrow-width\neffect included', W=4.5, L=1.5, nf=1)
     c.add('nfet_01v8', 'M15', dict(D='ib_ota_ref', G='cas_gate', S='ref_bias_drain', B='vss'), *at(12, 1),
           None, W=1.2, L=0.3, nf=1)
-    c.add('nfet_01v8', 'M16', dict(D='ref_bias_drain', G='vtn', S='vss', B='vss'), *at(12, 2), None, W=3, L=1, nf=1)
+    c.add('nfet_01v8', 'M16', dict(D='ref_bias_drain', G='vtn', S='vss', B='vss'), *at(12, 2), None, W=4.5, L=1.5, nf=1)
     # vcas and vcd
     c.add('nfet_01v8', 'M17', dict(D='vcas', G='vcas', S='steer', B='vss'), *at(4, 1),
           'steering unit replica, w=12 l=0.5\nat 75 uA scaled to i_b/8', W=MIR['cas_w'], L=0.5, nf=1)
@@ -87,7 +87,7 @@ def bias():
     c.add('nfet_01v8', 'M23', dict(D='sense', G='startup', S='vss', B='vss'), *at(9, 1),
           'holds sense low at zero current', W=0.42, L=0.5, nf=1)
     c.add('nfet_01v8', 'M20', dict(D='sense', G='nb1', S='replica_source', B='replica_source'), *at(8, 1),
-          'one finger of mb2 with rb x 4, below\nthe final i_b it sinks more than M9 gives', W=10, L=0.5, nf=1)
+          'one finger of mb2 with rb x 4, below\nthe final i_b it sinks more than M9 gives', W=12, L=0.6, nf=1)
     c.add('pfet_01v8_lvt', 'M24', dict(D='ok_n', G='sense', S='vdd', B='vdd'), *at(9, 2),
           'lvt, so that ok_n follows vdd early in\nthe ramp and bias_ok stays low', W=0.84, L=0.35, nf=1)
     c.add('nfet_01v8', 'M25', dict(D='ok_n', G='sense', S='vss', B='vss'), *at(9, 3), None, W=0.42, L=0.15, nf=1)
@@ -98,10 +98,10 @@ def bias():
     # resistor strings
     y = 4 * ROW + 120
     y = string(c, 'R', 'cas_gate', 'cas_diode', 15, 0, y, 'shift', note='level shift, i_b/4 x 15 units')
-    y = string(c, 'R', 'steer', 'vss', MIR['steer_units'], 0, y, 'steer', l=MIR['steer_l'], start=16,
-               note='i_b/8 through this string holds the steering node near 0.5 V')
+    y = string(c, 'R', 'steer', 'tail_drain', MIR['steer_units'], 0, y, 'steer', l=MIR['steer_l'], start=16,
+               note='i_b/8 through this string holds the steering node about 0.27 V\nabove the pair sources, whatever their vgs')
     y = string(c, 'R', 'vcd', 'vcas', MIR['shift_units'], 0, y, 'cascode_shift', l=MIR['steer_l'], start=70,
-               note='vcd sits i_b/8 x 6 units above vcas, so the\nsteering devices keep about 0.2 V across them')
+               note='vcd sits i_b/8 x 3 units above vcas, so the\nsteering devices keep about 0.2 V across them')
     y = string(c, 'R', 'vdd', 'vocm', 9, 0, y, 'vocm_hi', l=60, start=34, note='vocm = 11/20 vdd, about 6 uA')
     y = string(c, 'R', 'vocm', 'vss', 11, 0, y, 'vocm_lo', l=60, start=43)
     y = string(c, 'R', 'replica_source', 'vss', 6, 0, y, 'replica', start=54,

@@ -27,7 +27,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M3 W=36 L=1 nf=4 mult=1 model=pfe
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {9/8 i_b into the tail reference} 1090 -10 0 0 0.2 0.2 {}
+T {9/8 i_b into the tail reference, which also
+takes the i_b/8 of the steering string, so the
+tails run 11 % above 24 i_b for THD} 1090 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l9 lab=vtn}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l10 lab=vgpb}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l11 lab=vdd}
@@ -83,28 +85,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 0 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=
 T {dominant pole of the bias loop, 7.6 pF} 4450 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4320 -30 0 1 {name=l33 lab=zero}
 C {devices/lab_pin.sym} 4320 30 0 1 {name=l34 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 960 260 0 0 {name=M10 W=11.25 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 260 0 0 {name=M10 W=10.125 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {input device replica (mb1 density,
+T {input device replica (input pair density,
 body at source), puts tail_drain
 at cas_gate - vgs_in} 1090 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l35 lab=vtn}
 C {devices/lab_pin.sym} 940 260 0 0 {name=l36 lab=cas_gate}
 C {devices/lab_pin.sym} 980 290 0 1 {name=l37 lab=tail_drain}
 C {devices/lab_pin.sym} 980 260 0 1 {name=l38 lab=tail_drain}
-C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=M11 W=18 L=1 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=M11 W=27 L=1.5 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {tail reference, 3 um fingers as the tails,
-9/192 of a tail at 9/8 i_b, drain near 0.23 V} 1090 770 0 0 0.2 0.2 {}
+9/192 of a tail at 5/4 i_b, drain near 0.23 V} 1090 770 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 750 0 1 {name=l39 lab=tail_drain}
 C {devices/lab_pin.sym} 940 780 0 0 {name=l40 lab=vtn}
 C {devices/lab_pin.sym} 980 810 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 980 780 0 1 {name=l42 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 780 0 0 {name=M12 W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1440 780 0 0 {name=M12 W=3 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,7 +127,7 @@ C {devices/lab_pin.sym} 5300 230 0 1 {name=l47 lab=ib_ota}
 C {devices/lab_pin.sym} 5260 260 0 0 {name=l48 lab=cas_gate}
 C {devices/lab_pin.sym} 5300 290 0 1 {name=l49 lab=ota_bias_drain}
 C {devices/lab_pin.sym} 5300 260 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5280 520 0 0 {name=M14 W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5280 520 0 0 {name=M14 W=4.5 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -143,7 +145,7 @@ C {devices/lab_pin.sym} 5780 230 0 1 {name=l55 lab=ib_ota_ref}
 C {devices/lab_pin.sym} 5740 260 0 0 {name=l56 lab=cas_gate}
 C {devices/lab_pin.sym} 5780 290 0 1 {name=l57 lab=ref_bias_drain}
 C {devices/lab_pin.sym} 5780 260 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5760 520 0 0 {name=M16 W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5760 520 0 0 {name=M16 W=4.5 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -188,7 +190,7 @@ C {devices/lab_pin.sym} 4340 230 0 1 {name=l75 lab=sense}
 C {devices/lab_pin.sym} 4300 260 0 0 {name=l76 lab=startup}
 C {devices/lab_pin.sym} 4340 290 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 4340 260 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 260 0 0 {name=M20 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3840 260 0 0 {name=M20 W=12 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -324,164 +326,132 @@ C {devices/lab_pin.sym} 560 1500 0 1 {name=l161 lab=steer_5}
 C {devices/lab_pin.sym} 540 1470 0 0 {name=l162 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 1470 0 0 {name=R21 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1440 0 1 {name=l163 lab=steer_5}
-C {devices/lab_pin.sym} 700 1500 0 1 {name=l164 lab=steer_6}
+C {devices/lab_pin.sym} 700 1500 0 1 {name=l164 lab=tail_drain}
 C {devices/lab_pin.sym} 680 1470 0 0 {name=l165 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 1470 0 0 {name=R22 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 1440 0 1 {name=l166 lab=steer_6}
-C {devices/lab_pin.sym} 840 1500 0 1 {name=l167 lab=steer_7}
-C {devices/lab_pin.sym} 820 1470 0 0 {name=l168 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 1470 0 0 {name=R23 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 1440 0 1 {name=l169 lab=steer_7}
-C {devices/lab_pin.sym} 980 1500 0 1 {name=l170 lab=steer_8}
-C {devices/lab_pin.sym} 960 1470 0 0 {name=l171 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1120 1470 0 0 {name=R24 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 1440 0 1 {name=l172 lab=steer_8}
-C {devices/lab_pin.sym} 1120 1500 0 1 {name=l173 lab=steer_9}
-C {devices/lab_pin.sym} 1100 1470 0 0 {name=l174 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1260 1470 0 0 {name=R25 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 1440 0 1 {name=l175 lab=steer_9}
-C {devices/lab_pin.sym} 1260 1500 0 1 {name=l176 lab=steer_10}
-C {devices/lab_pin.sym} 1240 1470 0 0 {name=l177 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 1470 0 0 {name=R26 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1440 0 1 {name=l178 lab=steer_10}
-C {devices/lab_pin.sym} 1400 1500 0 1 {name=l179 lab=vss}
-C {devices/lab_pin.sym} 1380 1470 0 0 {name=l180 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 1780 0 0 {name=R70 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1750 0 1 {name=l181 lab=vcd}
-C {devices/lab_pin.sym} 0 1810 0 1 {name=l182 lab=cascode_shift_1}
-C {devices/lab_pin.sym} -20 1780 0 0 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 0 1750 0 1 {name=l166 lab=vcd}
+C {devices/lab_pin.sym} 0 1810 0 1 {name=l167 lab=cascode_shift_1}
+C {devices/lab_pin.sym} -20 1780 0 0 {name=l168 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 140 1780 0 0 {name=R71 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 1750 0 1 {name=l184 lab=cascode_shift_1}
-C {devices/lab_pin.sym} 140 1810 0 1 {name=l185 lab=cascode_shift_2}
-C {devices/lab_pin.sym} 120 1780 0 0 {name=l186 lab=vss}
+C {devices/lab_pin.sym} 140 1750 0 1 {name=l169 lab=cascode_shift_1}
+C {devices/lab_pin.sym} 140 1810 0 1 {name=l170 lab=cascode_shift_2}
+C {devices/lab_pin.sym} 120 1780 0 0 {name=l171 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 280 1780 0 0 {name=R72 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 1750 0 1 {name=l187 lab=cascode_shift_2}
-C {devices/lab_pin.sym} 280 1810 0 1 {name=l188 lab=cascode_shift_3}
-C {devices/lab_pin.sym} 260 1780 0 0 {name=l189 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 1780 0 0 {name=R73 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 1750 0 1 {name=l190 lab=cascode_shift_3}
-C {devices/lab_pin.sym} 420 1810 0 1 {name=l191 lab=cascode_shift_4}
-C {devices/lab_pin.sym} 400 1780 0 0 {name=l192 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 1780 0 0 {name=R74 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 1750 0 1 {name=l193 lab=cascode_shift_4}
-C {devices/lab_pin.sym} 560 1810 0 1 {name=l194 lab=cascode_shift_5}
-C {devices/lab_pin.sym} 540 1780 0 0 {name=l195 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 1780 0 0 {name=R75 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 1750 0 1 {name=l196 lab=cascode_shift_5}
-C {devices/lab_pin.sym} 700 1810 0 1 {name=l197 lab=vcas}
-C {devices/lab_pin.sym} 680 1780 0 0 {name=l198 lab=vss}
+C {devices/lab_pin.sym} 280 1750 0 1 {name=l172 lab=cascode_shift_2}
+C {devices/lab_pin.sym} 280 1810 0 1 {name=l173 lab=vcas}
+C {devices/lab_pin.sym} 260 1780 0 0 {name=l174 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 2090 0 0 {name=R34 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2060 0 1 {name=l199 lab=vdd}
-C {devices/lab_pin.sym} 0 2120 0 1 {name=l200 lab=vocm_hi_1}
-C {devices/lab_pin.sym} -20 2090 0 0 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 0 2060 0 1 {name=l175 lab=vdd}
+C {devices/lab_pin.sym} 0 2120 0 1 {name=l176 lab=vocm_hi_1}
+C {devices/lab_pin.sym} -20 2090 0 0 {name=l177 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 140 2090 0 0 {name=R35 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2060 0 1 {name=l202 lab=vocm_hi_1}
-C {devices/lab_pin.sym} 140 2120 0 1 {name=l203 lab=vocm_hi_2}
-C {devices/lab_pin.sym} 120 2090 0 0 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 140 2060 0 1 {name=l178 lab=vocm_hi_1}
+C {devices/lab_pin.sym} 140 2120 0 1 {name=l179 lab=vocm_hi_2}
+C {devices/lab_pin.sym} 120 2090 0 0 {name=l180 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 280 2090 0 0 {name=R36 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2060 0 1 {name=l205 lab=vocm_hi_2}
-C {devices/lab_pin.sym} 280 2120 0 1 {name=l206 lab=vocm_hi_3}
-C {devices/lab_pin.sym} 260 2090 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 280 2060 0 1 {name=l181 lab=vocm_hi_2}
+C {devices/lab_pin.sym} 280 2120 0 1 {name=l182 lab=vocm_hi_3}
+C {devices/lab_pin.sym} 260 2090 0 0 {name=l183 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 420 2090 0 0 {name=R37 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2060 0 1 {name=l208 lab=vocm_hi_3}
-C {devices/lab_pin.sym} 420 2120 0 1 {name=l209 lab=vocm_hi_4}
-C {devices/lab_pin.sym} 400 2090 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 420 2060 0 1 {name=l184 lab=vocm_hi_3}
+C {devices/lab_pin.sym} 420 2120 0 1 {name=l185 lab=vocm_hi_4}
+C {devices/lab_pin.sym} 400 2090 0 0 {name=l186 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 560 2090 0 0 {name=R38 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2060 0 1 {name=l211 lab=vocm_hi_4}
-C {devices/lab_pin.sym} 560 2120 0 1 {name=l212 lab=vocm_hi_5}
-C {devices/lab_pin.sym} 540 2090 0 0 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 560 2060 0 1 {name=l187 lab=vocm_hi_4}
+C {devices/lab_pin.sym} 560 2120 0 1 {name=l188 lab=vocm_hi_5}
+C {devices/lab_pin.sym} 540 2090 0 0 {name=l189 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 2090 0 0 {name=R39 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2060 0 1 {name=l214 lab=vocm_hi_5}
-C {devices/lab_pin.sym} 700 2120 0 1 {name=l215 lab=vocm_hi_6}
-C {devices/lab_pin.sym} 680 2090 0 0 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 700 2060 0 1 {name=l190 lab=vocm_hi_5}
+C {devices/lab_pin.sym} 700 2120 0 1 {name=l191 lab=vocm_hi_6}
+C {devices/lab_pin.sym} 680 2090 0 0 {name=l192 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 840 2090 0 0 {name=R40 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 2060 0 1 {name=l217 lab=vocm_hi_6}
-C {devices/lab_pin.sym} 840 2120 0 1 {name=l218 lab=vocm_hi_7}
-C {devices/lab_pin.sym} 820 2090 0 0 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 840 2060 0 1 {name=l193 lab=vocm_hi_6}
+C {devices/lab_pin.sym} 840 2120 0 1 {name=l194 lab=vocm_hi_7}
+C {devices/lab_pin.sym} 820 2090 0 0 {name=l195 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 980 2090 0 0 {name=R41 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 2060 0 1 {name=l220 lab=vocm_hi_7}
-C {devices/lab_pin.sym} 980 2120 0 1 {name=l221 lab=vocm_hi_8}
-C {devices/lab_pin.sym} 960 2090 0 0 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 980 2060 0 1 {name=l196 lab=vocm_hi_7}
+C {devices/lab_pin.sym} 980 2120 0 1 {name=l197 lab=vocm_hi_8}
+C {devices/lab_pin.sym} 960 2090 0 0 {name=l198 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1120 2090 0 0 {name=R42 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 2060 0 1 {name=l223 lab=vocm_hi_8}
-C {devices/lab_pin.sym} 1120 2120 0 1 {name=l224 lab=vocm}
-C {devices/lab_pin.sym} 1100 2090 0 0 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 1120 2060 0 1 {name=l199 lab=vocm_hi_8}
+C {devices/lab_pin.sym} 1120 2120 0 1 {name=l200 lab=vocm}
+C {devices/lab_pin.sym} 1100 2090 0 0 {name=l201 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=R43 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2370 0 1 {name=l226 lab=vocm}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=l227 lab=vocm_lo_1}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l228 lab=vss}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l202 lab=vocm}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l203 lab=vocm_lo_1}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l204 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 140 2400 0 0 {name=R44 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2370 0 1 {name=l229 lab=vocm_lo_1}
-C {devices/lab_pin.sym} 140 2430 0 1 {name=l230 lab=vocm_lo_2}
-C {devices/lab_pin.sym} 120 2400 0 0 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 140 2370 0 1 {name=l205 lab=vocm_lo_1}
+C {devices/lab_pin.sym} 140 2430 0 1 {name=l206 lab=vocm_lo_2}
+C {devices/lab_pin.sym} 120 2400 0 0 {name=l207 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 280 2400 0 0 {name=R45 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2370 0 1 {name=l232 lab=vocm_lo_2}
-C {devices/lab_pin.sym} 280 2430 0 1 {name=l233 lab=vocm_lo_3}
-C {devices/lab_pin.sym} 260 2400 0 0 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 280 2370 0 1 {name=l208 lab=vocm_lo_2}
+C {devices/lab_pin.sym} 280 2430 0 1 {name=l209 lab=vocm_lo_3}
+C {devices/lab_pin.sym} 260 2400 0 0 {name=l210 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 420 2400 0 0 {name=R46 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2370 0 1 {name=l235 lab=vocm_lo_3}
-C {devices/lab_pin.sym} 420 2430 0 1 {name=l236 lab=vocm_lo_4}
-C {devices/lab_pin.sym} 400 2400 0 0 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 420 2370 0 1 {name=l211 lab=vocm_lo_3}
+C {devices/lab_pin.sym} 420 2430 0 1 {name=l212 lab=vocm_lo_4}
+C {devices/lab_pin.sym} 400 2400 0 0 {name=l213 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 560 2400 0 0 {name=R47 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2370 0 1 {name=l238 lab=vocm_lo_4}
-C {devices/lab_pin.sym} 560 2430 0 1 {name=l239 lab=vocm_lo_5}
-C {devices/lab_pin.sym} 540 2400 0 0 {name=l240 lab=vss}
+C {devices/lab_pin.sym} 560 2370 0 1 {name=l214 lab=vocm_lo_4}
+C {devices/lab_pin.sym} 560 2430 0 1 {name=l215 lab=vocm_lo_5}
+C {devices/lab_pin.sym} 540 2400 0 0 {name=l216 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 2400 0 0 {name=R48 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2370 0 1 {name=l241 lab=vocm_lo_5}
-C {devices/lab_pin.sym} 700 2430 0 1 {name=l242 lab=vocm_lo_6}
-C {devices/lab_pin.sym} 680 2400 0 0 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 700 2370 0 1 {name=l217 lab=vocm_lo_5}
+C {devices/lab_pin.sym} 700 2430 0 1 {name=l218 lab=vocm_lo_6}
+C {devices/lab_pin.sym} 680 2400 0 0 {name=l219 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 840 2400 0 0 {name=R49 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 2370 0 1 {name=l244 lab=vocm_lo_6}
-C {devices/lab_pin.sym} 840 2430 0 1 {name=l245 lab=vocm_lo_7}
-C {devices/lab_pin.sym} 820 2400 0 0 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 840 2370 0 1 {name=l220 lab=vocm_lo_6}
+C {devices/lab_pin.sym} 840 2430 0 1 {name=l221 lab=vocm_lo_7}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l222 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 980 2400 0 0 {name=R50 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 2370 0 1 {name=l247 lab=vocm_lo_7}
-C {devices/lab_pin.sym} 980 2430 0 1 {name=l248 lab=vocm_lo_8}
-C {devices/lab_pin.sym} 960 2400 0 0 {name=l249 lab=vss}
+C {devices/lab_pin.sym} 980 2370 0 1 {name=l223 lab=vocm_lo_7}
+C {devices/lab_pin.sym} 980 2430 0 1 {name=l224 lab=vocm_lo_8}
+C {devices/lab_pin.sym} 960 2400 0 0 {name=l225 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1120 2400 0 0 {name=R51 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 2370 0 1 {name=l250 lab=vocm_lo_8}
-C {devices/lab_pin.sym} 1120 2430 0 1 {name=l251 lab=vocm_lo_9}
-C {devices/lab_pin.sym} 1100 2400 0 0 {name=l252 lab=vss}
+C {devices/lab_pin.sym} 1120 2370 0 1 {name=l226 lab=vocm_lo_8}
+C {devices/lab_pin.sym} 1120 2430 0 1 {name=l227 lab=vocm_lo_9}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=l228 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1260 2400 0 0 {name=R52 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 2370 0 1 {name=l253 lab=vocm_lo_9}
-C {devices/lab_pin.sym} 1260 2430 0 1 {name=l254 lab=vocm_lo_10}
-C {devices/lab_pin.sym} 1240 2400 0 0 {name=l255 lab=vss}
+C {devices/lab_pin.sym} 1260 2370 0 1 {name=l229 lab=vocm_lo_9}
+C {devices/lab_pin.sym} 1260 2430 0 1 {name=l230 lab=vocm_lo_10}
+C {devices/lab_pin.sym} 1240 2400 0 0 {name=l231 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1400 2400 0 0 {name=R53 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 2370 0 1 {name=l256 lab=vocm_lo_10}
-C {devices/lab_pin.sym} 1400 2430 0 1 {name=l257 lab=vss}
-C {devices/lab_pin.sym} 1380 2400 0 0 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 1400 2370 0 1 {name=l232 lab=vocm_lo_10}
+C {devices/lab_pin.sym} 1400 2430 0 1 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 1380 2400 0 0 {name=l234 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 2710 0 0 {name=R54 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2680 0 1 {name=l259 lab=replica_source}
-C {devices/lab_pin.sym} 0 2740 0 1 {name=l260 lab=replica_1}
-C {devices/lab_pin.sym} -20 2710 0 0 {name=l261 lab=vss}
+C {devices/lab_pin.sym} 0 2680 0 1 {name=l235 lab=replica_source}
+C {devices/lab_pin.sym} 0 2740 0 1 {name=l236 lab=replica_1}
+C {devices/lab_pin.sym} -20 2710 0 0 {name=l237 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 140 2710 0 0 {name=R55 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2680 0 1 {name=l262 lab=replica_1}
-C {devices/lab_pin.sym} 140 2740 0 1 {name=l263 lab=replica_2}
-C {devices/lab_pin.sym} 120 2710 0 0 {name=l264 lab=vss}
+C {devices/lab_pin.sym} 140 2680 0 1 {name=l238 lab=replica_1}
+C {devices/lab_pin.sym} 140 2740 0 1 {name=l239 lab=replica_2}
+C {devices/lab_pin.sym} 120 2710 0 0 {name=l240 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 280 2710 0 0 {name=R56 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2680 0 1 {name=l265 lab=replica_2}
-C {devices/lab_pin.sym} 280 2740 0 1 {name=l266 lab=replica_3}
-C {devices/lab_pin.sym} 260 2710 0 0 {name=l267 lab=vss}
+C {devices/lab_pin.sym} 280 2680 0 1 {name=l241 lab=replica_2}
+C {devices/lab_pin.sym} 280 2740 0 1 {name=l242 lab=replica_3}
+C {devices/lab_pin.sym} 260 2710 0 0 {name=l243 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 420 2710 0 0 {name=R57 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2680 0 1 {name=l268 lab=replica_3}
-C {devices/lab_pin.sym} 420 2740 0 1 {name=l269 lab=replica_4}
-C {devices/lab_pin.sym} 400 2710 0 0 {name=l270 lab=vss}
+C {devices/lab_pin.sym} 420 2680 0 1 {name=l244 lab=replica_3}
+C {devices/lab_pin.sym} 420 2740 0 1 {name=l245 lab=replica_4}
+C {devices/lab_pin.sym} 400 2710 0 0 {name=l246 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 560 2710 0 0 {name=R58 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2680 0 1 {name=l271 lab=replica_4}
-C {devices/lab_pin.sym} 560 2740 0 1 {name=l272 lab=replica_5}
-C {devices/lab_pin.sym} 540 2710 0 0 {name=l273 lab=vss}
+C {devices/lab_pin.sym} 560 2680 0 1 {name=l247 lab=replica_4}
+C {devices/lab_pin.sym} 560 2740 0 1 {name=l248 lab=replica_5}
+C {devices/lab_pin.sym} 540 2710 0 0 {name=l249 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 2710 0 0 {name=R59 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2680 0 1 {name=l274 lab=replica_5}
-C {devices/lab_pin.sym} 700 2740 0 1 {name=l275 lab=vss}
-C {devices/lab_pin.sym} 680 2710 0 0 {name=l276 lab=vss}
+C {devices/lab_pin.sym} 700 2680 0 1 {name=l250 lab=replica_5}
+C {devices/lab_pin.sym} 700 2740 0 1 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 680 2710 0 0 {name=l252 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 3020 0 0 {name=RZ1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2990 0 1 {name=l277 lab=vgpb}
-C {devices/lab_pin.sym} 0 3050 0 1 {name=l278 lab=zero_1}
-C {devices/lab_pin.sym} -20 3020 0 0 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 0 2990 0 1 {name=l253 lab=vgpb}
+C {devices/lab_pin.sym} 0 3050 0 1 {name=l254 lab=zero_1}
+C {devices/lab_pin.sym} -20 3020 0 0 {name=l255 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 140 3020 0 0 {name=RZ2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2990 0 1 {name=l280 lab=zero_1}
-C {devices/lab_pin.sym} 140 3050 0 1 {name=l281 lab=zero}
-C {devices/lab_pin.sym} 120 3020 0 0 {name=l282 lab=vss}
+C {devices/lab_pin.sym} 140 2990 0 1 {name=l256 lab=zero_1}
+C {devices/lab_pin.sym} 140 3050 0 1 {name=l257 lab=zero}
+C {devices/lab_pin.sym} 120 3020 0 0 {name=l258 lab=vss}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=nb1}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=nb2}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vgpb}
@@ -497,8 +467,9 @@ C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=ib_ota_ref}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vss}
 T {level shift, i_b/4 x 15 units} -20 1070 0 0 0.25 0.25 {}
-T {i_b/8 through this string holds the steering node near 0.5 V} -20 1380 0 0 0.25 0.25 {}
-T {vcd sits i_b/8 x 6 units above vcas, so the
+T {i_b/8 through this string holds the steering node about 0.27 V
+above the pair sources, whatever their vgs} -20 1380 0 0 0.25 0.25 {}
+T {vcd sits i_b/8 x 3 units above vcas, so the
 steering devices keep about 0.2 V across them} -20 1690 0 0 0.25 0.25 {}
 T {vocm = 11/20 vdd, about 6 uA} -20 2000 0 0 0.25 0.25 {}
 T {4 x rb in units, for the bias_ok replica} -20 2620 0 0 0.25 0.25 {}

@@ -20,7 +20,7 @@ C {devices/iopin.sym} -350 -400 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -350 -380 0 0 {name=p14 lab=vss}
 T {written by gulsa_cmfb.tcl} -600 -500 0 0 0.2 0.2 {}
 T {replica, weight 1} -200 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MRTa W=6 L=1 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MRTa W=9 L=1.5 nf=3 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l16 lab=vtn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l18 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MRCa W=3.75 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MRCa W=3.75 L=0.6 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 1220 230 0 0 {name=l27 lab=rca}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l28 lab=vss}
 T {always on, matches the switches} 1240 240 0 0 0.2 0.2 {}
 T {replica, weight 1} -200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MRT0 W=6 L=1 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MRT0 W=9 L=1.5 nf=3 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l30 lab=vtn}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l32 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MRC0 W=3.75 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MRC0 W=3.75 L=0.6 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 2420 430 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l54 lab=vss}
 T {inverter} 2440 440 0 0 0.2 0.2 {}
 T {replica, weight 2} -200 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MRT1 W=12 L=1 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MRT1 W=18 L=1.5 nf=6 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l56 lab=vtn}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l58 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MRC1 W=7.5 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MRC1 W=7.5 L=0.6 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 2420 630 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l80 lab=vss}
 T {inverter} 2440 640 0 0 0.2 0.2 {}
 T {replica, weight 4} -200 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MRT2 W=24 L=1 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MRT2 W=36 L=1.5 nf=12 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l82 lab=vtn}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l84 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MRC2 W=15.0 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MRC2 W=15.0 L=0.6 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 2420 830 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l106 lab=vss}
 T {inverter} 2440 840 0 0 0.2 0.2 {}
 T {replica, weight 8} -200 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MRT3 W=48 L=1 nf=16 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MRT3 W=72 L=1.5 nf=24 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l108 lab=vtn}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l110 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MRC3 W=30.0 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MRC3 W=30.0 L=0.6 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 400 1230 0 0 {name=l137 lab=icm}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l138 lab=vss}
 T {46 kOhm} 440 1240 0 0 0.2 0.2 {}
 T {cascoded diode, a quarter of one side's load} -200 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPD W=160 L=0.8 nf=8 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPD W=160 L=0.9 nf=8 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -318,7 +318,7 @@ C {devices/lab_pin.sym} 420 1370 0 0 {name=l145 lab=xd}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l146 lab=vdd}
 T {1/4 of a load cascode} 440 1440 0 0 0.2 0.2 {}
 T {load cascode gate} -200 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNV W=6 L=1 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNV W=9 L=1.5 nf=3 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -326,7 +326,7 @@ C {devices/lab_pin.sym} 20 1570 0 0 {name=l147 lab=vcp}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l148 lab=vtn}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l149 lab=vss}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l150 lab=vss}
-T {two tail fingers, 19 uA} 40 1640 0 0 0.2 0.2 {}
+T {three tail fingers, 21 uA} 40 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=MPV W=0.8 L=0.5 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

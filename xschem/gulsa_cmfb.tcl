@@ -10,8 +10,8 @@ sch_text "written by gulsa_cmfb.tcl" -600 -500
 # after a code change and the error amplifier trims only the mismatch
 foreach {group weight bit} {a 1 {} 0 1 b0 1 2 b1 2 4 b2 3 8 b3} {
     sch_row "replica, weight $weight"
-    nfet MRT$group nfet_01v8 "rs$group vtn vss vss" [expr {6 * $weight}] 1 [expr {2 * $weight}] "1/64 of a tail, same 3 um fingers"
-    nfet MRC$group nfet_01v8 "rc$group icm rs$group rs$group" [expr {3.75 * $weight}] 0.5 $weight "input device finger at its density, holds the tail drain"
+    nfet MRT$group nfet_01v8 "rs$group vtn vss vss" [expr {9 * $weight}] 1.5 [expr {3 * $weight}] "1/64 of a tail, same 3 um fingers"
+    nfet MRC$group nfet_01v8 "rc$group icm rs$group rs$group" [expr {3.75 * $weight}] 0.6 $weight "input device finger at its density, holds the tail drain"
     well_diode DW$group "rs$group vdd" [expr {8 + 4 * $weight}] [expr {12 + 3 * $weight}] "own p-well in the deep n-well"
     if {$bit eq ""} {
         nfet MRS$group nfet_01v8 "vgp vdd rc$group vss" 2 0.15 1 "always on, matches the switches"
@@ -28,11 +28,11 @@ sch_device res sky130_fd_pr/res_high_po_1p41.sym "name=RCP L=200 model=res_high_
 sch_device res sky130_fd_pr/res_high_po_1p41.sym "name=RCN L=200 model=res_high_po_1p41 spiceprefix=X mult=1" "inn icm vss" "46 kOhm"
 
 sch_row "cascoded diode, a quarter of one side's load"
-pfet MPD pfet_01v8 "xd vgp vdd vdd" 160 0.8 8 "1/4 of a load source"
+pfet MPD pfet_01v8 "xd vgp vdd vdd" 160 0.9 8 "1/4 of a load source"
 pfet MPDC pfet_01v8_lvt "vgp vcp xd vdd" 80 0.5 8 "1/4 of a load cascode"
 
 sch_row "load cascode gate"
-nfet MNV nfet_01v8 "vcp vtn vss vss" 6 1 2 "two tail fingers, 19 uA"
+nfet MNV nfet_01v8 "vcp vtn vss vss" 9 1.5 3 "three tail fingers, 21 uA"
 pfet MPV pfet_01v8_lvt "vcp vcp vdd vdd" 0.8 0.5 1 "narrow, leaves 0.3 V across the load source"
 
 sch_row "error amplifier, output current into the diode"

@@ -35,7 +35,7 @@ C {devices/iopin.sym} -350 -300 0 0 {name=p28 lab=vdd}
 C {devices/iopin.sym} -350 -280 0 0 {name=p29 lab=vss}
 T {written by gulsa_core.tcl} -600 -500 0 0 0.2 0.2 {}
 T {input pair and tail, side p} -200 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MIp W=240 L=0.5 nf=64 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MIp W=240 L=0.6 nf=64 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,8 +43,8 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l30 lab=snp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l31 lab=inp}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l32 lab=srcp}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l33 lab=srcp}
-T {gm/Id 12 at 1.2 mA, L 0.5 for flicker at 10 MHz} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MTp W=384 L=1 nf=128 model=nfet_01v8 mult=1 spiceprefix=X
+T {L 0.6 for flicker at 10 MHz, W sets the gain with the tail current} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MTp W=576 L=1.5 nf=192 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l34 lab=srcp}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l35 lab=vtn}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l37 lab=vss}
-T {3 um fingers as the replica, L 1 for flicker} 440 240 0 0 0.2 0.2 {}
+T {3 um fingers as the replica, long for flicker} 440 240 0 0 0.2 0.2 {}
 T {steering, side p} -200 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSAp W=12 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l39 lab=vcas}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l40 lab=snp}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l41 lab=vss}
 T {always-on unit, 75 uA, 6 um2 for matching, W for headroom at ff} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MCAp W=10 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MCAp W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l47 lab=gl0}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l48 lab=snp}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l49 lab=vss}
 T {load, weight 1} 840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MCL0p W=10 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MCL0p W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 1580 400 0 0 {name=l55 lab=gd0}
 C {devices/lab_pin.sym} 1620 430 0 0 {name=l56 lab=snp}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l57 lab=vss}
 T {dump, weight 1} 1640 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MCD0p W=10 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 400 0 0 {name=MCD0p W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 2380 400 0 0 {name=l63 lab=gl1}
 C {devices/lab_pin.sym} 2420 430 0 0 {name=l64 lab=snp}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l65 lab=vss}
 T {load, weight 2} 2440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MCL1p W=20 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 400 0 0 {name=MCL1p W=20 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 3180 400 0 0 {name=l71 lab=gd1}
 C {devices/lab_pin.sym} 3220 430 0 0 {name=l72 lab=snp}
 C {devices/lab_pin.sym} 3220 400 0 0 {name=l73 lab=vss}
 T {dump, weight 2} 3240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MCD1p W=20 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 400 0 0 {name=MCD1p W=20 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 3980 400 0 0 {name=l79 lab=gl2}
 C {devices/lab_pin.sym} 4020 430 0 0 {name=l80 lab=snp}
 C {devices/lab_pin.sym} 4020 400 0 0 {name=l81 lab=vss}
 T {load, weight 4} 4040 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 400 0 0 {name=MCL2p W=40 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 400 0 0 {name=MCL2p W=40 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 4780 400 0 0 {name=l87 lab=gd2}
 C {devices/lab_pin.sym} 4820 430 0 0 {name=l88 lab=snp}
 C {devices/lab_pin.sym} 4820 400 0 0 {name=l89 lab=vss}
 T {dump, weight 4} 4840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 400 0 0 {name=MCD2p W=40 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5200 400 0 0 {name=MCD2p W=40 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 5580 400 0 0 {name=l95 lab=gl3}
 C {devices/lab_pin.sym} 5620 430 0 0 {name=l96 lab=snp}
 C {devices/lab_pin.sym} 5620 400 0 0 {name=l97 lab=vss}
 T {load, weight 8} 5640 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 400 0 0 {name=MCL3p W=80 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 400 0 0 {name=MCL3p W=80 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 6380 400 0 0 {name=l103 lab=gd3}
 C {devices/lab_pin.sym} 6420 430 0 0 {name=l104 lab=snp}
 C {devices/lab_pin.sym} 6420 400 0 0 {name=l105 lab=vss}
 T {dump, weight 8} 6440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6800 400 0 0 {name=MCD3p W=80 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6800 400 0 0 {name=MCD3p W=80 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -217,7 +217,7 @@ C {devices/lab_pin.sym} 6820 430 0 0 {name=l108 lab=d3p}
 C {devices/lab_pin.sym} 6820 400 0 0 {name=l109 lab=vss}
 T {dump cascode, same density as the load one} 6840 440 0 0 0.2 0.2 {}
 T {load, side p} -200 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPp W=640 L=0.8 nf=32 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPp W=640 L=0.9 nf=32 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l110 lab=xp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l111 lab=vgp}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l112 lab=vdd}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l113 lab=vdd}
-T {4 x cmfb diode, long for Rout} 40 640 0 0 0.2 0.2 {}
+T {4 x cmfb diode, long for Rout and noise} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MPCp W=320 L=0.5 nf=32 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 420 570 0 0 {name=l116 lab=xp}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l117 lab=vdd}
 T {lvt so vcp fits at 1.62 V} 440 640 0 0 0.2 0.2 {}
 T {input pair and tail, side n} -200 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MIn W=240 L=0.5 nf=64 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MIn W=240 L=0.6 nf=64 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -244,8 +244,8 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l118 lab=snn}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l119 lab=inn}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l120 lab=srcn}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l121 lab=srcn}
-T {gm/Id 12 at 1.2 mA, L 0.5 for flicker at 10 MHz} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MTn W=384 L=1 nf=128 model=nfet_01v8 mult=1 spiceprefix=X
+T {L 0.6 for flicker at 10 MHz, W sets the gain with the tail current} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MTn W=576 L=1.5 nf=192 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 420 770 0 0 {name=l122 lab=srcn}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l123 lab=vtn}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l125 lab=vss}
-T {3 um fingers as the replica, L 1 for flicker} 440 840 0 0 0.2 0.2 {}
+T {3 um fingers as the replica, long for flicker} 440 840 0 0 0.2 0.2 {}
 T {steering, side n} -200 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MSAn W=12 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l127 lab=vcas}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l128 lab=snn}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l129 lab=vss}
 T {always-on unit, 75 uA, 6 um2 for matching, W for headroom at ff} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MCAn W=10 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=MCAn W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -282,7 +282,7 @@ C {devices/lab_pin.sym} 780 1000 0 0 {name=l135 lab=gl0}
 C {devices/lab_pin.sym} 820 1030 0 0 {name=l136 lab=snn}
 C {devices/lab_pin.sym} 820 1000 0 0 {name=l137 lab=vss}
 T {load, weight 1} 840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MCL0n W=10 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=MCL0n W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} 1580 1000 0 0 {name=l143 lab=gd0}
 C {devices/lab_pin.sym} 1620 1030 0 0 {name=l144 lab=snn}
 C {devices/lab_pin.sym} 1620 1000 0 0 {name=l145 lab=vss}
 T {dump, weight 1} 1640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=MCD0n W=10 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1000 0 0 {name=MCD0n W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -318,7 +318,7 @@ C {devices/lab_pin.sym} 2380 1000 0 0 {name=l151 lab=gl1}
 C {devices/lab_pin.sym} 2420 1030 0 0 {name=l152 lab=snn}
 C {devices/lab_pin.sym} 2420 1000 0 0 {name=l153 lab=vss}
 T {load, weight 2} 2440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1000 0 0 {name=MCL1n W=20 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1000 0 0 {name=MCL1n W=20 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 3180 1000 0 0 {name=l159 lab=gd1}
 C {devices/lab_pin.sym} 3220 1030 0 0 {name=l160 lab=snn}
 C {devices/lab_pin.sym} 3220 1000 0 0 {name=l161 lab=vss}
 T {dump, weight 2} 3240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1000 0 0 {name=MCD1n W=20 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 1000 0 0 {name=MCD1n W=20 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 3980 1000 0 0 {name=l167 lab=gl2}
 C {devices/lab_pin.sym} 4020 1030 0 0 {name=l168 lab=snn}
 C {devices/lab_pin.sym} 4020 1000 0 0 {name=l169 lab=vss}
 T {load, weight 4} 4040 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1000 0 0 {name=MCL2n W=40 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 1000 0 0 {name=MCL2n W=40 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 4780 1000 0 0 {name=l175 lab=gd2}
 C {devices/lab_pin.sym} 4820 1030 0 0 {name=l176 lab=snn}
 C {devices/lab_pin.sym} 4820 1000 0 0 {name=l177 lab=vss}
 T {dump, weight 4} 4840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 1000 0 0 {name=MCD2n W=40 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5200 1000 0 0 {name=MCD2n W=40 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -390,7 +390,7 @@ C {devices/lab_pin.sym} 5580 1000 0 0 {name=l183 lab=gl3}
 C {devices/lab_pin.sym} 5620 1030 0 0 {name=l184 lab=snn}
 C {devices/lab_pin.sym} 5620 1000 0 0 {name=l185 lab=vss}
 T {load, weight 8} 5640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 1000 0 0 {name=MCL3n W=80 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 1000 0 0 {name=MCL3n W=80 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} 6380 1000 0 0 {name=l191 lab=gd3}
 C {devices/lab_pin.sym} 6420 1030 0 0 {name=l192 lab=snn}
 C {devices/lab_pin.sym} 6420 1000 0 0 {name=l193 lab=vss}
 T {dump, weight 8} 6440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6800 1000 0 0 {name=MCD3n W=80 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6800 1000 0 0 {name=MCD3n W=80 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 6820 1030 0 0 {name=l196 lab=d3n}
 C {devices/lab_pin.sym} 6820 1000 0 0 {name=l197 lab=vss}
 T {dump cascode, same density as the load one} 6840 1040 0 0 0.2 0.2 {}
 T {load, side n} -200 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPn W=640 L=0.8 nf=32 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPn W=640 L=0.9 nf=32 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l198 lab=xn}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l199 lab=vgp}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l200 lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l201 lab=vdd}
-T {4 x cmfb diode, long for Rout} 40 1240 0 0 0.2 0.2 {}
+T {4 x cmfb diode, long for Rout and noise} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MPCn W=320 L=0.5 nf=32 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -499,7 +499,7 @@ C {devices/lab_pin.sym} 2800 1630 0 0 {name=l240 lab=srcp}
 C {devices/lab_pin.sym} 2780 1600 0 0 {name=l241 lab=vss}
 T {unit} 2840 1640 0 0 0.2 0.2 {}
 T {constant-gm pair} -200 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MB1 W=10 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MB1 W=12 L=0.6 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -507,8 +507,8 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l242 lab=nb1}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l243 lab=nb1}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l244 lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l245 lab=vss}
-T {1/24 of an input device, same density} 40 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MB2 W=40 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+T {1/20 of an input device at 0.8 of its density} 40 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MB2 W=48 L=0.6 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -10,24 +10,26 @@ sch_text "written by gulsa_core.tcl" -600 -500
 # above adds their junctions to the deep n-well, because the extraction gives no well junctions
 foreach side {p n} {
     sch_row "input pair and tail, side $side"
-    nfet MI$side nfet_01v8 "sn$side in$side src$side src$side" 240 0.5 64 "gm/Id 12 at 1.2 mA, L 0.5 for flicker at 10 MHz"
-    nfet MT$side nfet_01v8 "src$side vtn vss vss" 384 1 128 "3 um fingers as the replica, L 1 for flicker"
+    nfet MI$side nfet_01v8 "sn$side in$side src$side src$side" 240 0.6 64 "L 0.6 for flicker at 10 MHz, W sets the gain with the tail current"
+    nfet MT$side nfet_01v8 "src$side vtn vss vss" 576 1.5 192 "3 um fingers as the replica, long for flicker"
 
+    # the cascodes are lvt so that vcl stays 0.3 V below vdd at 1.62 V and 85 C, where
+    # the pmos source that feeds the vcl string would otherwise leave saturation
     sch_row "steering, side $side"
     nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 12 0.5 1 "always-on unit, 75 uA, 6 um2 for matching, W for headroom at ff"
-    nfet MCA$side nfet_01v8 "out$side vcl la$side vss" 10 0.5 1 "load cascode, L 0.5 for the load and dump split"
+    nfet MCA$side nfet_01v8_lvt "out$side vcl la$side vss" 10 0.5 1 "load cascode, L 0.5 for the load and dump split"
     foreach bit {0 1 2 3} {
         set weight [expr {1 << $bit}]
         set w [expr {12 * $weight}]
         set wc [expr {10 * $weight}]
         nfet ML$bit$side nfet_01v8 "l$bit$side gl$bit sn$side vss" $w 0.5 $weight "load, weight $weight"
-        nfet MCL$bit$side nfet_01v8 "out$side gc$bit l$bit$side vss" $wc 0.5 $weight "load cascode, off with its segment"
+        nfet MCL$bit$side nfet_01v8_lvt "out$side gc$bit l$bit$side vss" $wc 0.5 $weight "load cascode, off with its segment"
         nfet MD$bit$side nfet_01v8 "d$bit$side gd$bit sn$side vss" $w 0.5 $weight "dump, weight $weight"
-        nfet MCD$bit$side nfet_01v8 "vdd vcl d$bit$side vss" $wc 0.5 $weight "dump cascode, same density as the load one"
+        nfet MCD$bit$side nfet_01v8_lvt "vdd vcl d$bit$side vss" $wc 0.5 $weight "dump cascode, same density as the load one"
     }
 
     sch_row "load, side $side"
-    pfet MP$side pfet_01v8 "x$side vgp vdd vdd" 640 0.8 32 "4 x cmfb diode, long for Rout"
+    pfet MP$side pfet_01v8 "x$side vgp vdd vdd" 640 0.9 32 "4 x cmfb diode, long for Rout and noise"
     pfet MPC$side pfet_01v8_lvt "out$side vcp x$side vdd" 320 0.5 32 "lvt so vcp fits at 1.62 V"
 }
 
@@ -46,8 +48,8 @@ foreach unit {0 1 2 3 4 5 6 7} {
 }
 
 sch_row "constant-gm pair"
-nfet MB1 nfet_01v8 "nb1 nb1 vss vss" 10 0.5 1 "1/24 of an input device, same density"
-nfet MB2 nfet_01v8 "nb2 nb1 rb rb" 40 0.5 4 "K = 4"
+nfet MB1 nfet_01v8 "nb1 nb1 vss vss" 12 0.6 1 "1/20 of an input device at 0.8 of its density"
+nfet MB2 nfet_01v8 "nb2 nb1 rb rb" 48 0.6 4 "K = 4"
 unit_resistor RB1 "rb rbm vss" "RB, one unit"
 unit_resistor RB2 "rbm vss vss" "RB, two units in parallel"
 unit_resistor RB3 "vss rbm vss" "RB, two units in parallel"

@@ -38,11 +38,11 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 lab=outn}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=gn5}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=src5}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mcs5 W=128 L=4 nf=64 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mcs5 W=64 L=16 nf=64 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {64 half-lsb units of 2/4, 40 ua} 1040 40 0 0 0.2 0.2 {}
+T {64 half-lsb units of 1/16, 40 ua, strong inversion for low noise} 1040 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 lab=src5}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=iref}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 520 270 0 1 {name=l41 lab=outn}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l42 lab=gn4}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l43 lab=src4}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mcs4 W=64 L=4 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mcs4 W=32 L=16 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 520 570 0 1 {name=l77 lab=outn}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l78 lab=gn3}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l79 lab=src3}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=Mcs3 W=32 L=4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=Mcs3 W=16 L=16 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 520 870 0 1 {name=l113 lab=outn}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l114 lab=gn2}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l115 lab=src2}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=Mcs2 W=16 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=Mcs2 W=8 L=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -370,7 +370,7 @@ C {devices/lab_pin.sym} 520 1170 0 1 {name=l149 lab=outn}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l150 lab=gn1}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l151 lab=src1}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=Mcs1 W=8 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=Mcs1 W=4 L=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -453,7 +453,7 @@ C {devices/lab_pin.sym} 520 1470 0 1 {name=l185 lab=outn}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l186 lab=gn0}
 C {devices/lab_pin.sym} 520 1530 0 1 {name=l187 lab=src0}
 C {devices/lab_pin.sym} 520 1500 0 1 {name=l188 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=Mcs0 W=4 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=Mcs0 W=2 L=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -536,7 +536,7 @@ C {devices/lab_pin.sym} 520 1770 0 1 {name=l221 lab=outn}
 C {devices/lab_pin.sym} 480 1800 0 0 {name=l222 lab=gnh}
 C {devices/lab_pin.sym} 520 1830 0 1 {name=l223 lab=srch}
 C {devices/lab_pin.sym} 520 1800 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=Mcsh W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=Mcsh W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -601,7 +601,7 @@ C {devices/lab_pin.sym} 2920 1830 0 1 {name=l251 lab=vss}
 C {devices/lab_pin.sym} 2920 1800 0 1 {name=l252 lab=vss}
 
 T {reference, replica output and cascode bias} -200 2080 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=Mref W=32 L=4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=Mref W=16 L=16 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -619,7 +619,7 @@ C {devices/lab_pin.sym} 20 2020 0 1 {name=l257 lab=iref}
 C {devices/lab_pin.sym} -20 2050 0 0 {name=l258 lab=vcas}
 C {devices/lab_pin.sym} 20 2080 0 1 {name=l259 lab=refd}
 C {devices/lab_pin.sym} 20 2050 0 1 {name=l260 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=Mrep W=32 L=4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=Mrep W=16 L=16 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -637,7 +637,7 @@ C {devices/lab_pin.sym} 1020 2020 0 1 {name=l265 lab=rep}
 C {devices/lab_pin.sym} 980 2050 0 0 {name=l266 lab=vcas}
 C {devices/lab_pin.sym} 1020 2080 0 1 {name=l267 lab=repd}
 C {devices/lab_pin.sym} 1020 2050 0 1 {name=l268 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=Mbias W=8 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=Mbias W=4 L=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

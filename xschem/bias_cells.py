@@ -4,7 +4,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 from cellgen import Cell
 
 COL, ROW = 480, 260
-MIR = dict(model='pfet_01v8', w=32, l=1, nf=4, det=2.25 / 8, cc_mf=6, ota_tail=2, in_w=10, in_l=2, ld_w=2, ld_l=4, rz=2, cas_w=1.26, steer_l=33, steer_units=6, shift_units=3)
+MIR = dict(model='pfet_01v8', w=32, l=1, nf=4, det=2.25 / 8, cc_mf=6, ota_tail=2, in_w=10, in_l=2, ld_w=2, ld_l=4, rz=2, cas_w=1.26, steer_l=30, steer_units=6, shift_l=33, shift_units=3)
 
 
 def at(col, row):
@@ -99,8 +99,8 @@ def bias():
     y = 4 * ROW + 120
     y = string(c, 'R', 'cas_gate', 'cas_diode', 15, 0, y, 'shift', note='level shift, i_b/4 x 15 units')
     y = string(c, 'R', 'steer', 'tail_drain', MIR['steer_units'], 0, y, 'steer', l=MIR['steer_l'], start=16,
-               note='i_b/8 through this string holds the steering node about 0.27 V\nabove the pair sources, whatever their vgs')
-    y = string(c, 'R', 'vcd', 'vcas', MIR['shift_units'], 0, y, 'cascode_shift', l=MIR['steer_l'], start=70,
+               note='i_b/8 through this string holds the steering node about 0.25 V\nabove the pair sources, whatever their vgs')
+    y = string(c, 'R', 'vcd', 'vcas', MIR['shift_units'], 0, y, 'cascode_shift', l=MIR['shift_l'], start=70,
                note='vcd sits i_b/8 x 3 units above vcas, so the\nsteering devices keep about 0.2 V across them')
     y = string(c, 'R', 'vdd', 'vocm', 9, 0, y, 'vocm_hi', l=60, start=34, note='vocm = 11/20 vdd, about 6 uA')
     y = string(c, 'R', 'vocm', 'vss', 11, 0, y, 'vocm_lo', l=60, start=43)

@@ -63,7 +63,11 @@ class Cell:
                 props = (f"name={d['name']} W={fmt(p['W'])} L={fmt(p['L'])} nf={p.get('nf', 1)} mult=1 "
                          f"model={d['sym']} spiceprefix=X\n" + FET_JUNCTIONS)
             elif kind == 'res':
-                props = f"name={d['name']} W={fmt(p['W'])} L={fmt(p['L'])} model=res_high_po spiceprefix=X mult=1"
+                # the width's own symbol, because a bare res_high_po instance in the deck makes
+                # ngspice drop the kit's m=0.5 on the end capacitances of every unit
+                if p['W'] != 1.41:
+                    raise ValueError(f"{d['name']}: only 1.41 um wide resistor units are written")
+                props = f"name={d['name']} L={fmt(p['L'])} model=res_high_po_1p41 spiceprefix=X mult=1"
             elif kind == 'cap':
                 props = f"name={d['name']} model=cap_mim_m3_1 W={fmt(p['W'])} L={fmt(p['L'])} MF={p.get('MF', 1)} spiceprefix=X"
             elif kind == 'diode':
@@ -71,7 +75,8 @@ class Cell:
                          f"perim={fmt(p['perim'])} spiceprefix=X")
             elif kind == 'pnp':
                 props = f"name={d['name']} model={p['model']} m={p.get('m', 1)} spiceprefix=X"
-            out.append(f"C {{sky130_fd_pr/{d['sym']}.sym}} {x} {y} 0 0 {{{props}}}")
+            symbol = 'res_high_po_1p41' if kind == 'res' else d['sym']
+            out.append(f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{{props}}}")
             if d['note']:
                 out.append(f"T {{{d['note']}}} {x + 130} {y - 10} 0 0 0.2 0.2 {{}}")
             for pin, net in d['pins'].items():

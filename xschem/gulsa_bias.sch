@@ -244,211 +244,211 @@ C {devices/lab_pin.sym} 3380 230 0 1 {name=l99 lab=vgpb}
 C {devices/lab_pin.sym} 3340 260 0 0 {name=l100 lab=ok_n}
 C {devices/lab_pin.sym} 3380 290 0 1 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 3380 260 0 1 {name=l102 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1160 0 0 {name=R1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1160 0 0 {name=R1 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1130 0 1 {name=l103 lab=cas_gate}
 C {devices/lab_pin.sym} 0 1190 0 1 {name=l104 lab=shift_1}
 C {devices/lab_pin.sym} -20 1160 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 140 1160 0 0 {name=R2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 1160 0 0 {name=R2 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 140 1130 0 1 {name=l106 lab=shift_1}
 C {devices/lab_pin.sym} 140 1190 0 1 {name=l107 lab=shift_2}
 C {devices/lab_pin.sym} 120 1160 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 280 1160 0 0 {name=R3 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 1160 0 0 {name=R3 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 1130 0 1 {name=l109 lab=shift_2}
 C {devices/lab_pin.sym} 280 1190 0 1 {name=l110 lab=shift_3}
 C {devices/lab_pin.sym} 260 1160 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 1160 0 0 {name=R4 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 1160 0 0 {name=R4 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l112 lab=shift_3}
 C {devices/lab_pin.sym} 420 1190 0 1 {name=l113 lab=shift_4}
 C {devices/lab_pin.sym} 400 1160 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 1160 0 0 {name=R5 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 1160 0 0 {name=R5 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 1130 0 1 {name=l115 lab=shift_4}
 C {devices/lab_pin.sym} 560 1190 0 1 {name=l116 lab=shift_5}
 C {devices/lab_pin.sym} 540 1160 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 1160 0 0 {name=R6 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 1160 0 0 {name=R6 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1130 0 1 {name=l118 lab=shift_5}
 C {devices/lab_pin.sym} 700 1190 0 1 {name=l119 lab=shift_6}
 C {devices/lab_pin.sym} 680 1160 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 1160 0 0 {name=R7 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 1160 0 0 {name=R7 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 1130 0 1 {name=l121 lab=shift_6}
 C {devices/lab_pin.sym} 840 1190 0 1 {name=l122 lab=shift_7}
 C {devices/lab_pin.sym} 820 1160 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 1160 0 0 {name=R8 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 980 1160 0 0 {name=R8 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 1130 0 1 {name=l124 lab=shift_7}
 C {devices/lab_pin.sym} 980 1190 0 1 {name=l125 lab=shift_8}
 C {devices/lab_pin.sym} 960 1160 0 0 {name=l126 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1120 1160 0 0 {name=R9 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1120 1160 0 0 {name=R9 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 1130 0 1 {name=l127 lab=shift_8}
 C {devices/lab_pin.sym} 1120 1190 0 1 {name=l128 lab=shift_9}
 C {devices/lab_pin.sym} 1100 1160 0 0 {name=l129 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1260 1160 0 0 {name=R10 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 1160 0 0 {name=R10 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 1130 0 1 {name=l130 lab=shift_9}
 C {devices/lab_pin.sym} 1260 1190 0 1 {name=l131 lab=shift_10}
 C {devices/lab_pin.sym} 1240 1160 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 1160 0 0 {name=R11 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 1160 0 0 {name=R11 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 1130 0 1 {name=l133 lab=shift_10}
 C {devices/lab_pin.sym} 1400 1190 0 1 {name=l134 lab=shift_11}
 C {devices/lab_pin.sym} 1380 1160 0 0 {name=l135 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1540 1160 0 0 {name=R12 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1540 1160 0 0 {name=R12 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1540 1130 0 1 {name=l136 lab=shift_11}
 C {devices/lab_pin.sym} 1540 1190 0 1 {name=l137 lab=shift_12}
 C {devices/lab_pin.sym} 1520 1160 0 0 {name=l138 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 1160 0 0 {name=R13 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 1160 0 0 {name=R13 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 1130 0 1 {name=l139 lab=shift_12}
 C {devices/lab_pin.sym} 1680 1190 0 1 {name=l140 lab=shift_13}
 C {devices/lab_pin.sym} 1660 1160 0 0 {name=l141 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1820 1160 0 0 {name=R14 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1820 1160 0 0 {name=R14 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 1130 0 1 {name=l142 lab=shift_13}
 C {devices/lab_pin.sym} 1820 1190 0 1 {name=l143 lab=shift_14}
 C {devices/lab_pin.sym} 1800 1160 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1960 1160 0 0 {name=R15 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1960 1160 0 0 {name=R15 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1960 1130 0 1 {name=l145 lab=shift_14}
 C {devices/lab_pin.sym} 1960 1190 0 1 {name=l146 lab=cas_diode}
 C {devices/lab_pin.sym} 1940 1160 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1470 0 0 {name=R16 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1470 0 0 {name=R16 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1440 0 1 {name=l148 lab=steer}
 C {devices/lab_pin.sym} 0 1500 0 1 {name=l149 lab=steer_1}
 C {devices/lab_pin.sym} -20 1470 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 140 1470 0 0 {name=R17 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 1470 0 0 {name=R17 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 140 1440 0 1 {name=l151 lab=steer_1}
 C {devices/lab_pin.sym} 140 1500 0 1 {name=l152 lab=steer_2}
 C {devices/lab_pin.sym} 120 1470 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 280 1470 0 0 {name=R18 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 1470 0 0 {name=R18 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 1440 0 1 {name=l154 lab=steer_2}
 C {devices/lab_pin.sym} 280 1500 0 1 {name=l155 lab=steer_3}
 C {devices/lab_pin.sym} 260 1470 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 1470 0 0 {name=R19 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 1470 0 0 {name=R19 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 1440 0 1 {name=l157 lab=steer_3}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l158 lab=steer_4}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l159 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 1470 0 0 {name=R20 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 1470 0 0 {name=R20 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 1440 0 1 {name=l160 lab=steer_4}
 C {devices/lab_pin.sym} 560 1500 0 1 {name=l161 lab=steer_5}
 C {devices/lab_pin.sym} 540 1470 0 0 {name=l162 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 1470 0 0 {name=R21 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 1470 0 0 {name=R21 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1440 0 1 {name=l163 lab=steer_5}
 C {devices/lab_pin.sym} 700 1500 0 1 {name=l164 lab=tail_drain}
 C {devices/lab_pin.sym} 680 1470 0 0 {name=l165 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1780 0 0 {name=R70 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1780 0 0 {name=R70 L=33 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1750 0 1 {name=l166 lab=vcd}
 C {devices/lab_pin.sym} 0 1810 0 1 {name=l167 lab=cascode_shift_1}
 C {devices/lab_pin.sym} -20 1780 0 0 {name=l168 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 140 1780 0 0 {name=R71 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 1780 0 0 {name=R71 L=33 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 140 1750 0 1 {name=l169 lab=cascode_shift_1}
 C {devices/lab_pin.sym} 140 1810 0 1 {name=l170 lab=cascode_shift_2}
 C {devices/lab_pin.sym} 120 1780 0 0 {name=l171 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 280 1780 0 0 {name=R72 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 1780 0 0 {name=R72 L=33 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 1750 0 1 {name=l172 lab=cascode_shift_2}
 C {devices/lab_pin.sym} 280 1810 0 1 {name=l173 lab=vcas}
 C {devices/lab_pin.sym} 260 1780 0 0 {name=l174 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 2090 0 0 {name=R34 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 2090 0 0 {name=R34 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2060 0 1 {name=l175 lab=vdd}
 C {devices/lab_pin.sym} 0 2120 0 1 {name=l176 lab=vocm_hi_1}
 C {devices/lab_pin.sym} -20 2090 0 0 {name=l177 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 140 2090 0 0 {name=R35 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 2090 0 0 {name=R35 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 140 2060 0 1 {name=l178 lab=vocm_hi_1}
 C {devices/lab_pin.sym} 140 2120 0 1 {name=l179 lab=vocm_hi_2}
 C {devices/lab_pin.sym} 120 2090 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 280 2090 0 0 {name=R36 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 2090 0 0 {name=R36 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 2060 0 1 {name=l181 lab=vocm_hi_2}
 C {devices/lab_pin.sym} 280 2120 0 1 {name=l182 lab=vocm_hi_3}
 C {devices/lab_pin.sym} 260 2090 0 0 {name=l183 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 2090 0 0 {name=R37 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 2090 0 0 {name=R37 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2060 0 1 {name=l184 lab=vocm_hi_3}
 C {devices/lab_pin.sym} 420 2120 0 1 {name=l185 lab=vocm_hi_4}
 C {devices/lab_pin.sym} 400 2090 0 0 {name=l186 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 2090 0 0 {name=R38 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 2090 0 0 {name=R38 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 2060 0 1 {name=l187 lab=vocm_hi_4}
 C {devices/lab_pin.sym} 560 2120 0 1 {name=l188 lab=vocm_hi_5}
 C {devices/lab_pin.sym} 540 2090 0 0 {name=l189 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 2090 0 0 {name=R39 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 2090 0 0 {name=R39 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 2060 0 1 {name=l190 lab=vocm_hi_5}
 C {devices/lab_pin.sym} 700 2120 0 1 {name=l191 lab=vocm_hi_6}
 C {devices/lab_pin.sym} 680 2090 0 0 {name=l192 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 2090 0 0 {name=R40 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 2090 0 0 {name=R40 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 2060 0 1 {name=l193 lab=vocm_hi_6}
 C {devices/lab_pin.sym} 840 2120 0 1 {name=l194 lab=vocm_hi_7}
 C {devices/lab_pin.sym} 820 2090 0 0 {name=l195 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 2090 0 0 {name=R41 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 980 2090 0 0 {name=R41 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 2060 0 1 {name=l196 lab=vocm_hi_7}
 C {devices/lab_pin.sym} 980 2120 0 1 {name=l197 lab=vocm_hi_8}
 C {devices/lab_pin.sym} 960 2090 0 0 {name=l198 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1120 2090 0 0 {name=R42 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1120 2090 0 0 {name=R42 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 2060 0 1 {name=l199 lab=vocm_hi_8}
 C {devices/lab_pin.sym} 1120 2120 0 1 {name=l200 lab=vocm}
 C {devices/lab_pin.sym} 1100 2090 0 0 {name=l201 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=R43 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 2400 0 0 {name=R43 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2370 0 1 {name=l202 lab=vocm}
 C {devices/lab_pin.sym} 0 2430 0 1 {name=l203 lab=vocm_lo_1}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l204 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 140 2400 0 0 {name=R44 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 2400 0 0 {name=R44 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 140 2370 0 1 {name=l205 lab=vocm_lo_1}
 C {devices/lab_pin.sym} 140 2430 0 1 {name=l206 lab=vocm_lo_2}
 C {devices/lab_pin.sym} 120 2400 0 0 {name=l207 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 280 2400 0 0 {name=R45 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 2400 0 0 {name=R45 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 2370 0 1 {name=l208 lab=vocm_lo_2}
 C {devices/lab_pin.sym} 280 2430 0 1 {name=l209 lab=vocm_lo_3}
 C {devices/lab_pin.sym} 260 2400 0 0 {name=l210 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 2400 0 0 {name=R46 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 2400 0 0 {name=R46 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2370 0 1 {name=l211 lab=vocm_lo_3}
 C {devices/lab_pin.sym} 420 2430 0 1 {name=l212 lab=vocm_lo_4}
 C {devices/lab_pin.sym} 400 2400 0 0 {name=l213 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 2400 0 0 {name=R47 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 2400 0 0 {name=R47 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 2370 0 1 {name=l214 lab=vocm_lo_4}
 C {devices/lab_pin.sym} 560 2430 0 1 {name=l215 lab=vocm_lo_5}
 C {devices/lab_pin.sym} 540 2400 0 0 {name=l216 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 2400 0 0 {name=R48 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 2400 0 0 {name=R48 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 2370 0 1 {name=l217 lab=vocm_lo_5}
 C {devices/lab_pin.sym} 700 2430 0 1 {name=l218 lab=vocm_lo_6}
 C {devices/lab_pin.sym} 680 2400 0 0 {name=l219 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 2400 0 0 {name=R49 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 2400 0 0 {name=R49 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 2370 0 1 {name=l220 lab=vocm_lo_6}
 C {devices/lab_pin.sym} 840 2430 0 1 {name=l221 lab=vocm_lo_7}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l222 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 2400 0 0 {name=R50 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 980 2400 0 0 {name=R50 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 2370 0 1 {name=l223 lab=vocm_lo_7}
 C {devices/lab_pin.sym} 980 2430 0 1 {name=l224 lab=vocm_lo_8}
 C {devices/lab_pin.sym} 960 2400 0 0 {name=l225 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1120 2400 0 0 {name=R51 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1120 2400 0 0 {name=R51 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 2370 0 1 {name=l226 lab=vocm_lo_8}
 C {devices/lab_pin.sym} 1120 2430 0 1 {name=l227 lab=vocm_lo_9}
 C {devices/lab_pin.sym} 1100 2400 0 0 {name=l228 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1260 2400 0 0 {name=R52 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 2400 0 0 {name=R52 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 2370 0 1 {name=l229 lab=vocm_lo_9}
 C {devices/lab_pin.sym} 1260 2430 0 1 {name=l230 lab=vocm_lo_10}
 C {devices/lab_pin.sym} 1240 2400 0 0 {name=l231 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 2400 0 0 {name=R53 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 2400 0 0 {name=R53 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 2370 0 1 {name=l232 lab=vocm_lo_10}
 C {devices/lab_pin.sym} 1400 2430 0 1 {name=l233 lab=vss}
 C {devices/lab_pin.sym} 1380 2400 0 0 {name=l234 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 2710 0 0 {name=R54 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 2710 0 0 {name=R54 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2680 0 1 {name=l235 lab=replica_source}
 C {devices/lab_pin.sym} 0 2740 0 1 {name=l236 lab=replica_1}
 C {devices/lab_pin.sym} -20 2710 0 0 {name=l237 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 140 2710 0 0 {name=R55 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 2710 0 0 {name=R55 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 140 2680 0 1 {name=l238 lab=replica_1}
 C {devices/lab_pin.sym} 140 2740 0 1 {name=l239 lab=replica_2}
 C {devices/lab_pin.sym} 120 2710 0 0 {name=l240 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 280 2710 0 0 {name=R56 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 2710 0 0 {name=R56 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 2680 0 1 {name=l241 lab=replica_2}
 C {devices/lab_pin.sym} 280 2740 0 1 {name=l242 lab=replica_3}
 C {devices/lab_pin.sym} 260 2710 0 0 {name=l243 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 2710 0 0 {name=R57 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 2710 0 0 {name=R57 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2680 0 1 {name=l244 lab=replica_3}
 C {devices/lab_pin.sym} 420 2740 0 1 {name=l245 lab=replica_4}
 C {devices/lab_pin.sym} 400 2710 0 0 {name=l246 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 2710 0 0 {name=R58 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 2710 0 0 {name=R58 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 2680 0 1 {name=l247 lab=replica_4}
 C {devices/lab_pin.sym} 560 2740 0 1 {name=l248 lab=replica_5}
 C {devices/lab_pin.sym} 540 2710 0 0 {name=l249 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 2710 0 0 {name=R59 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 2710 0 0 {name=R59 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 2680 0 1 {name=l250 lab=replica_5}
 C {devices/lab_pin.sym} 700 2740 0 1 {name=l251 lab=vss}
 C {devices/lab_pin.sym} 680 2710 0 0 {name=l252 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 3020 0 0 {name=RZ1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 3020 0 0 {name=RZ1 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2990 0 1 {name=l253 lab=vgpb}
 C {devices/lab_pin.sym} 0 3050 0 1 {name=l254 lab=zero_1}
 C {devices/lab_pin.sym} -20 3020 0 0 {name=l255 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 140 3020 0 0 {name=RZ2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 3020 0 0 {name=RZ2 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 140 2990 0 1 {name=l256 lab=zero_1}
 C {devices/lab_pin.sym} 140 3050 0 1 {name=l257 lab=zero}
 C {devices/lab_pin.sym} 120 3020 0 0 {name=l258 lab=vss}
@@ -467,7 +467,7 @@ C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=ib_ota_ref}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vss}
 T {level shift, i_b/4 x 15 units} -20 1070 0 0 0.25 0.25 {}
-T {i_b/8 through this string holds the steering node about 0.27 V
+T {i_b/8 through this string holds the steering node about 0.25 V
 above the pair sources, whatever their vgs} -20 1380 0 0 0.25 0.25 {}
 T {vcd sits i_b/8 x 3 units above vcas, so the
 steering devices keep about 0.2 V across them} -20 1690 0 0 0.25 0.25 {}

@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l242 lab=nb1}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l243 lab=nb1}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l244 lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l245 lab=vss}
-T {1/20 of an input device at 0.8 of its density} 40 1840 0 0 0.2 0.2 {}
+T {same L as the pair, at 3/4 of its density} 40 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MB2 W=48 L=0.6 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -48,7 +48,7 @@ foreach unit {0 1 2 3 4 5 6 7} {
 }
 
 sch_row "constant-gm pair"
-nfet MB1 nfet_01v8 "nb1 nb1 vss vss" 12 0.6 1 "1/20 of an input device at 0.8 of its density"
+nfet MB1 nfet_01v8 "nb1 nb1 vss vss" 12 0.6 1 "same L as the pair, at 3/4 of its density"
 nfet MB2 nfet_01v8 "nb2 nb1 rb rb" 48 0.6 4 "K = 4"
 unit_resistor RB1 "rb rbm vss" "RB, one unit"
 unit_resistor RB2 "rbm vss vss" "RB, two units in parallel"

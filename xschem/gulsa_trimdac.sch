@@ -673,7 +673,7 @@ C {devices/lab_pin.sym} 2120 2170 0 1 {name=l281 lab=vcas}
 C {devices/lab_pin.sym} 2080 2200 0 0 {name=l282 lab=vcas}
 C {devices/lab_pin.sym} 2120 2230 0 1 {name=l283 lab=casd}
 C {devices/lab_pin.sym} 2120 2200 0 1 {name=l284 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2120 2400 0 0 {name=Rcas W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2120 2400 0 0 {name=Rcas L=160 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {160 kohm, 0.4 v at 2.5 ua keeps the sources out of triode} 2160 2420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 2370 0 1 {name=l285 lab=casd}
 C {devices/lab_pin.sym} 2120 2430 0 1 {name=l286 lab=vss}

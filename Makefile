@@ -12,8 +12,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlist rtl gds
 
 include mk/rtl.mk
--include mk/layout.mk
--include mk/sweeps.mk
+include mk/layout.mk
+include mk/sweeps.mk
 
 netlist: $(NETLISTS)
 

@@ -1,14 +1,14 @@
 Layout of the core
 ==================
 
-The core (gulsa_core) is drawn by layout/gulsa_core.tcl in Magic from the kit's own device generators, with every wire placed by the script. ``make gds`` writes build/layout/gulsa_core.gds, ``make layout`` draws it and runs ``signoff run signoff/core.toml`` and the ac bench, and ``make layout-png`` renders doc/gulsa_core.png. The device sizes sit in one table at the top of the script and must follow build/netlist/gulsa_core.spice.
+The core (gulsa_core) is drawn by layout/gulsa_core.tcl in Magic from the kit's own device generators, with every wire placed by the script. ``make gds`` writes build/layout/gulsa_core.gds, ``make layout`` draws it and runs ``signoff run signoff/core.toml`` and the ac bench, and ``make layout-png`` renders doc/gulsa_core.png. The device sizes and the cascode model sit at the top of the script and must follow build/netlist/gulsa_core.spice.
 
 .. image:: gulsa_core.png
 
 Floorplan
 ---------
 
-The cell is 140 um wide and 148 um high (20692 um2, figure gulsa_core.area_um2 of ``signoff run signoff/core.toml``). From the bottom up it contains:
+The cell is 155.2 um wide and 182.5 um high (28327 um2, figure gulsa_core.area_um2 of ``signoff run signoff/core.toml``). From the bottom up it contains:
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The cell is 140 um wide and 148 um high (20692 um2, figure gulsa_core.area_um2 o
    * - Block
      - Contents
    * - Tails
-     - MTp and MTn in four rows of eight units of 8 fingers, each with its own guard ring on vss. The order p n n p p n n p turns over from row to row.
+     - MTp and MTn in eight rows of eight units of 6 fingers, each with its own guard ring on vss. The order p n n p p n n p turns over from row to row.
    * - Lower source straps
      - srcp and srcn on metal 3, fed by the tail drains on metal 4. They join the upper straps on metal 4 beyond both ends of the tails, and carry only the tail current.
    * - Resistor array
@@ -27,18 +27,29 @@ The cell is 140 um wide and 148 um high (20692 um2, figure gulsa_core.area_um2 o
    * - Input pair
      - MIp and MIn in one row of eight units of 16 fingers in one deep n-well, with a two-finger dummy at each end.
    * - Steering
-     - inp, inn and the gate buses of the switches on metal 2, then 62 columns of one switch finger with its cascode finger above it, then the cascode gate buses (vcl, gc0 to gc3).
+     - The gate buses of the switches on metal 2, the switch row, the cascode row above it and the cascode gate buses (vcl, gc0 to gc3).
    * - Loads
-     - MPCp and MPCn, then MPp and MPn, each as four units in one n-well. MB1 and MB2 sit right of the loads in their own deep n-well.
+     - MPCp and MPCn right above the cascode gate buses, then MPp and MPn, each as four units in one n-well. MB1 and MB2 sit right of the loads in their own deep n-well.
 
-vdd runs on a metal 4 trunk on the left edge and vss on one on the right edge. outp, outn and rb rise on metal 4 from the bottom ends of RL1, RL4 and RB1.
+vdd runs on a metal 4 trunk on the left edge and vss on one on the right edge. rb leaves RB1 on metal 4, turns right under the pair and rises beside the steering array to MB2.
+
+The steering array has one column for each single-finger device and one double column for each pair of fingers. A pair shares its drain diffusion in the switch and in the cascode, so the junction areas on outp, outn and the switch drains are those that the schematic assumes. The load columns (MSA, ML0 to ML3 and their cascodes) fill the middle 46 um, and the dump columns take both ends.
+
+Output wiring
+-------------
+
+outp and outn each have one 0.5 um metal 2 track over the load cascodes and nowhere else. outn runs near the bottom of the cascode diffusion and outp near its top, 7 um apart, with the vdd track of the dump cascodes between them. Each MPC unit has its own drain bar on metal 2 along the bottom of its diffusion, and drops to its track on metal 3. RL1 and RL4 reach the tracks on 0.5 um of metal 4. Apart from the vdd track, 3 um away, no wire runs along these nets.
+
+Metal 1 covers a drain or source contact only where a track takes it off. This holds for the cascode drains, the switch and cascode sources, the drains of MPC and MP and the sources of MPC (a 3 um patch in the middle of the finger). The full contact stays on local interconnect, and the sources of MP, the pair and the tails keep metal 1 over their whole length. The resistance that this adds sits at the drains and sources of cascodes (the switches are cascodes of the pair too) and at the drains of the loads, where it changes no current ratio.
+
+The source of each MPC unit rises on metal 3 to the drain bar of the MP unit above it. The two p units at the ends of the rows are joined on metal 2 between the rows, and the two n units in the middle share their bars.
 
 Matching
 --------
 
-The input pair is common-centroid and interdigitated in the order p n n p p n n p. Neighbouring units of one side share a p-well island, so the row holds five islands (p with the left dummy, n n, p p, n n, p with the right dummy), separated by n-well strips inside the deep n-well. Each island's guard ring is strapped on metal 1 to the sources of its units, and each dummy has its drain, gate and source on that ring.
+The input pair is common-centroid and interdigitated in the order p n n p n p p n, which maps onto itself when turned by 180 degrees with p and n exchanged. Neighbouring units of one side share a p-well island, so the row holds six islands (p with the left dummy, n n, p, n, p p, n with the right dummy), separated by n-well strips inside the deep n-well. Each island's guard ring is strapped on metal 1 to the sources of its units, and each dummy has its drain, gate and source on that ring. The two sides get three islands each, of the same sizes.
 
-The steering columns alternate between the sides in the order p n n p and so on, from MSA through ML0, MD0 up to MD3. The fingers of one switch share one drain track, so the layout has the schematic's nets.
+The steering groups are placed from the middle out, the p and n groups of one finger pair on mirrored columns, and the side on the left alternates from group to group.
 
 MPp and MPn, and MPCp and MPCn, are common-centroid in the order p n n p. MB2 is drawn as two halves of two fingers on either side of MB1.
 
@@ -58,25 +69,25 @@ The p-wells are the holes in the n-well inside each deep n-well, as drawn in bui
      - Perimeter (um)
    * - srcp
      - 3
-     - 423.5
-     - 171.0
+     - 444.6
+     - 177.7
    * - srcn
-     - 2
-     - 376.4
-     - 143.5
+     - 3
+     - 444.6
+     - 177.7
    * - rb (MB2)
      - 2
-     - 103.3
-     - 66.9
+     - 125.5
+     - 75.7
    * - vss (MB1)
      - 1
-     - 41.7
-     - 31.9
+     - 49.7
+     - 36.1
 
 Straps in series with the degeneration
 --------------------------------------
 
-Extraction gives capacitance only, so the resistance between the pair's sources and the degeneration units is estimated by hand from the drawn geometry. The kit's sheet resistances are 0.125 ohm/sq for metal 1 and metal 2 and 0.047 ohm/sq for metal 3 and metal 4. Via fields have tens of cuts and are left out.
+Extraction gives capacitance only, so the resistance between the pair's sources and the degeneration units is estimated by hand from the drawn geometry. The kit's sheet resistances are 0.125 ohm/sq for metal 1 and metal 2 and 0.047 ohm/sq for metal 3 and metal 4. Via fields have tens of cuts and are left out. Each segment is weighted by the square of the share of the signal current that it carries, so a path that one of four units uses alone counts a sixteenth.
 
 .. list-table::
    :header-rows: 1
@@ -84,56 +95,73 @@ Extraction gives capacitance only, so the resistance between the pair's sources 
 
    * - Segment
      - Layer
-     - Width x length (um)
-     - Squares
+     - Length (um)
      - Ohm
-   * - Guard-ring bar under each pair unit, current drawn in evenly, two halves
+     - Weighted (ohm)
+   * - Guard-ring bar under a pair unit, current drawn in evenly, both sides of the stub
      - metal 1
-     - 0.23 x 5.4 each
-     - 23.3 each
-     - 0.49 a unit
+     - 5.6 each side, 0.23 wide
+     - 0.51 (0.7 for the two middle units, whose stubs sit off centre)
+     - 0.14 a side
    * - Source stub of a srcp unit down to its strap
      - metal 2
-     - 3.0 x 4.2
-     - 1.4
+     - 4.2, 3.0 wide
      - 0.17
+     - 0.04
    * - Source stub of a srcn unit down to its strap
      - metal 2
-     - 3.0 x 7.2
-     - 2.4
+     - 7.2, 3.0 wide
      - 0.30
-   * - srcp strap from the outer and inner units to the array
+     - 0.08
+   * - Strap from the units to the array, each side
      - metal 3
-     - 2.5 x 47.6 and 0.6
-     - 19.0 and 0.2
-     - 0.90 and 0.01
-   * - srcn strap from the outer and inner units to the array
-     - metal 3
-     - 2.5 x 31.3 and 16.9
-     - 12.5 and 6.8
-     - 0.59 and 0.32
+     - 48.4 and 16.0 at a quarter of the current, 5.9 and 20.3 at half
+     - 0.91, 0.30, 0.11 and 0.38
+     - 0.20 a side
    * - Spread along the strap over the array, each side
      - metal 3
-     - 2.5 x 13.2, a third
-     - 1.8
+     - 13.2, a third
      - 0.08
-   * - Top end of an RD unit to its strap
-     - metal 2
-     - 1.31 x 2.5 to 5.5
-     - 1.9 to 4.2
-     - 0.24 to 0.53
-   * - Bottom end of an RD unit up to its strap
-     - metal 3 or 4
-     - 1.2 x 9.6 to 12.6
-     - 8.0 to 10.5
-     - 0.38 to 0.49
+     - 0.16 for both
+   * - Ends of the RD units to their straps
+     - metal 2, 3 or 4
+     - 2.5 to 12.6
+     - 0.6 to 1.0 a unit
+     - 0.10
 
-Each side's four units are in parallel, so a unit's own path counts a quarter, and the eight RD units divide their end connections by eight. The sum is 0.36 ohm on the srcp side, 0.39 ohm on the srcn side and 0.10 ohm at the ends of the RD units, about 0.85 ohm in series with the 147 ohm of Rdeg. At about 0.03 dB for each ohm this lowers the gain by 0.03 dB at every code. This is a hand estimate from the layout and no run contains it.
+The sum is about 1.1 ohm in series with the 150 ohm of Rdeg (eight units of 1199 ohm in parallel at tt). At about 0.03 dB for each ohm this lowers the gain by 0.03 dB at every code. The metal 4 from RL1 and RL4 to the output tracks (61 and 54 um, 0.5 um wide) adds 5.8 and 5.1 ohm to the 2398 ohm of RL on each side, which raises the gain by 0.02 dB. These are hand estimates from the layout, and no run contains them.
 
 Verification
 ------------
 
-``signoff run signoff/core.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the transconductance row and the planted fault, in 36 s. The extracted netlist adds 2677 fF of wiring capacitance (figure gulsa_core.wiring_fF), 141 fF of it on outp and 143 fF on outn.
+``signoff run signoff/core.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the transconductance row and the planted fault. The extracted netlist adds 2851 fF of wiring capacitance (figure gulsa_core.wiring_fF). The nets of the signal path carry (sums of the capacitors on each net in build/extracted/gulsa_core.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Largest parts (fF)
+   * - outp
+     - 55.3
+     - xp 13.9, vcp 9.3, vss 5.5, vdd 4.9
+   * - outn
+     - 59.1
+     - xn 13.9, vcp 9.3, vdd 5.1, vss 5.1
+   * - xp
+     - 89.2
+     - vdd 37.1, vgp 23.1, outp 13.9, vcp 13.4
+   * - xn
+     - 84.2
+     - vdd 34.0, vgp 23.0, outn 13.9, vcp 11.9
+   * - snp
+     - 129.0
+     - srcp 28.9, snn 18.1, vss 16.4, inp 15.3
+   * - snn
+     - 132.4
+     - srcn 28.8, snp 18.1, vss 17.5, inn 14.9
+
+Most of what is left on the outputs lies inside the devices, between the local interconnect of the drain contacts and the neighbouring sources and gates of MPC and the load cascodes.
 
 The core's own bench, tb/core.sp, holds the outputs at 0.55 vdd, biases the core with the voltages that the bias cells give at tt and applies the static gate levels of code 1111. It prints the differential transconductance at 10 MHz.
 
@@ -146,17 +174,65 @@ The core's own bench, tb/core.sp, holds the outputs at 0.55 vdd, biases the core
      - ff
      - Limit
    * - Schematic (``signoff sim signoff/core.toml gm --schematic``)
-     - 3.392
-     - 2.829
-     - 3.660
+     - 3.495
+     - 2.964
+     - 3.878
      - 2.5 to 4.2
    * - Extracted layout (``signoff sim signoff/core.toml gm``)
-     - 3.405
-     - 2.809
-     - 3.685
+     - 3.507
+     - 2.949
+     - 3.906
      - 2.5 to 4.2
 
-The ac bench of the whole circuit with the extracted core (tt) gives the same gains as the schematic within 0.005 dB, but a -3 dB bandwidth of 97.0 MHz at code 1111 and 103.9 MHz at code 0000, against 123.4 and 138.5 MHz on the schematic. The output wiring is what costs the bandwidth, so the 100 MHz rows are missed at code 1111 with this layout.
+The ac bench of the whole circuit was run with the extracted core (``signoff sim ... ac`` on a copy of signoff/gulsa.toml whose gulsa_core entry names build/layout/gulsa_core.gds) and on the schematic (``signoff sim signoff/gulsa.toml ac``). Gains are at 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Gain, schematic tt (dB)
+     - Gain, extracted tt (dB)
+     - Bandwidth, schematic tt (MHz)
+     - Bandwidth, extracted tt (MHz)
+     - Bandwidth, extracted ss (MHz)
+     - Bandwidth, extracted ff (MHz)
+   * - 0000
+     - 0.037
+     - 0.049
+     - 144.9
+     - 131.5
+     - 117.8
+     - 142.7
+   * - 0001
+     - 6.034
+     - 6.046
+     - 144.0
+     - 130.8
+     - 117.6
+     - 141.1
+   * - 0011
+     - 12.015
+     - 12.028
+     - 142.0
+     - 129.3
+     - 116.9
+     - 137.3
+   * - 0111
+     - 17.977
+     - 17.991
+     - 137.8
+     - 126.1
+     - 115.1
+     - 128.5
+   * - 1111
+     - 23.584
+     - 23.610
+     - 135.0
+     - 124.6
+     - 112.0
+     - 107.8
+
+The extracted gains at ss and ff stand further from the schematic than at tt (24.085 against 23.384 dB at ss and code 1111, 23.970 against 23.840 dB at ff). The same difference shows at 1 MHz, where the wiring capacitance plays no part, so it comes from the devices as extracted, finger by finger, and not from the wiring. On the schematic at ss the output resistance at code 1111 falls to 20.9 kOhm, against 84.1 kOhm with the extracted core.
 
 Planted fault
 -------------

@@ -1,30 +1,30 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gulsa_core.tcl
 
 # device sizes as in the schematic: total width (um), length (um), fingers
-set size(MI)   {240 0.5 64}
-set size(MT)   {384 1 128}
-set size(MSA)  {8 0.5 1}
-set size(MCA)  {12 0.5 1}
-set size(ML0)  {8 0.5 1}
-set size(ML1)  {16 0.5 2}
-set size(ML2)  {32 0.5 4}
-set size(ML3)  {64 0.5 8}
-set size(MCL0) {12 0.5 1}
-set size(MCL1) {24 0.5 2}
-set size(MCL2) {48 0.5 4}
-set size(MCL3) {96 0.5 8}
-set size(MD0)  {8 0.5 1}
-set size(MD1)  {16 0.5 2}
-set size(MD2)  {32 0.5 4}
-set size(MD3)  {64 0.5 8}
-set size(MCD0) {12 0.5 1}
-set size(MCD1) {24 0.5 2}
-set size(MCD2) {48 0.5 4}
-set size(MCD3) {96 0.5 8}
-set size(MP)   {640 0.8 32}
+set size(MI)   {240 0.6 64}
+set size(MT)   {576 1.5 192}
+set size(MSA)  {12 0.5 1}
+set size(MCA)  {10 0.5 1}
+set size(ML0)  {12 0.5 1}
+set size(ML1)  {24 0.5 2}
+set size(ML2)  {48 0.5 4}
+set size(ML3)  {96 0.5 8}
+set size(MCL0) {10 0.5 1}
+set size(MCL1) {20 0.5 2}
+set size(MCL2) {40 0.5 4}
+set size(MCL3) {80 0.5 8}
+set size(MD0)  {12 0.5 1}
+set size(MD1)  {24 0.5 2}
+set size(MD2)  {48 0.5 4}
+set size(MD3)  {96 0.5 8}
+set size(MCD0) {10 0.5 1}
+set size(MCD1) {20 0.5 2}
+set size(MCD2) {40 0.5 4}
+set size(MCD3) {80 0.5 8}
+set size(MP)   {640 0.9 32}
 set size(MPC)  {320 0.5 32}
-set size(MB1)  {10 0.5 1}
-set size(MB2)  {40 0.5 4}
+set size(MB1)  {12 0.6 1}
+set size(MB2)  {48 0.6 4}
 # res_high_po_1p41 units: length (um) and how many units RD has
 set size(R)    4
 set size(RD)   8
@@ -33,6 +33,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set rhigh sky130_fd_pr__res_high_po_1p41
 
 drc off
@@ -209,7 +210,7 @@ set umb2 [unit $nfet $wb2 $lb2 [expr {$nfb2 / 2}]]
 # islands of p-well, each on its own source: a dummy at each end of the row
 set inner 0.4
 set island_gap 2.4
-set islands {{d p} {n n} {p p} {n n} {p d}}
+set islands {{d p} {n n} {p} {n} {p p} {n d}}
 set widths {}
 set total 0
 foreach island $islands {
@@ -230,8 +231,8 @@ set mb_width [expr {4 * [dict get $umb2 rx] + 2 * [dict get $umb1 rx] + 2 * $isl
 set load_half [expr {2 * (2 * [dict get $uload rx] + 0.6)}]
 
 # tails
-# four rows of eight units, the order turned over from row to row
-set tail_rows 4
+# eight rows of eight units, the order turned over from row to row
+set tail_rows 8
 set utail [unit $nfet $wt $lt [expr {$nft * 2 / (8 * $tail_rows)}]]
 set gap 0.6
 set pitch [expr {2 * [dict get $utail rx] + $gap}]
@@ -259,7 +260,7 @@ for {set row 0} {$row < $tail_rows} {incr row} {
         drains_to_bar $utail $x $ytail -1.1 0.8
         set top [gate_bar $utail $x $ytail]
         rect m1 [expr {$x - 3.5}] [expr {$top - 0.2}] [expr {$x - 2.5}] [expr {$yvtn + 0.4}]
-        set dx [expr {$x + ($row - ($tail_rows - 1) / 2.0) * 1.2}]
+        set dx [expr {$x + ($row - ($tail_rows - 1) / 2.0) * 1.0}]
         stack 2 4 $dx [expr {$ytail - 0.15}]
         lappend tails [list $side $dx [expr {$ytail - 0.15}]]
     }
@@ -278,8 +279,8 @@ set low(n) [list [expr {$ystrap + 3.0}] [expr {$ystrap + 5.5}]]
 foreach tail $tails {
     lassign $tail side dx dy
     lassign $low($side) y1 y2
-    rect m4 [expr {$dx - 0.4}] [expr {$dy - 0.2}] [expr {$dx + 0.4}] $y2
-    vias 3 [expr {$dx - 0.4}] $y1 [expr {$dx + 0.4}] $y2
+    rect m4 [expr {$dx - 0.3}] [expr {$dy - 0.2}] [expr {$dx + 0.3}] $y2
+    vias 3 [expr {$dx - 0.35}] $y1 [expr {$dx + 0.35}] $y2
 }
 
 # resistor array
@@ -308,10 +309,12 @@ set bot2 [expr {$yres - $padlow}]
 set up(n) [list [expr {$yres + $rring + 0.6}] [expr {$yres + $rring + 3.1}]]
 set up(p) [list [expr {$yres + $rring + 3.6}] [expr {$yres + $rring + 6.1}]]
 
-# source straps, the lower ones for the tails, the upper ones for the pair
+# source straps, the lower ones for the tails, the upper ones for the pair out to its end units
+set outer_unit [expr {$total / 2 - 2 * [dict get $udummy rx] - $inner - [dict get $upair rx]}]
+set strap_half [expr {max($tail_half + 4.6, $outer_unit + 2.0)}]
 foreach side {p n} {
     foreach strap [list $low($side) $up($side)] {
-        rect m3 [expr {-$tail_half - 4.6}] [lindex $strap 0] [expr {$tail_half + 4.6}] [lindex $strap 1]
+        rect m3 [expr {-$strap_half}] [lindex $strap 0] $strap_half [lindex $strap 1]
     }
 }
 port srcp m3 [expr {-$tail_half}] [expr {[lindex $up(p) 0] + 1.25}]
@@ -460,13 +463,14 @@ foreach island $islands width $widths {
             set gy [expr {$member eq "p" ? $yinp : $yinn}]
             rect m1 [expr {$gx - 0.4}] [expr {$top - 0.2}] [expr {$gx + 0.4}] [expr {$gy + 0.8}]
             vias 1 [expr {$gx - 0.4}] $gy [expr {$gx + 0.4}] [expr {$gy + 0.8}]
-            # source and well down to the strap
+            # source and well down to the strap, clear of the degeneration columns
+            set sx [expr {abs($cx) < 12 ? $cx + ($cx < 0 ? -3.5 : 3.5) : $cx}]
             set sy [expr {$ringy - 1.4}]
-            rect m1 [expr {$cx - 1.5}] $sy [expr {$cx + 1.5}] [expr {$ringy + 0.2}]
-            vias 1 [expr {$cx - 1.5}] $sy [expr {$cx + 1.5}] [expr {$sy + 0.8}]
+            rect m1 [expr {$sx - 1.5}] $sy [expr {$sx + 1.5}] [expr {$ringy + 0.2}]
+            vias 1 [expr {$sx - 1.5}] $sy [expr {$sx + 1.5}] [expr {$sy + 0.8}]
             lassign $up($member) y1 y2
-            rect m2 [expr {$cx - 1.5}] $y1 [expr {$cx + 1.5}] [expr {$sy + 0.8}]
-            vias 2 [expr {$cx - 1.5}] $y1 [expr {$cx + 1.5}] $y2
+            rect m2 [expr {$sx - 1.5}] $y1 [expr {$sx + 1.5}] [expr {$sy + 0.8}]
+            vias 2 [expr {$sx - 1.5}] $y1 [expr {$sx + 1.5}] $y2
         }
         # the rings of one island on one metal
         if {$previous ne ""} {
@@ -481,30 +485,44 @@ foreach island $islands width $widths {
 set pair_half [expr {$total / 2}]
 
 # steering
-# one finger a column, the two sides alternating; each switch has its cascode above it
+# one or two fingers a column: each switch with its cascode above it. The load columns fill the middle
+# and the dump columns the ends, so the output tracks span only the load columns
 set ybus [expr {$yinn + 0.8 + 1.0}]
 set buses {gd3 gd2 gd1 gd0 gl3 gl2 gl1 gl0 vcas}
 foreach bus $buses index {0 1 2 3 4 5 6 7 8} {
     set busy($bus) [expr {$ybus + $index * 1.0}]
 }
-set steer {}
-set toggle 0
-foreach pair {{MSA MCA vcas vcl out} {ML0 MCL0 gl0 gc0 out} {MD0 MCD0 gd0 vcl vdd} {ML1 MCL1 gl1 gc1 out}
-              {MD1 MCD1 gd1 vcl vdd} {ML2 MCL2 gl2 gc2 out} {MD2 MCD2 gd2 vcl vdd} {ML3 MCL3 gl3 gc3 out}
+set units {}
+foreach pair {{MSA MCA vcas vcl out} {ML0 MCL0 gl0 gc0 out} {ML1 MCL1 gl1 gc1 out} {ML2 MCL2 gl2 gc2 out}
+              {ML3 MCL3 gl3 gc3 out} {MD0 MCD0 gd0 vcl vdd} {MD1 MCD1 gd1 vcl vdd} {MD2 MCD2 gd2 vcl vdd}
               {MD3 MCD3 gd3 vcl vdd}} {
     lassign $pair switch cascode gate cgate drain
     lassign [finger $switch] ws ls nfs
     lassign [finger $cascode] wc lc nfc
-    for {set k 0} {$k < $nfs} {incr k} {
-        foreach side [expr {$toggle % 2 ? {n p} : {p n}}] {
-            lappend steer [list $switch$side$k $cascode$side$k $ws $ls $wc $lc $gate $cgate $side $drain $switch$side $nfs]
-        }
-        incr toggle
+    # fingers in pairs that share their drain, as the schematic's junction areas assume
+    set group [expr {$nfs > 1 ? 2 : 1}]
+    for {set k 0} {$k < $nfs} {incr k $group} {
+        lappend units [list $switch $cascode $k $ws $ls $wc $lc $gate $cgate $drain $nfs $group]
     }
 }
+# from the middle out, the two sides of one group mirrored, p on the left every other time
 set colpitch 1.5
-set ncol [llength $steer]
-set steer_half [expr {$ncol * $colpitch / 2}]
+set left 0.0
+set right 0.0
+set order 0
+set steer {}
+foreach unit $units {
+    lassign $unit switch cascode k ws ls wc lc gate cgate drain nfs group
+    set width [expr {$group * $colpitch}]
+    set sides [expr {$order % 2 ? {n p} : {p n}}]
+    foreach side $sides x [list [expr {$left - $width / 2}] [expr {$right + $width / 2}]] {
+        lappend steer [list $switch$side$k $cascode$side$k $ws $ls $wc $lc $gate $cgate $side $drain $switch$side $nfs $group $x]
+    }
+    set left [expr {$left - $width}]
+    set right [expr {$right + $width}]
+    incr order
+}
+set steer_half $right
 set bus_left [expr {min(-$steer_half, -$pair_half) - 3}]
 foreach bus $buses {
     rect m2 $bus_left $busy($bus) [expr {$steer_half + 1}] [expr {$busy($bus) + 0.5}]
@@ -514,26 +532,34 @@ set ytap1 [expr {$busy(vcas) + 0.5 + 0.6}]
 tap_strip ptap [expr {-$steer_half - 1}] $ytap1 [expr {$steer_half + 1}] [expr {$ytap1 + 0.4}]
 set ysw [expr {$ytap1 + 0.4 + 0.8}]
 set topmax 0
+set load_left 1e9
+set load_right -1e9
 foreach col $steer {
     set topmax [expr {max($topmax, $ysw + [lindex $col 2])}]
+    set x [lindex $col 13]
+    if {[lindex $col 9] eq "out"} {
+        set load_left [expr {min($load_left, $x - 0.5)}]
+        set load_right [expr {max($load_right, $x + 0.5)}]
+    }
 }
 set yjog [expr {$topmax + 0.5}]
 tap_strip ptap [expr {-$steer_half - 1}] [expr {$topmax + 0.3}] [expr {$steer_half + 1}] [expr {$topmax + 0.7}]
 set ycas [expr {$topmax + 1.0}]
-set track(snp) [list [expr {$ysw + 1.0}] [expr {$ysw + 2.2}]]
-set track(snn) [list [expr {$ysw + 2.6}] [expr {$ysw + 3.8}]]
-set track(outp) [list [expr {$ycas + 0.7}] [expr {$ycas + 1.3}]]
-set track(outn) [list [expr {$ycas + 2.1}] [expr {$ycas + 2.7}]]
-set track(vdd) [list [expr {$ycas + 3.3}] [expr {$ycas + 4.3}]]
+
+# tracks: pair drains low over the switches, outputs and vdd over the cascodes
+set track(snp) [list [expr {$ysw + 0.3}] [expr {$ysw + 1.0}]]
+set track(snn) [list [expr {$ysw + 2.2}] [expr {$ysw + 2.9}]]
+set track(outn) [list [expr {$ycas + 1.0}] [expr {$ycas + 1.5}]]
+set track(vdd) [list [expr {$ycas + 4.6}] [expr {$ycas + 5.4}]]
+set track(outp) [list [expr {$ycas + 8.5}] [expr {$ycas + 9.0}]]
 set track_left [expr {min(-$steer_half, -$pair_half) - 1}]
 set track_right [expr {max($steer_half, $pair_half) + 1}]
 foreach name {snp snn} {
     rect m2 $track_left [lindex $track($name) 0] $track_right [lindex $track($name) 1]
 }
-# the output tracks end at the last column or riser, to keep their capacitance down
 rect m2 [expr {$xvdd - 1}] [lindex $track(vdd) 0] [expr {$steer_half + 1}] [lindex $track(vdd) 1]
 foreach name {outp outn} {
-    rect m2 [expr {min($xoutp, -$steer_half) - 1}] [lindex $track($name) 0] [expr {$steer_half + 1}] [lindex $track($name) 1]
+    rect m2 [expr {$load_left - 0.5}] [lindex $track($name) 0] [expr {$load_right + 0.5}] [lindex $track($name) 1]
 }
 set castop 0
 foreach col $steer {
@@ -548,64 +574,88 @@ foreach bus $cbuses index {0 1 2 3 4} {
 set ytap3 [expr {$busy(gc3) + 0.5 + 0.6}]
 tap_strip ptap [expr {-$steer_half - 1}] $ytap3 [expr {$steer_half + 1}] [expr {$ytap3 + 0.4}]
 
-# the fingers of one switch share their drain: one metal 2 track each, over the switch
-# diffusion where there is room and over the cascode diffusion after that
+# the finger groups of one switch share their drain on a metal 2 track over the switch diffusion
 set wsmin 1e9
-set wcmin 1e9
 foreach col $steer {
     set wsmin [expr {min($wsmin, [lindex $col 2])}]
-    set wcmin [expr {min($wcmin, [lindex $col 4])}]
 }
 set slots {}
-for {set y [expr {[lindex $track(snn) 1] + 0.4}]} {$y + 0.5 <= $ysw + $wsmin - 0.3} {set y [expr {$y + 0.8}]} {
-    lappend slots [list switch $y]
-}
-for {set y [expr {[lindex $track(vdd) 1] + 0.4}]} {$y + 0.5 <= $ycas + $wcmin - 0.3} {set y [expr {$y + 0.8}]} {
-    lappend slots [list cascode $y]
+for {set y [expr {[lindex $track(snn) 1] + 0.4}]} {$y + 0.4 <= $ysw + $wsmin - 0.3} {set y [expr {$y + 0.7}]} {
+    lappend slots $y
 }
 foreach col $steer {
     set mid [lindex $col 10]
-    if {[lindex $col 11] > 1 && ![info exists slot($mid)]} {
+    if {[lindex $col 11] > [lindex $col 12] && ![info exists slot($mid)]} {
         if {![llength $slots]} {error "no room for the drain track of $mid"}
         set slot($mid) [lindex $slots 0]
         set slots [lrange $slots 1 end]
     }
 }
 
-set x [expr {-$steer_half + $colpitch / 2}]
+# metal 1 covers a contact only where a track takes it off, so the columns do not couple
+# along their whole length. The percentages are of the contact length
+proc cover {width from to} {
+    expr {int(ceil(100.0 * ($to - $from + 0.3) / $width))}
+}
+
 foreach col $steer {
-    lassign $col sname cname ws ls wc lc gate cgate side drain mid fingers
+    lassign $col sname cname ws ls wc lc gate cgate side drain mid fingers group x
     set ps [expr {$ls + 0.29}]
     set pc [expr {$lc + 0.29}]
-    # switch: gate contact below, diffusion from ysw up
-    place $sname $nfet $x [expr {$ysw + $ws / 2 - 0.155}] w $ws l $ls nf 1 guard 0 topc 0 botc 1
+
+    # switch: gate contacts below, diffusion from ysw up, sources on the even columns
+    set source +[cover $ws $ysw [lindex $track(sn$side) 1]]
+    place $sname $nfet $x [expr {$ysw + $ws / 2 - 0.155}] w $ws l $ls nf $group guard 0 topc 0 botc 1 viadrn $source
     set pady [expr {$ysw - 0.39}]
+    set reach [expr {($group - 1) * $ps / 2 + 0.23}]
+    rect m1 [expr {$x - $reach}] $pady [expr {$x + $reach}] [expr {$pady + 0.23}]
     rect m1 [expr {$x - 0.2}] [expr {$busy($gate) + 0.1}] [expr {$x + 0.2}] [expr {$pady + 0.23}]
     via 1 $x [expr {$busy($gate) + 0.25}]
-    via 1 [expr {$x - $ps / 2}] [expr {([lindex $track(sn$side) 0] + [lindex $track(sn$side) 1]) / 2}]
-    # switch drain up to the cascode source
-    set xd [expr {$x + $ps / 2}]
-    set xs [expr {$x - $pc / 2}]
+    set ysn [expr {([lindex $track(sn$side) 0] + [lindex $track(sn$side) 1]) / 2}]
+    for {set k 0} {$k <= $group} {incr k 2} {
+        via 1 [expr {$x + ($k - $group / 2.0) * $ps}] $ysn
+    }
+
+    # switch drain up to the cascode sources
+    set xd [expr {$x + (1 - $group / 2.0) * $ps}]
+    set sources {}
+    for {set k 0} {$k <= $group} {incr k 2} {
+        lappend sources [expr {$x + ($k - $group / 2.0) * $pc}]
+    }
+    set xs1 [expr {min($xd, [lindex $sources 0])}]
+    set xs2 [expr {max($xd, [lindex $sources end])}]
     rect m1 [expr {$xd - 0.115}] [expr {$ysw + $ws}] [expr {$xd + 0.115}] [expr {$yjog + 0.15}]
-    rect m1 [expr {$xs - 0.115}] [expr {$yjog - 0.15}] [expr {$xd + 0.115}] [expr {$yjog + 0.15}]
-    rect m1 [expr {$xs - 0.115}] [expr {$yjog - 0.15}] [expr {$xs + 0.115}] $ycas
-    # cascode: gate contact above, diffusion from ycas up
-    place $cname $nfet $x [expr {$ycas + $wc / 2 + 0.155}] w $wc l $lc nf 1 guard 0 topc 1 botc 0
+    rect m1 [expr {$xs1 - 0.115}] [expr {$yjog - 0.15}] [expr {$xs2 + 0.115}] [expr {$yjog + 0.15}]
+    foreach xs $sources {
+        rect m1 [expr {$xs - 0.115}] [expr {$yjog - 0.15}] [expr {$xs + 0.115}] [expr {$ycas + 0.5}]
+    }
+
+    # cascode: gate contacts above, diffusion from ycas up, drains on the odd columns
+    set net [expr {$drain eq "vdd" ? "vdd" : "out$side"}]
+    lassign $track($net) y1 y2
+    if {$net eq "outn"} {
+        set drain_cover +[cover $wc $ycas $y2]
+    } elseif {$net eq "outp"} {
+        set drain_cover -[cover $wc $y1 [expr {$ycas + $wc}]]
+    } else {
+        set drain_cover [expr {2 * [cover $wc [expr {$ycas + $wc / 2}] $y2]}]
+    }
+    place $cname $nfet_lvt $x [expr {$ycas + $wc / 2 + 0.155}] w $wc l $lc nf $group guard 0 topc 1 botc 0 \
+        viadrn +[cover $wc $ycas [expr {$ycas + 0.4}]] viasrc $drain_cover
+    set reach [expr {($group - 1) * $pc / 2 + 0.23}]
+    rect m1 [expr {$x - $reach}] [expr {$ycas + $wc + 0.16}] [expr {$x + $reach}] [expr {$ycas + $wc + 0.39}]
     rect m1 [expr {$x - 0.2}] [expr {$ycas + $wc + 0.16}] [expr {$x + 0.2}] [expr {$busy($cgate) + 0.4}]
     via 1 $x [expr {$busy($cgate) + 0.25}]
+    via 1 [expr {$x + (1 - $group / 2.0) * $pc}] [expr {($y1 + $y2) / 2}]
     if {[info exists slot($mid)]} {
-        lassign $slot($mid) region y
-        via 1 [expr {$region eq "switch" ? $xd : $xs}] [expr {$y + 0.25}]
-        lappend span($mid) [expr {$region eq "switch" ? $xd : $xs}]
+        via 1 $xd [expr {$slot($mid) + 0.2}]
+        lappend span($mid) $xd
     }
-    set net [expr {$drain eq "vdd" ? "vdd" : "out$side"}]
-    via 1 [expr {$x + $pc / 2}] [expr {([lindex $track($net) 0] + [lindex $track($net) 1]) / 2}]
-    set x [expr {$x + $colpitch}]
 }
 
 foreach mid [array names slot] {
-    set y [lindex $slot($mid) 1]
-    rect m2 [expr {[tcl::mathfunc::min {*}$span($mid)] - 0.16}] $y [expr {[tcl::mathfunc::max {*}$span($mid)] + 0.16}] [expr {$y + 0.5}]
+    set y $slot($mid)
+    rect m2 [expr {[tcl::mathfunc::min {*}$span($mid)] - 0.16}] $y [expr {[tcl::mathfunc::max {*}$span($mid)] + 0.16}] [expr {$y + 0.4}]
 }
 
 # pair drains up to the switch sources
@@ -618,79 +668,88 @@ foreach side {p n} {
 }
 
 # PMOS loads and cascodes
+# each unit has its own bars, and the p units at the ends are joined on metal 2 between the rows
 set order2 {p n n p}
 set ynw [expr {$ytap3 + 0.4 + 1.5}]
 set yvddc [expr {$ynw + 0.6}]
 rect m1 [expr {$xvdd - 1}] $yvddc [expr {4 * [dict get $ucasc rx] + 1}] [expr {$yvddc + 0.7}]
 set ycasc [expr {$yvddc + 0.7 + 0.3 + [dict get $ucasc ry]}]
 set cpitch [expr {2 * [dict get $ucasc rx] + 0.6}]
-set ctrack(outn) {-4.3 -3.7}
-set ctrack(outp) {-2.7 -2.1}
-set ctrack(xn) {-1.0 0.2}
-set ctrack(xp) {0.6 1.8}
-set yvcp [expr {$ycasc + [dict get $ucasc ry] + 0.4}]
 set casc_half [expr {2 * $cpitch}]
-foreach name {outn outp xn xp} {
-    lassign $ctrack($name) y1 y2
-    rect m2 [expr {$name in {outn outp} ? min($xoutp - 1, -$casc_half) : -$casc_half}] [expr {$ycasc + $y1}] $casc_half [expr {$ycasc + $y2}]
-}
+set cbottom [expr {$ycasc + [dict get $ucasc bottom]}]
+set ctop [expr {$ycasc + [dict get $ucasc top]}]
+set cbar(out) [list [expr {$cbottom + 0.4}] [expr {$cbottom + 0.9}]]
+set cmid [expr {($cbottom + $ctop) / 2}]
+set cbar(x) [list [expr {$cmid - 0.25}] [expr {$cmid + 0.25}]]
+set yvcp [expr {$ycasc + [dict get $ucasc ry] + 0.4}]
 rect m1 [expr {-$casc_half - 1}] $yvcp [expr {$casc_half + 1}] [expr {$yvcp + 0.6}]
 port vcp m1 [expr {-$casc_half - 0.5}] [expr {$yvcp + 0.3}]
+set wcasc [dict get $ucasc w]
 foreach side $order2 index {0 1 2 3} {
     set x [expr {($index - 1.5) * $cpitch}]
-    place_unit MPC$side$index $ucasc $x $ycasc
+    set casc_x($index) $x
+    place_unit MPC$side$index $ucasc $x $ycasc viasrc +[cover $wcasc $cbottom [lindex $cbar(out) 1]] viadrn 30
     rect m1 [expr {$x - [dict get $ucasc rx] + 0.11}] $yvddc [expr {$x + [dict get $ucasc rx] - 0.11}] [expr {$ycasc - [dict get $ucasc ry] + 0.2}]
-    lassign $ctrack(x$side) y1 y2
-    columns_to_bar $ucasc $x $ycasc 0 $y1 $y2
-    lassign $ctrack(out$side) y1 y2
-    columns_to_bar $ucasc $x $ycasc 1 $y1 $y2
+    columns_to_bar $ucasc $x $ycasc 0 {*}[lmap y $cbar(x) {expr {$y - $ycasc}}]
+    columns_to_bar $ucasc $x $ycasc 1 {*}[lmap y $cbar(out) {expr {$y - $ycasc}}]
     set top [gate_bar $ucasc $x $ycasc]
     rect m1 [expr {$x - 0.5}] [expr {$top - 0.2}] [expr {$x + 0.5}] [expr {$yvcp + 0.3}]
 }
 
-set yvddl [expr {$yvcp + 0.6 + 0.5}]
+set yvddl [expr {$yvcp + 0.6 + 1.5}]
 set lpitch [expr {2 * [dict get $uload rx] + 0.6}]
 rect m1 [expr {$xvdd - 1}] $yvddl [expr {$load_half + 8}] [expr {$yvddl + 0.7}]
 set yload [expr {$yvddl + 0.7 + 0.3 + [dict get $uload ry]}]
-set ltrack(xn) {-3.0 -1.8}
-set ltrack(xp) {1.8 3.0}
-foreach name {xn xp} {
-    lassign $ltrack($name) y1 y2
-    rect m2 [expr {-$load_half}] [expr {$yload + $y1}] $load_half [expr {$yload + $y2}]
-}
+set lbottom [expr {$yload + [dict get $uload bottom]}]
+set lbar [list [expr {$lbottom + 0.4}] [expr {$lbottom + 0.9}]]
 set yvgp [expr {$yload + [dict get $uload ry] + 0.4}]
 rect m1 [expr {-$load_half - 1}] $yvgp [expr {$load_half + 1}] [expr {$yvgp + 0.6}]
 port vgp m1 [expr {-$load_half - 0.5}] [expr {$yvgp + 0.3}]
+set wload [dict get $uload w]
 foreach side $order2 index {0 1 2 3} {
     set x [expr {($index - 1.5) * $lpitch}]
-    place_unit MP$side$index $uload $x $yload
+    set load_x($index) $x
+    place_unit MP$side$index $uload $x $yload viasrc +[cover $wload $lbottom [lindex $lbar 1]]
     sources_to_ring $uload $x $yload
     rect m1 [expr {$x - [dict get $uload rx] + 0.11}] $yvddl [expr {$x + [dict get $uload rx] - 0.11}] [expr {$yload - [dict get $uload ry] + 0.2}]
-    lassign $ltrack(x$side) y1 y2
-    columns_to_bar $uload $x $yload 1 $y1 $y2
+    columns_to_bar $uload $x $yload 1 {*}[lmap y $lbar {expr {$y - $yload}}]
     set top [gate_bar $uload $x $yload]
     rect m1 [expr {$x - 0.5}] [expr {$top - 0.2}] [expr {$x + 0.5}] [expr {$yvgp + 0.3}]
 }
 rect nwell [expr {-$load_half - 0.5}] $ynw [expr {$load_half + 0.5}] [expr {$yvgp + 1.0}]
 
-# cascode sources up to the load drains
-foreach side {p n} x {20.0 22.0} {
-    set y1 [expr {$ycasc + [lindex $ctrack(x$side) 0]}]
-    set y2 [expr {$yload + [lindex $ltrack(x$side) 1]}]
-    rect m3 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
-    vias 2 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [expr {$ycasc + [lindex $ctrack(x$side) 1]}]
-    vias 2 [expr {$x - 0.5}] [expr {$yload + [lindex $ltrack(x$side) 0]}] [expr {$x + 0.5}] $y2
+# cascode sources up to the load drains, one riser a unit where the two units overlap
+set yjoin [expr {$yvcp + 0.6 + 0.75}]
+foreach index {0 1 2 3} {
+    set x1 [expr {max($casc_x($index) - [dict get $ucasc rx], $load_x($index) - [dict get $uload rx])}]
+    set x2 [expr {min($casc_x($index) + [dict get $ucasc rx], $load_x($index) + [dict get $uload rx])}]
+    set x [expr {($x1 + $x2) / 2}]
+    set xrise($index) $x
+    rect m3 [expr {$x - 0.4}] [lindex $cbar(x) 0] [expr {$x + 0.4}] [lindex $lbar 1]
+    vias 2 [expr {$x - 0.4}] [lindex $cbar(x) 0] [expr {$x + 0.4}] [lindex $cbar(x) 1]
+    vias 2 [expr {$x - 0.4}] [lindex $lbar 0] [expr {$x + 0.4}] [lindex $lbar 1]
+}
+rect m2 [expr {$xrise(0) - 0.25}] [expr {$yjoin - 0.25}] [expr {$xrise(3) + 0.25}] [expr {$yjoin + 0.25}]
+foreach index {0 3} {
+    via 2 $xrise($index) $yjoin
+}
+foreach bar [list $cbar(x) $lbar] {
+    rect m2 [expr {$xrise(1) - 0.4}] [lindex $bar 0] [expr {$xrise(2) + 0.4}] [lindex $bar 1]
 }
 
-# outputs
+# outputs: each cascode unit straight down to its track, and the load resistor up to it
+foreach index {0 1 2 3} side $order2 {
+    set x $casc_x($index)
+    lassign $track(out$side) y1 y2
+    rect m3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [lindex $cbar(out) 1]
+    vias 2 [expr {$x - 0.3}] [lindex $cbar(out) 0] [expr {$x + 0.3}] [lindex $cbar(out) 1]
+    vias 2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+}
 foreach side {p n} x [list $xoutp $xoutn] {
-    set ytop [expr {$ycasc + [lindex $ctrack(out$side) 1]}]
-    rect m4 [expr {$x - 0.3}] [expr {$yout - 0.25}] [expr {$x + 0.3}] [expr {$ytop + 0.25}]
-    set yc [expr {([lindex $track(out$side) 0] + [lindex $track(out$side) 1]) / 2}]
-    stack 2 4 $x $yc
-    set yc [expr {$ycasc + ([lindex $ctrack(out$side) 0] + [lindex $ctrack(out$side) 1]) / 2}]
-    stack 2 4 $x $yc
-    port out$side m4 $x [expr {$yc - 1.0}]
+    lassign $track(out$side) y1 y2
+    rect m4 [expr {$x - 0.25}] [expr {$yout - 0.25}] [expr {$x + 0.25}] [expr {$y2 + 0.05}]
+    stack 2 4 $x [expr {($y1 + $y2) / 2}]
+    port out$side m4 $x [expr {$y1 - 2.0}]
 }
 
 # constant-gm pair in its deep n-well
@@ -756,10 +815,12 @@ foreach island $mb_islands {
     set x [expr {$x + 2 * $rxu + $island_gap}]
 }
 
-# rb from RB1 to MB2
+# rb from RB1 to MB2, up beside the steering array to keep it clear of the outputs
+set xrise_rb [expr {$steer_half + 1.5}]
 stack 1 4 [expr {$d1 + 1.5}] [expr {$yrb + 0.4}]
-rect m4 [expr {$xrb - 0.5}] [expr {$yout - 0.2}] [expr {$xrb + 0.5}] [expr {$yrb + 0.9}]
-rect m4 [expr {$xrb - 0.5}] [expr {$yrb - 0.1}] [expr {$d1 + 1.7}] [expr {$yrb + 0.9}]
+rect m4 [expr {$xrb - 0.5}] [expr {$yout - 0.5}] [expr {$xrise_rb + 0.5}] [expr {$yout + 0.5}]
+rect m4 [expr {$xrise_rb - 0.5}] [expr {$yout - 0.5}] [expr {$xrise_rb + 0.5}] [expr {$yrb + 0.9}]
+rect m4 [expr {$xrise_rb - 0.5}] [expr {$yrb - 0.1}] [expr {$d1 + 1.7}] [expr {$yrb + 0.9}]
 
 # supplies
 # vdd on the left, vss on the right, both on metal 4

@@ -17,11 +17,11 @@ xcore inp inn vgp vcp vcl vtn vcas gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0 gc3 gc2 gc1 g
 + srcp srcn rb_core nb1 nb2 vdd vss gulsa_core
 
 * well junctions of the core to its deep n-well at vdd, which a capacitance-only extraction
-* does not give; areas and perimeters in um2 and um, estimated from the device sizes
-xwellp srcp vdd gulsa_pw2dn area=250 perim=140
-xwelln srcn vdd gulsa_pw2dn area=250 perim=140
-xwellb2 rb_core vdd gulsa_pw2dn area=40 perim=30
-xwellb1 vss vdd gulsa_pw2dn area=15 perim=16
+* does not give; areas and perimeters in um2 and um, as drawn
+xwellp srcp vdd gulsa_pw2dn area=444.6 perim=177.7
+xwelln srcn vdd gulsa_pw2dn area=444.6 perim=177.7
+xwellb2 rb_core vdd gulsa_pw2dn area=125.5 perim=75.7
+xwellb1 vss vdd gulsa_pw2dn area=49.7 perim=36.1
 
 xsteer gain3 gain2 gain1 gain0 vcas vcl gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0 gc3 gc2 gc1 gc0 vdd vss
 + gulsa_steer

@@ -1,0 +1,19 @@
+# longer sweeps and the resistor checks, kept out of make check and CI; each sweep writes its
+# table under doc/. A subset runs with, for example,
+#   make crossings SWEEP_ARGS="-corners tt,ss_rc_low -vdd 1.98 -temp 85"
+# and -reuse with the same arguments writes the table again from the logs of the last run
+
+SWEEP_ARGS ?=
+
+.PHONY: resistor-checks crossings startup-temperatures slow-ramp
+resistor-checks:
+	tclsh sweeps/resistor_checks.tcl
+
+crossings: all
+	tclsh sweeps/crossings.tcl $(SWEEP_ARGS)
+
+startup-temperatures: all
+	tclsh sweeps/startup_temperatures.tcl $(SWEEP_ARGS)
+
+slow-ramp: all
+	tclsh sweeps/slow_ramp.tcl $(SWEEP_ARGS)

@@ -9,7 +9,7 @@ SCRIPTS := $(filter-out xschem/sch.tcl,$(wildcard xschem/*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist schematics symbols sim check test signoff clean
-all: netlist rtl gds
+all: netlist rtl gds extracted
 
 include mk/rtl.mk
 include mk/layout.mk

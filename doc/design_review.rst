@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reviewers who had only the specification and the plan, and a second time by reading the plan against the specification. The table keeps each finding, its severity, the fix as built and the row, bench or run that now covers it. Figures are from schematic runs at tt and name their bench.
+The plan was reviewed once before design work, by reviewers who had only the specification and the plan, and a second time by reading the plan against the specification. The first whole circuit was then reviewed by reading its netlists, benches, logic, run logs and waveforms. The tables keep each finding, its severity, the fix as built and the row, bench or run that now covers it. Figures of the first two tables are from schematic runs at tt and name their bench. Figures of the third name their corner and bench, and come from the sign-off configuration, where the core is simulated from its extracted layout and every other cell from its schematic.
 
 First review
 ------------
@@ -83,3 +83,77 @@ Second review
      - A trim found at code 1111 does not cancel the offset at lower codes, because load-mismatch offset falls more slowly than the steered current, and only code 1111 is measured.
      - The trim DAC's current is independent of the code, the search runs at the code in use, and a change of gain_in drops ready and runs the search again.
      - the cal bench prints the trimmed offset at all five codes
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - L-1
+     - serious
+     - At ss and code 1111 the output common mode sat 68 mV below vocm, because the error amplifier's 10 uA tail corrected only about 3 % of the load current. The preamp then worked below its input range, and 3 of 10 searches at ss failed.
+     - An integrator beside the error amplifier supplies the DC correction through a second transconductor of 20 uA, so the output common mode is held to the integrator's offset. The preamp's tail is three times as wide and its pair twice as large, so its tail stays 0.13 V above vdsat with 0.89 V in at ss and its input range reaches down to 0.75 V. The cal bench prints the trim code and the trimmed offset of every sample at all five codes.
+     - rows cm_error_c0 to cm_error_c4 (ac bench, at most 30 mV either way), offset, cal_ready and preamp_offset; the cal bench's trim_code and offset figures at every code
+   * - L-2
+     - serious
+     - THD at code 0000 was -37.0 dBc at ss, all of it third order.
+     - A supply step at ss from 1.62 to 1.98 V moved it by 0.4 dB only (thd bench), and the voltage across Rdeg carried the same distortion as the output, so it is the pair's own transfer and not headroom. The tails run 11 % higher (5/4 i_b into the tail reference), the pair is 240/0.6, and the steering-node reference follows the pair's sources, so the pair keeps its drain-source voltage at every temperature.
+     - rows thd_c0 and thd_c4 at every corner; make crossings
+   * - L-3
+     - serious
+     - The always-on steering unit of 4/0.25 (1 um2) set the gain at code 0000 with about 0.6 dB at 3 sigma, and no gain row ran mismatch.
+     - Steering units of 12/0.5 (6 um2) at the same current density. The spread that remains over 10 samples moves all five codes together, so it comes from the bias and the resistors rather than the steering units.
+     - rows gain_c0_mismatch and gain_c1_mismatch, 10 samples at every corner (ac bench)
+   * - L-4
+     - serious
+     - Noise was 5.97 nV/rtHz at ff against a plan of 3.9.
+     - The noise bench prints its breakdown by device group. Flicker noise of the pair and the tails at 10 MHz was the gap. The pair at 240/0.6, the tails at 576/1.5, the load sources at L = 0.9 um and trim DAC units in strong inversion bring it to at most 5.4 nV/rtHz.
+     - row noise at every corner, and the noise bench's noise_GROUP_nv figures
+   * - L-5
+     - minor
+     - Supply rejection was 44.9 dB in one sample at ss.
+     - The supply moved the output common mode, which the old loop held only to its replica error over its gm, and mismatch turned that into a differential signal. With the integrator the worst sample is above 60 dB at every corner. The psrr bench's comment and the README say that it finds its trim by an ideal search on DC operating points, not by the logic.
+     - row psrr, 10 samples at every corner, on the extracted core
+   * - L-6
+     - serious
+     - The p-well to deep n-well junctions of the input pair, its replica and the constant-gm pair were left out, because every supply-ramp transient stopped near 0.13 V.
+     - The kit's pw2dn model has a series resistance of 9e-10 Ohm over the area, which puts a node on a conductance above 1e10 S and stalls the solver when every other conductance is near gmin. The project's gulsa_pw2dn is the kit's junction without that resistance. The junctions are back in every bench, with the core's areas as drawn.
+     - every bench; row startup; make slow-ramp
+   * - L-7
+     - minor
+     - The cal and system benches read their offset and tone windows without looking at ready, and the trim register reset to 000000, about -190 mV on the output while rst_n was low.
+     - Both benches count the windows in which ready is below half the supply, and every measure starts from a failing value because a failed meas keeps its old value. With ready 7 clocks late both rows failed while the offset and gain rows still passed. The trim register resets to 100000.
+     - rows cal_ready and system_ready; the cal bench prints offset_reset_mv
+   * - L-8
+     - serious
+     - gain_in drove the restart compare and the gain register without a synchroniser, so an edge within the compare's skew could load a new code on the old trim with ready high.
+     - gain_in passes through two flops, and a code is acted on only when both stages agree. The two synchroniser clocks count towards the settle wait, so ready still comes 50.2 clocks after release and 48.2 clocks after a change.
+     - rows cal_clocks, cal_ready and system_ready; the logic bench's cases near a clock edge are not built yet
+   * - L-9
+     - minor
+     - The logic's output bridges swung to 1.98 V at every corner, 0.36 V above the kit buffers' supply at 1.62 V.
+     - The bridges swing from 0 to 1 V and a B-source scales each level by the supply ahead of its buffer.
+     - the cal and system benches at ss, which read ready and the trim against half the supply
+   * - L-10
+     - minor
+     - A failure note said that ngspice drops m on the kit's resistor subcircuits, while plain ngspice multiplied.
+     - The kit's xschem symbol writes m from mult, and ngspice passes m into the 1p41 wrapper but not into res_high_po inside it unless another line calls res_high_po with m. The note is corrected. The hunt also found that a bare res_high_po in a deck doubles every unit's end capacitance, so every resistor is now written with its width's own symbol.
+     - make resistor-checks
+   * - L-11
+     - minor
+     - The note on the orientation of the degeneration units gave no cause in the kit's model.
+     - One unit measures the same either way round, and the whole circuit with all units one way matched the alternating one, so the 1.6 mV was not reproduced and its cause is not known. The note says so. Eight units split 4:4.
+     - make resistor-checks
+   * - L-12
+     - serious
+     - A capacitance-only extraction cannot see the straps in series with Rdeg, at about 0.03 dB an ohm.
+     - The straps are estimated by hand at 1.1 Ohm, 0.03 dB less gain at every code, and the metal from RL to the output tracks at 5 to 6 Ohm, 0.02 dB more. The estimate and its geometry are in Layout of the core, section Straps in series with the degeneration.
+     - hand estimate in the layout document; no run
+

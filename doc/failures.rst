@@ -7,16 +7,25 @@ Signal path
 -----------
 
 Gain of 13 dB at code 1111
-   The degeneration was one res_high_po instance with ``m=8``. ngspice drops ``m`` on the kit's resistor subcircuits, so Rdeg was 1.2 kOhm instead of 150 Ohm. Fix: eight separate unit instances. The same holds for every kit resistor in the design.
+   The degeneration was one res_high_po_1p41 instance meant as eight in parallel, and Rdeg came out at 1.2 kOhm instead of 150 Ohm. The kit's xschem symbol writes ``m=@mult``, so an ``m`` attribute never reaches the netlist, and ``mult`` scales only the unit's mismatch. With ``mult=8`` the netlist carries ``m=8``, but ngspice passes it only into the 1p41 wrapper and not into the res_high_po inside, unless another line of the deck calls res_high_po itself with ``m`` or the kit is read after the instance (1199 Ohm against 150 Ohm, ``make resistor-checks``). Fix: separate unit instances, which also gives each unit its own mismatch draw.
 
 Offset of 3 mV input-referred with a symmetric schematic
-   With all eight degeneration units pointing from srcp to srcn the operating point carried 1.6 mV between the sources and 50 mV at the output at code 1111. An ideal resistor gave none, and reversing every unit reversed the sign. Fix: the units alternate in direction.
+   With all degeneration units pointing from srcp to srcn, an operating point once showed 1.6 mV between the sources and 50 mV at the output at code 1111, with the opposite sign when every unit was reversed. The units cannot cause it. A res_high_po_1p41 unit is head and body resistance in series with half its capacitance to the body pin (on vss) at each end, and the model has no voltage coefficient, so a unit measures 1199.12 Ohm and the same admittance either way round (``make resistor-checks``). With all nine units one way, the whole circuit's operating point at code 1111 matched the alternating one in every printed digit, and the 1.6 mV was not reproduced, so its cause is not known. Fix: none in the model. The units still alternate for the layout, and with eight units the split is 4:4.
+
+Resistor units with twice their end capacitance
+   Once a line of the deck calls sky130_fd_pr__res_high_po with ``m``, as the generated bias cells did, ngspice overwrites the kit's ``m=0.5`` on both end capacitances of every res_high_po in the deck, so an L = 4 unit showed 0.91 fF at each end instead of 0.45 fF (``make resistor-checks``). Fix: every resistor is written with its width's own symbol (res_high_po_1p41, res_high_po_0p35), so no bare res_high_po is left in any deck.
 
 Codes 0001 to 0111 lost up to 9 dB
    The dump drains sat 0.1 V above the steering node, because an NMOS dump cascode with its gate below vdd cannot hold a node near 1 V, so the dump devices ran in triode and took most of the signal current. Fix: the load side got cascodes as well, and both sides' cascodes share the gate vcl, so load and dump devices see the same drain voltage.
 
 Codes with both load and dump segments on lost gain through Rout
    With the load devices' drains on the output, the output swing moves current between load and dump devices through their drain conductance. The output resistance of the array is then 16/(k_load k_dump g_ds), about 4 kOhm at code 0111 with L = 0.15 um devices. Fix: the per-segment load cascodes above, and L = 0.25 um steering devices. Rout at code 0111 rose to 66 kOhm.
+
+Bandwidth at code 0000 fell to 71 MHz at ff with longer cascodes
+   The load cascodes of an off segment stayed on, with their sources floating up to the output, so their channel capacitance hung on the output node. Making the cascodes L = 0.5 um for the load and dump split quadrupled it, and the bandwidth at ff fell from 161 to 71 MHz at code 0000 and rose with the code (ac bench). Fix: gulsa_steer drives the gate of each segment's load cascodes to vcl when the segment loads and to 0 V when it dumps (gc0 to gc3), which gave 155 MHz at code 0000.
+
+Load and dump split 1.2 % short at code 0111
+   The dump cascodes drain into vdd and the load cascodes into the output, 0.8 V apart, so DIBL of the L = 0.25 um cascodes put the dump drains 8 mV higher and the dump devices took 1.2 % more than their share. The error amplifier had to make up 1.3 % of the diode current and the output common mode sat 34 mV high at tt and 71 mV high at ff (ac bench). Fix: cascodes of L = 0.5 um, 0.4 % at code 0111.
 
 Code 0000 was 0.6 dB low with matched DC currents
    The dump cascodes were first shared by the two sides. Their sources were then an AC ground for the differential signal, while the load cascode sources followed the steering node. The drain conductance of the load devices then cost them 7 % of the signal current. Fix: each side has its own dump cascodes, so load and dump drains move alike.
@@ -32,6 +41,15 @@ Output common mode collapsed at code 0111
 
 Replica current 13 % low
    The replica units were 3 um wide while the tail fingers were 12 um, and the kit's narrow-width effect changed the current. Fix: the tails are drawn in 3 um fingers (nf = 64), as the replica units are, and the tail reference in the bias too.
+
+Output common mode 46 to 180 mV from vocm
+   The error amplifier alone corrects the replica's error with a current into the diode, so the output common mode moves by that current over its gm of about 55 uS. Its 10 uA tail (5.6 uA at ss) also bounded the correction to about 3 % of the code-1111 load current. The systematic error gave -46 mV at ss and code 1111, and 3 sigma of the replica's mismatch (about 3 % of 300 uA) would give about 180 mV (ac bench). Fix: an integrator beside the error amplifier (1 uA pair of 0.42/16 lvt devices onto 3 pF) drives a second 20 uA transconductor into the diode, so the DC error is the integrator's offset. The error is 3 to 7 mV at every code and corner, the margin at code 0000 is 59 to 63 degrees (loops bench), and over 10 mismatch samples at ss it stays between -5 and 16 mV.
+
+Common-mode loop margin of 43 degrees with the integrator
+   A zero near 1 MHz, from 4 uS into 2 pF, cost the loop 15 degrees at code 0000, to 42.7 at ff (loops bench). Fix: 0.42/16 pair devices and 3 pF put the zero near 150 kHz.
+
+Load sources in triode after the tails moved to L = 1 um
+   MNV, which sets the current of the vcp diode, mirrored vtn with L = 0.5 um, so when the tails moved to L = 1 um its current fell from 19 to 12 uA. vcp rose, the load sources went into triode at code 1111, and the output common mode fell by 300 mV at tt (ac bench). Fix: MNV is drawn as tail fingers of the tails' own length.
 
 Output common mode 100 mV low at code 1111, and code 1111 lost at ss
    The replica cascodes were split into two narrow halves with their gates on inp and inn. Their narrow fingers put the replica tails' drains 17 mV (tt) to 28 mV (ss) below the real tails' drains, the replica ran 1 to 4.5 % short, and the error amplifier ran out of range. At ss the outputs fell to 0.41 V and the gain at code 1111 to 17.8 dB (ac bench). Fix: one replica cascode per group with the input device's finger width, its gate at the input common mode taken from two 46 kOhm resistors, and the input pair drawn in the same 2.25 um fingers. The output common mode is now 3 mV from vocm at tt and 68 mV below it at ss.
@@ -55,7 +73,11 @@ Reference loop with positive feedback
    The reference's OTA was connected with its inputs swapped at the top level, which gives 180 degrees at DC. Fix: inp on rb, inn on ra.
 
 Power-up transients stopped near 0.13 V of supply
-   Every supply-ramp transient of the whole circuit stopped with a time step too small while the supply passed 0.1 to 0.2 V, whatever the integration method, gmin, rshunt or step limit. Taking out all p-well to deep n-well junction diodes (the kit's pw2dn model) let it run, and taking out any one group did not. Fix for now: the junctions are left out of the schematics and the omission stands on the list of open items.
+   Every supply-ramp transient of the whole circuit stopped with a time step too small while the supply passed 0.1 to 0.6 V, and only with the p-well to deep n-well junctions in. One kit pw2dn diode alone ran, and so did the replica branch alone with its junction. The kit's pw2dn model carries rs = 9e-10 Ohm, divided by the area, so each junction adds an inner node on a conductance above 1e10 S. At a supply of 0.1 to 0.2 V every other conductance is near gmin, and the matrix can no longer be solved. The same circuit with rs = 0 ran through (start-up bench at tt, nine junctions). Fix: spice/pw2dn.spice holds the kit's pw2dn junction with its own parameters and corner scaling and without rs, as the cell gulsa_pw2dn, and every junction of the input pair, its replica and the constant-gm pair is back in the schematics.
+
+Bias vcl string out of saturation at 1.62 V and 85 C
+   The pmos source that feeds the string from vcd down to vcas had 0.12 V across it at tt, 1.62 V and 85 C, against 0.24 V of vdsat, because vcl sat 0.12 V below the supply. The string then carried 5 uA instead of 6.8 uA, vcas and the steering node fell, and the input pair went into triode (ac bench at that crossing, -2.2 dB at code 0000). Fix: lvt cascodes, which lowered vcl by 0.17 V, and a steering-node string that starts from the replica of the pair's sources, so the pair keeps its drain-source voltage when its vgs falls with temperature. The crossing still misses; see the crossings in the README.
+
 
 Schematics
 ----------
@@ -65,6 +87,18 @@ Every port of three cells moved
 
 xschem exited with code 10 on the core
    The script placed the input, output and inout ports in one column, so the first port of each kind shorted to the others. Fix: each kind of port has its own column.
+
+Noise, distortion and headroom
+------------------------------
+
+Noise of 5.97 nV/rtHz at ff
+   The breakdown of the noise bench showed flicker noise at 10 MHz where the plan had none: 2.3 nV/rtHz from each input device (L = 0.3 um) and 1.4 from each tail (L = 0.5 um) at tt. Fix: the pair at 240/0.6 and the tails at 576/1.5 (fingers of 3 um), the load sources at L = 0.9 um, and the trim DAC's units at W/L = 1/16 in strong inversion, which halved its noise. Noise at ff is 5.37 nV/rtHz.
+
+Distortion worse with longer input devices
+   The pair at 384/0.8 gave 5.27 nV/rtHz at ff but -37.0 dBc at code 0000 at ss, against -39.4 at 240/0.5 (thd bench). The Fourier transform of the voltage across Rdeg carried the same 1 % of distortion as the output, so the pair's own transfer sets it, and a longer channel is less linear. Fix: L = 0.6 um, the tails 11 % above 24 i_b (5/4 i_b into the tail reference), and a steering node that leaves the pair 70 to 150 mV above vdsat, because the pair's output conductance against the steering node's swing of 0.6 of the input also distorts.
+
+Input pair of the preamp in lvt
+   lvt input devices gave the preamp its input range at ss, but its offset sigma rose from 0.68 to 1.30 mV (preamp bench, 30 samples). Fix: regular devices of 40/2 and a tail three times as wide, for 0.48 mV and a tail still 0.126 V above vdsat with 0.89 V in at ss.
 
 Cells from the first cut of each block
 --------------------------------------

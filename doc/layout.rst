@@ -174,65 +174,119 @@ The core's own bench, tb/core.sp, holds the outputs at 0.55 vdd, biases the core
      - ff
      - Limit
    * - Schematic (``signoff sim signoff/core.toml gm --schematic``)
-     - 3.495
-     - 2.964
-     - 3.878
+     - 3.368
+     - 2.861
+     - 3.615
      - 2.5 to 4.2
    * - Extracted layout (``signoff sim signoff/core.toml gm``)
-     - 3.507
-     - 2.949
-     - 3.906
+     - 3.380
+     - 2.846
+     - 3.637
      - 2.5 to 4.2
 
-The ac bench of the whole circuit was run with the extracted core (``signoff sim ... ac`` on a copy of signoff/gulsa.toml whose gulsa_core entry names build/layout/gulsa_core.gds) and on the schematic (``signoff sim signoff/gulsa.toml ac``). Gains are at 10 MHz.
+The ac bench of the whole circuit was run with the extracted core (``signoff sim signoff/gulsa.toml ac --samples 0``, whose gulsa_core entry names build/layout/gulsa_core.gds) and with the schematic core (the same command with ``--schematic``), both without mismatch. Gains are at 10 MHz.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - Gain, schematic tt (dB)
-     - Gain, extracted tt (dB)
-     - Bandwidth, schematic tt (MHz)
-     - Bandwidth, extracted tt (MHz)
-     - Bandwidth, extracted ss (MHz)
-     - Bandwidth, extracted ff (MHz)
+     - Corner
+     - Gain, schematic (dB)
+     - Gain, extracted (dB)
+     - Bandwidth, schematic (MHz)
+     - Bandwidth, extracted (MHz)
    * - 0000
-     - 0.037
-     - 0.049
-     - 144.9
-     - 131.5
-     - 117.8
-     - 142.7
+     - tt
+     - -0.071
+     - -0.060
+     - 144.5
+     - 131.0
    * - 0001
-     - 6.034
-     - 6.046
-     - 144.0
-     - 130.8
-     - 117.6
-     - 141.1
+     - tt
+     - 5.923
+     - 5.935
+     - 143.5
+     - 130.3
    * - 0011
-     - 12.015
-     - 12.028
-     - 142.0
-     - 129.3
-     - 116.9
-     - 137.3
-   * - 0111
-     - 17.977
-     - 17.991
-     - 137.8
-     - 126.1
-     - 115.1
+     - tt
+     - 11.902
+     - 11.914
+     - 141.1
      - 128.5
-   * - 1111
-     - 23.584
-     - 23.610
-     - 135.0
+   * - 0111
+     - tt
+     - 17.877
+     - 17.889
+     - 136.1
      - 124.6
-     - 112.0
-     - 107.8
+   * - 1111
+     - tt
+     - 23.905
+     - 23.917
+     - 126.3
+     - 116.8
+   * - 0000
+     - ss
+     - 0.154
+     - 0.118
+     - 130.4
+     - 118.4
+   * - 0001
+     - ss
+     - 6.160
+     - 6.124
+     - 130.0
+     - 118.1
+   * - 0011
+     - ss
+     - 12.164
+     - 12.121
+     - 128.8
+     - 117.3
+   * - 0111
+     - ss
+     - 18.157
+     - 18.107
+     - 125.9
+     - 115.3
+   * - 1111
+     - ss
+     - 24.074
+     - 24.028
+     - 120.7
+     - 111.4
+   * - 0000
+     - ff
+     - -0.156
+     - -0.109
+     - 157.9
+     - 142.9
+   * - 0001
+     - ff
+     - 5.799
+     - 5.845
+     - 156.2
+     - 141.6
+   * - 0011
+     - ff
+     - 11.713
+     - 11.761
+     - 152.0
+     - 138.4
+   * - 0111
+     - ff
+     - 17.634
+     - 17.683
+     - 143.3
+     - 131.4
+   * - 1111
+     - ff
+     - 23.843
+     - 23.895
+     - 125.0
+     - 115.6
 
-The extracted gains at ss and ff stand further from the schematic than at tt (24.085 against 23.384 dB at ss and code 1111, 23.970 against 23.840 dB at ff). The same difference shows at 1 MHz, where the wiring capacitance plays no part, so it comes from the devices as extracted, finger by finger, and not from the wiring. On the schematic at ss the output resistance at code 1111 falls to 20.9 kOhm, against 84.1 kOhm with the extracted core.
+The extraction costs 7 to 10 % of the bandwidth and moves the gain by at most 0.05 dB.
 
 Planted fault
 -------------

@@ -77,7 +77,7 @@ foreach temp $temperatures {
         }
         set result [lindex $found 0]
         set values [dict get $figures $key]
-        foreach name {bias_start_us reference_start_us bias_ok_us} {
+        foreach name {bias_start_us reference_start_us bias_ok_us reference_ua bias_mv} {
             if {![dict exists $values $name]} {
                 lappend errors "$name missing at $corner $temp C"
                 dict set values $name ?
@@ -88,7 +88,8 @@ foreach temp $temperatures {
         }
         lappend table [list $temp $corner [number [dict get $result value]] \
             [number [dict get $values bias_start_us]] [number [dict get $values reference_start_us]] \
-            [number [dict get $values bias_ok_us]] [dict get $result limit] [dict get $result status] \
+            [number [dict get $values bias_ok_us]] [number [dict get $values reference_ua]] \
+            [number [dict get $values bias_mv]] [dict get $result limit] [dict get $result status] \
             [dict get $result netlist]]
     }
 }
@@ -104,8 +105,8 @@ set commands "   signoff sim $config startup --corner CORNER --at temp=TEMP -j 1
 set summary [wrap "The start-up bench was run at the corners [join $corners {, }], each at its own supply\
     and passives, at the temperatures [join $temperatures {, }] C, on revision [revision]. A false operating\
     point of the current reference was once found between -34 and -27 C. The bench measures settling to\
-    the currents at the end of its own run, so a false operating point that holds until then is not seen\
-    in these figures. Start-up is the later of the bias and reference times after the supply reaches 90 %,\
+    the currents at the end of its own run, so a false operating point that holds until then shows only\
+    in the final reference current and the final voltage across RB, which are listed too. Start-up is the later of the bias and reference times after the supply reaches 90 %,\
     and the row $row was judged by signoff sim against the locked limit. [llength $table] results were\
     reported, and $missed of them missed. [string totitle [count_of [llength $tasks] run]] took [format %.0f $cpu] s of CPU time,\
     [join $jobs] at a time, each with this command at the corner and temperature of its row::"]
@@ -118,7 +119,7 @@ $summary
 
 $commands
 
-[table {{Temp (C)} Corner {Start-up (us)} {Bias (us)} {Reference (us)} {bias_ok (us)} Limit Result Netlist} $table]
+[table {{Temp (C)} Corner {Start-up (us)} {Bias (us)} {Reference (us)} {bias_ok (us)} {Final reference (uA)} {Final RB (mV)} Limit Result Netlist} $table]
 "
 write_file [file join $root $document] $text
 puts "$document: [llength $table] results, $missed missed"

@@ -3,13 +3,13 @@
 * bias voltages as the bias cells give them at tt; at code 1111 gulsa_steer drives every gl to vcas,
 * every gc to vcl and every gd low
 vdd vdd 0 {vdd}
-vgp vgp 0 0.589
-vcp vcp 0 0.749
-vcl vcl 0 1.634
-vtn vtn 0 0.742
-vcas vcas 0 1.403
-vnb1 nb1 0 0.743
-vnb2 nb2 0 0.742
+vgp vgp 0 0.558
+vcp vcp 0 0.717
+vcl vcl 0 1.498
+vtn vtn 0 0.737
+vcas vcas 0 1.343
+vnb1 nb1 0 0.733
+vnb2 nb2 0 0.732
 
 * 1 V differential at a 1.0 V input common mode
 vinp inp 0 dc 1.0 ac 0.5

@@ -23,7 +23,8 @@ cok bias_ok 0 2f
 set num_threads=1
 save outp outn inp inn
 
-* successive approximation with the half cell on, as the calibration logic does it
+* The trim is found here by an ideal search on DC operating points, with the half cell on and the
+* same bit order as the calibration logic, and not by the logic and comparator themselves
 let code = 0
 foreach weight 32 16 8 4 2 1
   let trial = code + $weight

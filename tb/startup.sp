@@ -43,5 +43,11 @@ echo "bias_start_us = $&bias_us"
 echo "reference_start_us = $&reference_us"
 echo "start_us = $&start_us"
 echo "bias_ok_us = $&bias_ok_us"
+
+* final currents, so that a false operating point that holds to the end is seen too
+let reference_ua = reference[last]*1e6
+let bias_mv = bias[last]*1000
+echo "reference_ua = $&reference_ua"
+echo "bias_mv = $&bias_mv"
 .endc
 .end

@@ -18,7 +18,7 @@ First review
    * - DR-1
      - fatal
      - Uncascoded loads leave Rout near 7 to 11 kOhm at code 1111, so the gain misses 23.48 dB and the codes spread by up to 2.5 dB.
-     - Cascoded PMOS loads (L = 0.8 um source, L = 0.5 um lvt cascode) and a cascode on every steering segment. Rout is 101 kOhm at code 1111 (ac bench), below the planned 120 kOhm.
+     - Cascoded PMOS loads (L = 0.9 um source, L = 0.5 um lvt cascode) and an lvt cascode on every steering segment, switched off with its segment. Rout at code 1111 is 92 kOhm at tt and 60 kOhm at ff (ac bench, extracted core), below the planned 120 kOhm, and the gain rows hold with it.
      - rows gain_c0 to gain_c4; the ac bench prints rout_kohm
    * - DR-2
      - serious
@@ -28,7 +28,7 @@ First review
    * - DR-3
      - serious
      - A plain common-mode loop follows the PMOS gm, which changes with the code, and loses its margin at code 0000.
-     - A current-mode loop. A replica of the steered current, switched by the gain bits, and the error amplifier's current feed a cascoded PMOS diode that sets vgp for loads four times its size, so the loop gain does not follow the code. A 9.8 pF capacitor sits at the RL tap. Margins are 63 to 82 degrees over the five codes at tt (loops bench).
+     - A current-mode loop. A replica of the steered current, switched by the gain bits, and the error amplifier's current feed a cascoded PMOS diode that sets vgp for loads four times its size, so the loop gain does not follow the code. A 9.8 pF capacitor sits at the RL tap, and an integrator beside the error amplifier removes the DC error (L-1 below). Margins are 59 to 87 degrees over the five codes and three corners (loops bench).
      - rows pm_cm_c0 and pm_cm_c4; the loops bench prints all five codes
    * - DR-4
      - serious
@@ -44,7 +44,7 @@ First review
      - serious
      - A search started at the supply's 90 % point runs on a bias that is still starting.
      - The logic waits for bias_ok, and rst_n is released 5 us after the supply reaches 90 %.
-     - the cal and system benches release rst_n at exactly that bound; the slow-ramp run outside CI has not been made and is listed as open
+     - the cal and system benches release rst_n at exactly that bound; make slow-ramp powers up over 100 us at tt, ss and ff and records the offset, the clocks and the start-up in doc/slow_ramp.rst
    * - DR-7
      - serious
      - A new gain code applied at ready leaves the output invalid for several clocks.
@@ -58,7 +58,7 @@ First review
    * - DR-9
      - serious
      - The gain budget was held against the wrong bound and left out the tail mirror's drain-voltage error.
-     - The tail reference carries its current with its drain held near the tails' drain by a replica of the input device. The gain was centred at tt with nine degeneration units.
+     - The tail reference carries its current with its drain held near the tails' drain by a replica of the input device. The gain is centred by the pair's width at a tail current of 26.7 i_b, with eight degeneration units.
      - rows gain_c0 to gain_c4
    * - DR-10
      - minor

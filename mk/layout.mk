@@ -29,5 +29,5 @@ extracted: build/extracted/gulsa_core.merged.spice
 build/extracted/gulsa_core.spice: build/layout/gulsa_core.gds build/netlist/gulsa_core.spice
 	signoff extract signoff/core.toml gulsa_core
 
-build/extracted/gulsa_core.merged.spice: build/extracted/gulsa_core.spice layout/merge_fingers.tcl
-	tclsh layout/merge_fingers.tcl $< $@
+build/extracted/gulsa_core.merged.spice: build/extracted/gulsa_core.spice build/netlist/gulsa_core.spice layout/merge_fingers.tcl
+	tclsh layout/merge_fingers.tcl $< build/netlist/gulsa_core.spice $@

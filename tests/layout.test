@@ -5,15 +5,25 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gulsa-layout-[pid]]
 file mkdir $scratch
 
+set schematic [file join $scratch schematic.spice]
+set channel [open $schematic w]
+puts $channel {.subckt cell a b g s vss
+XMA a g s vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=2
++ ad=1 as=1
+XMB b g s vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1
+XR1 a b vss sky130_fd_pr__res_high_po_1p41 L=4 mult=1 m=1
+.ends}
+close $channel
+
 proc merge {text} {
-    global root scratch
+    global root scratch schematic
     set source [file join $scratch extracted.spice]
     set channel [open $source w]
     puts -nonewline $channel $text
     close $channel
     set target [file join $scratch merged.spice]
     file delete $target
-    exec [info nameofexecutable] [file join $root layout merge_fingers.tcl] $source $target
+    exec [info nameofexecutable] [file join $root layout merge_fingers.tcl] $source $schematic $target
     set channel [open $target r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
@@ -32,16 +42,21 @@ C0 a vss 1.5f
 
 test merge-1.1 {parallel fingers in either orientation become one device, the rest pass} -body {
     merge $extraction
-} -result {{* core} {.subckt cell a b g s vss} {Xm1 a g s vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=6 as=5 pd=14 ps=14} {Xm2 b g s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=1 as=1 pd=4 ps=4} {X3 a b vss sky130_fd_pr__res_high_po_1p41 l=4} {C0 a vss 1.5f} {.ends cell}}
+} -result {{* core} {.subckt cell a b g s vss} {XMA a g s vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=6 as=5 pd=14 ps=14} {XMB b g s vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=1 as=1 pd=4 ps=4} {XR1 a b vss sky130_fd_pr__res_high_po_1p41 l=4} {C0 a vss 1.5f} {.ends cell}}
 
-test merge-1.2 {another length stays apart} -body {
-    llength [merge [string map {{w=3 l=0.5
+test merge-1.2 {a finger of another length has no schematic device} -body {
+    merge [string map {{w=3 l=0.5
 X2} {w=3 l=0.6
-X2}} $extraction]]
-} -result 8
+X2}} $extraction]
+} -returnCodes error -match glob -result {*no schematic device*}
+
+test merge-1.3 {a schematic device with no fingers fails} -body {
+    merge [string map {{X2 b g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=3 l=0.5
+} {}} $extraction]
+} -returnCodes error -match glob -result {*no extracted device for XMB*}
 
 test merge-2.1 {missing file} -body {
-    exec [info nameofexecutable] [file join $root layout merge_fingers.tcl] [file join $scratch none.spice] [file join $scratch out.spice]
+    exec [info nameofexecutable] [file join $root layout merge_fingers.tcl] [file join $scratch none.spice] $schematic [file join $scratch out.spice]
 } -returnCodes error -match glob -result {*cannot read*}
 
 test merge-2.2 {garbled parameter} -body {

@@ -119,7 +119,7 @@ Review of the first whole circuit
    * - L-5
      - minor
      - Supply rejection was 44.9 dB in one sample at ss.
-     - The supply moved the output common mode, which the old loop held only to its replica error over its gm, and mismatch turned that into a differential signal. With the integrator the worst sample is above 60 dB at every corner. The psrr bench's comment and the README say that it finds its trim by an ideal search on DC operating points, not by the logic.
+     - In the worst sample at ss the rejection is 82 dB at 1 kHz and falls to 60 dB above 5 MHz. The path is the load gates: at high frequency vgp no longer follows vdd, so the load sources' source-gate voltage carries the supply and their mismatch turns the common-mode current into a differential one. In a test copy, 200 pF from vgp to vdd raised the rejection at 20 MHz from 60.4 to 84.5 dB, while the same capacitor on vcp or vcas changed nothing, and cutting the common-mode integrator's output stage changed it by 0.5 dB (psrr bench, ss, sample 5). No change was aimed at it. With the changes above the worst sample is 60 dB or more at every corner. The psrr bench's comment and the README say that it finds its trim by an ideal search on DC operating points, not by the logic.
      - row psrr, 10 samples at every corner, on the extracted core
    * - L-6
      - serious

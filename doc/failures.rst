@@ -78,6 +78,9 @@ Power-up transients stopped near 0.13 V of supply
 Bias vcl string out of saturation at 1.62 V and 85 C
    The pmos source that feeds the string from vcd down to vcas had 0.12 V across it at tt, 1.62 V and 85 C, against 0.24 V of vdsat, because vcl sat 0.12 V below the supply. The string then carried 5 uA instead of 6.8 uA, vcas and the steering node fell, and the input pair went into triode (ac bench at that crossing, -2.2 dB at code 0000). Fix: lvt cascodes, which lowered vcl by 0.17 V, and a steering-node string that starts from the replica of the pair's sources, so the pair keeps its drain-source voltage when its vgs falls with temperature. The crossing still misses; see the crossings in the README.
 
+Gain 0.9 to 2.2 dB low at 1.62 V and 85 C
+   At every process, 1.62 V and 85 C, the tail, pair, steering device and cascode need about 0.8 V of vdsat below an output common mode of 0.89 V, and the two PMOS devices about 0.56 V above it, so no device keeps more than a few tens of mV (ac bench at tt, 1.62 V, 85 C, op margins 0.001 to 0.053 V). Three attempts were made, each judged at that crossing on the ac bench at tt. First, lvt cascodes and a steering-node string from the replica of the pair's sources: code 0000 went from -2.2 to -0.86 dB and is kept. Second, vocm at 15/26 of vdd instead of 11/20: -0.72 dB, while the output resistance at code 1111 fell from 91 to 79 kOhm at tt and 60 to 47 kOhm at ff, so it was not kept. Third, a vcp diode of 1.1 um instead of 0.8 um, to give the PMOS cascode more of the PMOS headroom: the output resistance at code 1111 at ss fell from 86 to 21 kOhm, so it was not kept. The crossing stays open. Closing it needs about 0.1 V of vdsat out of the stack, which wider devices would take from the bandwidth.
+
 
 Schematics
 ----------
@@ -99,6 +102,18 @@ Distortion worse with longer input devices
 
 Input pair of the preamp in lvt
    lvt input devices gave the preamp its input range at ss, but its offset sigma rose from 0.68 to 1.30 mV (preamp bench, 30 samples). Fix: regular devices of 40/2 and a tail three times as wide, for 0.48 mV and a tail still 0.126 V above vdsat with 0.89 V in at ss.
+
+Layout
+------
+
+Extracted bandwidth of 97 MHz at code 1111
+   With the first drawn core the whole-circuit bandwidth at tt fell from 123 to 138 MHz on the schematic to 92 to 98 MHz, because the output tracks ran the full width of the steering and load rows and the extraction put 132 to 135 fF of wiring on each output (ac bench, extracted core). Fix: the load columns sit in the middle of the steering array under one 0.5 um track a side, each MPC unit drops to it on metal 3, and fingers share their drains in pairs as the schematic's junction areas assume. Wiring is 55 to 59 fF an output, and the extracted bandwidth at code 1111 is 111 to 117 MHz over the corners.
+
+Whole-circuit runs four times slower on the extracted core
+   Magic writes every finger as a device of its own, about 800 for the core, and a calibration run took about 245 s for 8 us against 68 s on the schematic (cal bench at tt). Fix: layout/merge_fingers.tcl writes the fingers of each device as one instance with their junction areas summed and the schematic's device name, and signoff/gulsa.toml simulates that netlist (72 s for the same 8 us, with the same gains and bandwidths within 0.2 MHz).
+
+Circuit fault no longer caught with the core drawn
+   The planted fault swapped two gate labels in the core's schematic. Once the core was simulated from its layout, the patched schematic no longer matched the extraction, and the runs gave no value instead of a failing gain. Fix: the fault moved to gulsa_steer, which stays schematic, where the bit-2 load-gate driver takes b2 instead of bn2 and the gain at code 0111 falls from 17.9 to -0.1 dB (ac bench at tt).
 
 Cells from the first cut of each block
 --------------------------------------

@@ -21,7 +21,7 @@ The input pair converts the input voltage into a current that the steering array
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision 9967e6e (its table is build/signoff/gulsa/spec/table.md). The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. Rows with mismatch give the range over their 10 samples.
+Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision 8a99dea, made by `.ci/run` in a clean clone (its table is build/signoff/gulsa/spec/table.md). The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. Rows with mismatch give the range over their 10 samples.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -30,29 +30,30 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa
 | Gain, code 0011 (dB) | 11.91 | 12.18 | 11.74 | 12.04 ± 0.6 | ac |
 | Gain, code 0111 (dB) | 17.89 | 18.17 | 17.66 | 18.06 ± 0.6 | ac |
 | Gain, code 1111 (dB) | 23.92 | 24.09 | 23.86 | 24.08 ± 0.6 | ac |
-| Gain, code 0000, 10 samples (dB) | | -0.32 to 0.52 | | 0 ± 0.6 | ac |
-| -3 dB bandwidth, code 1111, the lowest code (MHz) | 116.6 | 111.2 | 115.6 | at least 100 | ac |
+| Gain, code 0000, 10 samples (dB) | -0.32 to 0.27 | -0.14 to 0.52 | -0.32 to 0.11 | 0 ± 0.6 | ac |
+| -3 dB bandwidth, lowest over the codes, at code 1111 (MHz) | 116.7 | 111.2 | 116.4 | at least 100 | ac |
 | Output common mode less vocm, worst code (mV) | 4.2 | 6.6 | 3.1 | ± 30 | ac |
-| THD, code 0000, 300 mVppd out (dBc) | -43.4 | -40.5 | -44.6 | at most -38 | thd |
+| THD, code 0000, 300 mVppd out (dBc) | -43.2 | -40.5 | -44.6 | at most -38 | thd |
 | THD, code 1111, 300 mVppd out (dBc) | -59.8 | -64.6 | -56.0 | at most -38 | thd |
 | Input-referred noise at 10 MHz, code 1111 (nV/rtHz) | 5.26 | 4.83 | 5.39 | at most 6 | noise |
 | Offset after calibration, code 1111, 10 samples (mV) | 0.69 to 4.14 | 0.50 to 2.74 | 0.36 to 3.22 | at most 10 | cal |
 | Offset after calibration, worst of the five codes, 10 samples (mV) | 4.14 | 4.28 | 3.46 | printed | cal |
 | Offset before trim, code 1111, 10 samples (mV) | 1.5 to 25.1 | 1.2 to 13.9 | 1.7 to 23.2 | printed | cal |
 | Clocks from reset release to ready | 50.2 | 50.2 | 50.2 | at most 64 | cal |
-| Trim span from mid-range, code 1111 (mV) | 185.6 | 181.7 | 187.4 | at least 160 | trim |
-| Preamp offset sigma, 30 samples (mV) | 0.47 | 0.48 | 0.47 | at most 1.5 | preamp |
-| Supply rejection, lowest to 20 MHz, code 1111, 10 samples (dB) | 62 or more | 60.0 or more | 62 or more | at least 40 | psrr |
+| Trim span from mid-range, code 1111 (mV) | 185.7 | 181.7 | 187.4 | at least 160 | trim |
+| Preamp offset sigma, 30 samples (mV) | 0.48 | 0.48 | 0.47 | at most 1.5 | preamp |
+| Supply rejection, lowest to 20 MHz, code 1111, worst of 10 samples (dB) | 62.9 | 60.0 | 63.7 | at least 40 | psrr |
 | Power after calibration (mW) | 6.03 | | | at most 8 | power |
-| Phase margin, bias loop (deg) | 61.4 | 62.8 | 56.9 | at least 45 | loops |
-| Phase margin, common-mode loop, code 0000 (deg) | 59.6 | 62.1 | 57.9 | at least 45 | loops |
-| Phase margin, common-mode loop, code 1111 (deg) | 83.9 | 84.0 | 87.3 | at least 45 | loops |
+| Phase margin, bias loop (deg) | 59.6 | 62.8 | 56.9 | at least 45 | loops |
+| Phase margin, reference loop (deg) | 89.0 | 87.1 | 90.9 | at least 45 | loops |
+| Phase margin, common-mode loop, code 0000 (deg) | 58.9 | 62.1 | 57.9 | at least 45 | loops |
+| Phase margin, common-mode loop, code 1111 (deg) | 83.9 | 84.2 | 87.3 | at least 45 | loops |
 | Start-up after the supply reaches 90 % (us) | 0.48 | 1.14 | 0.20 | at most 5 | startup |
 | Whole circuit, largest gain error over the five codes (dB) | 0.175 | 0.163 | 0.410 | at most 0.6 | system |
 
-The noise bench prints its breakdown by device group. At ff the three largest contributions, referred to the input, are the input pair (3.18 nV/rtHz for both devices, about half of it flicker noise at 10 MHz), the PMOS load sources (2.83) and the tails (2.42). The psrr bench finds its trim by an ideal search on DC operating points, with the half-LSB cell on and the logic's bit order, and not by the calibration logic itself. At ff the gains at codes 0011 and 0111 stand 0.30 and 0.40 dB below nominal, inside the rows but short of a 0.3 dB margin, because the load and dump split is least accurate there.
+The noise bench prints its breakdown by device group. At ff the three largest contributions, referred to the input, are the input pair (3.18 nV/rtHz for both devices), the PMOS load sources (2.83) and the tails (2.42). The psrr bench finds its trim by an ideal search on DC operating points, with the half-LSB cell on and the logic's bit order, and not by the calibration logic itself. At ff the gains at codes 0011 and 0111 stand 0.30 and 0.40 dB below nominal, inside the rows but short of a 0.3 dB margin.
 
-The longer sweeps outside CI are recorded in doc/crossings.rst, doc/startup_temperatures.rst and doc/slow_ramp.rst, with the extracted core. At 1.62 V and 85 C every process misses the gain rows (code 0000 at -0.87 to -1.38 dB) and the bandwidth of code 1111 (75 to 89 MHz). The stack of seven devices from vss to vdd needs about 1.6 V at the currents of 85 C, so the cascodes and the pair leave saturation there. With fast transistors and high resistors at -40 C, THD at code 0000 is -37.4 dBc at 1.62 V and -37.8 dBc at 1.98 V. Both stand in signoff/pending. The start-up holds at every corner from -40 to 85 C in 5 C steps.
+The longer sweeps outside CI are recorded in doc/crossings.rst, doc/startup_temperatures.rst and doc/slow_ramp.rst, with the extracted core. At 1.62 V and 85 C every process misses gain rows (by up to 2.2 dB, at ff and code 0111) and the bandwidth of code 1111 (75 to 89 MHz). The stack of seven devices from vss to vdd needs about 1.6 V at the currents of 85 C, so the cascodes and the pair sit at the edge of saturation there. With fast transistors and high resistors at -40 C, THD at code 0000 is -37.4 dBc at 1.62 V and -37.8 dBc at 1.98 V. Every other crossing meets every gating row. Both misses stand in signoff/pending. The start-up holds at every corner from -40 to 85 C in 5 C steps.
 
 ## Use
 

@@ -156,4 +156,8 @@ Review of the first whole circuit
      - A capacitance-only extraction cannot see the straps in series with Rdeg, at about 0.03 dB an ohm.
      - The straps are estimated by hand at 1.1 Ohm, 0.03 dB less gain at every code, and the metal from RL to the output tracks at 5 to 6 Ohm, 0.02 dB more. The estimate and its geometry are in Layout of the core, section Straps in series with the degeneration.
      - hand estimate in the layout document; no run
-
+   * - L-13
+     - serious
+     - The input short in gulsa_calsw is about 75 Ohm at ss and 40 Ohm at tt across a 100 Ohm differential source, so 29 to 43 % of the source's signal stays at the pins during a search. A full-scale tone at code 1111 then puts about 64 mV of tone on the comparator, which trims the tone and not the offset, and the system bench hides it because its tone is gated by ready.
+     - Not built yet. Neither the measurement with a tone present nor a fix or a stated input condition exists.
+     - listed in signoff/pending as calibration_input

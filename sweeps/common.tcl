@@ -272,3 +272,15 @@ proc exit_explained {run stretched} {
     }
     return 0
 }
+
+# writes a sweep's table, then fails if any crossing or corner was not read
+proc finish {path text results missed errors} {
+    write_file $path $text
+    puts "[file tail [file dirname $path]]/[file tail $path]: $results results, $missed missed"
+    if {[llength $errors]} {
+        foreach error $errors {
+            puts stderr "error: $error"
+        }
+        exit 1
+    }
+}

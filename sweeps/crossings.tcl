@@ -107,12 +107,4 @@ $commands
 
 [table {Row Corner {Supply (V)} {Temp (C)} Value Unit Limit Result Netlist} $table]
 "
-write_file [file join $root $document] $text
-puts "$document: [llength $table] results, $missed missed"
-
-if {[llength $errors]} {
-    foreach error $errors {
-        puts stderr "error: $error"
-    }
-    exit 1
-}
+finish [file join $root $document] $text [llength $table] $missed $errors

@@ -130,12 +130,4 @@ $summary
 
 [table {Figure Corner Value Unit Limit Result Netlist} $table]
 "
-write_file [file join $root $document] $text
-puts "$document: [llength $table] results, $missed missed"
-
-if {[llength $errors]} {
-    foreach error $errors {
-        puts stderr "error: $error"
-    }
-    exit 1
-}
+finish [file join $root $document] $text [llength $table] $missed $errors

@@ -121,12 +121,4 @@ $commands
 
 [table {{Temp (C)} Corner {Start-up (us)} {Bias (us)} {Reference (us)} {bias_ok (us)} {Final reference (uA)} {Final RB (mV)} Limit Result Netlist} $table]
 "
-write_file [file join $root $document] $text
-puts "$document: [llength $table] results, $missed missed"
-
-if {[llength $errors]} {
-    foreach error $errors {
-        puts stderr "error: $error"
-    }
-    exit 1
-}
+finish [file join $root $document] $text [llength $table] $missed $errors

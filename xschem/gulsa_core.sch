@@ -457,7 +457,7 @@ C {devices/lab_pin.sym} 1200 1370 0 0 {name=l215 lab=outn}
 C {devices/lab_pin.sym} 1200 1430 0 0 {name=l216 lab=rln}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l217 lab=vss}
 T {unit, mirrored} 1240 1440 0 0 0.2 0.2 {}
-T {degeneration, eight units in parallel, 147 Ohm} -200 1520 0 0 0.2 0.2 {}
+T {degeneration, eight units in parallel, 150 Ohm} -200 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 1600 0 0 {name=RD0 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=l218 lab=srcp}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l219 lab=srcn}

@@ -39,9 +39,8 @@ unit_resistor RL2 "rlp cm vss" "unit"
 unit_resistor RL3 "rln cm vss" "unit, mirrored"
 unit_resistor RL4 "outn rln vss" "unit, mirrored"
 
-# the kit's poly resistor gives a few mV of offset when every unit points the same way,
-# so the degeneration units alternate; eight units centre the gain
-sch_row "degeneration, eight units in parallel, 147 Ohm"
+# the degeneration units alternate, so each source carries four head ends
+sch_row "degeneration, eight units in parallel, 150 Ohm"
 foreach unit {0 1 2 3 4 5 6 7} {
     if {$unit % 2} {set nets "srcn srcp vss"} else {set nets "srcp srcn vss"}
     unit_resistor RD$unit $nets "unit"

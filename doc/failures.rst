@@ -76,7 +76,7 @@ Power-up transients stopped near 0.13 V of supply
    Every supply-ramp transient of the whole circuit stopped with a time step too small while the supply passed 0.1 to 0.6 V, and only with the p-well to deep n-well junctions in. One kit pw2dn diode alone ran, and so did the replica branch alone with its junction. The kit's pw2dn model carries rs = 9e-10 Ohm, divided by the area, so each junction adds an inner node on a conductance above 1e10 S. At a supply of 0.1 to 0.2 V every other conductance is near gmin, and the matrix can no longer be solved. The same circuit with rs = 0 ran through (start-up bench at tt, nine junctions). Fix: spice/pw2dn.spice holds the kit's pw2dn junction with its own parameters and corner scaling and without rs, as the cell gulsa_pw2dn, and every junction of the input pair, its replica and the constant-gm pair is back in the schematics.
 
 Bias vcl string out of saturation at 1.62 V and 85 C
-   The pmos source that feeds the string from vcd down to vcas had 0.12 V across it at tt, 1.62 V and 85 C, against 0.24 V of vdsat, because vcl sat 0.12 V below the supply. The string then carried 5 uA instead of 6.8 uA, vcas and the steering node fell, and the input pair went into triode (ac bench at that crossing, -2.2 dB at code 0000). Fix: lvt cascodes, which lowered vcl by 0.17 V, and a steering-node string that starts from the replica of the pair's sources, so the pair keeps its drain-source voltage when its vgs falls with temperature. The crossing still misses; see the crossings in the README.
+   The pmos source that feeds the string from vcd down to vcas had 0.12 V across it at tt, 1.62 V and 85 C, against 0.24 V of vdsat, because vcl sat 0.12 V below the supply. The string then carried 5 uA instead of 6.8 uA, vcas and the steering node fell, and the input pair went into triode (ac bench at that crossing, -2.2 dB at code 0000). Attempt: lvt cascodes and a steering-node string that starts from the replica of the pair's sources, so the pair keeps its drain-source voltage when its vgs falls with temperature. With the other changes of the steering-node reference, vcl fell only from 1.50 to 1.47 V, and the pmos source still has 0.15 V across it against 0.24 V of vdsat (ac bench at that crossing). The gain at code 0000 rose from -2.2 to -0.86 dB, but the crossing still misses; see the crossings in the README.
 
 Gain 0.9 to 2.2 dB low at 1.62 V and 85 C
    At every process, 1.62 V and 85 C, the tail, pair, steering device and cascode need about 0.8 V of vdsat below an output common mode of 0.89 V, and the two PMOS devices about 0.56 V above it, so no device keeps more than a few tens of mV (ac bench at tt, 1.62 V, 85 C, op margins 0.001 to 0.053 V). Three attempts were made, each judged at that crossing on the ac bench at tt. First, lvt cascodes and a steering-node string from the replica of the pair's sources: code 0000 went from -2.2 to -0.86 dB and is kept. Second, vocm at 15/26 of vdd instead of 11/20: -0.72 dB, while the output resistance at code 1111 fell from 91 to 79 kOhm at tt and 60 to 47 kOhm at ff, so it was not kept. Third, a vcp diode of 1.1 um instead of 0.8 um, to give the PMOS cascode more of the PMOS headroom: the output resistance at code 1111 at ss fell from 86 to 21 kOhm, so it was not kept. The crossing stays open. Closing it needs about 0.1 V of vdsat out of the stack, which wider devices would take from the bandwidth.

@@ -44,8 +44,8 @@ pfet MEM pfet_01v8 "emirror emirror vdd vdd" 4 1 1 "mirror"
 pfet MEO pfet_01v8 "vgp emirror vdd vdd" 4 1 1 "mirror"
 
 # The error amplifier alone leaves the replica's mismatch divided by its gm on the output common
-# mode, about 180 mV at 3 sigma and code 1111, so a slow integrator beside it supplies the DC
-# correction. Its zero sits near 150 kHz, well below the crossover.
+# mode, an estimated 180 mV at 3 sigma and code 1111, so a slow integrator beside it supplies
+# the DC correction. Its zero sits near 150 kHz, well below the crossover.
 sch_row "integrator"
 nfet MAT nfet_01v8 "atail ibias vss vss" 0.5 2.5 1 "1 uA"
 nfet MA1 nfet_01v8_lvt "amirror cm atail vss" 0.42 16 1 "gm about 1 uS"

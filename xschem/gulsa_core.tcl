@@ -13,8 +13,7 @@ foreach side {p n} {
     nfet MI$side nfet_01v8 "sn$side in$side src$side src$side" 240 0.6 64 "L 0.6 for flicker at 10 MHz, W sets the gain with the tail current"
     nfet MT$side nfet_01v8 "src$side vtn vss vss" 576 1.5 192 "3 um fingers as the replica, long for flicker"
 
-    # the cascodes are lvt so that vcl stays 0.3 V below vdd at 1.62 V and 85 C, where
-    # the pmos source that feeds the vcl string would otherwise leave saturation
+    # lvt cascodes, so that vcl sits lower for the same drain voltage of the steering devices
     sch_row "steering, side $side"
     nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 12 0.5 1 "always-on unit, 75 uA, 6 um2 for matching, W for headroom at ff"
     nfet MCA$side nfet_01v8_lvt "out$side vcl la$side vss" 10 0.5 1 "load cascode, L 0.5 for the load and dump split"

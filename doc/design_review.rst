@@ -104,7 +104,7 @@ Review of the first whole circuit
    * - L-2
      - serious
      - THD at code 0000 was -37.0 dBc at ss, all of it third order.
-     - A supply step at ss from 1.62 to 1.98 V moved it by 0.4 dB only (thd bench), and the voltage across Rdeg carried the same distortion as the output, so it is the pair's own transfer and not headroom. The tails run 11 % higher (5/4 i_b into the tail reference), the pair is 240/0.6, and the steering-node reference follows the pair's sources, so the pair keeps its drain-source voltage at every temperature.
+     - A supply step at ss from 1.62 to 1.98 V moved it by 0.4 dB only (thd bench), and the voltage across Rdeg carried the same distortion as the output, so it is the pair's own transfer and not headroom. The tails run 11 % higher (5/4 i_b into the tail reference), the pair is 240/0.6, and the steering-node reference follows the pair's sources, so the pair's drain-source voltage does not fall with its vgs. The reference's drop follows i_b R, so with fast transistors and high resistors at -40 C the pair keeps only 38 mV above vdsat, and THD at code 0000 misses at that crossing (-37.4 dBc). Three attempts to move drop into the pair cost the gain or the bandwidth at ff, and that crossing stands in the pending list.
      - rows thd_c0 and thd_c4 at every corner; make crossings
    * - L-3
      - serious

@@ -100,6 +100,9 @@ Noise of 5.97 nV/rtHz at ff
 Distortion worse with longer input devices
    The pair at 384/0.8 gave 5.27 nV/rtHz at ff but -37.0 dBc at code 0000 at ss, against -39.4 at 240/0.5 (thd bench). The Fourier transform of the voltage across Rdeg carried the same 1 % of distortion as the output, so the pair's own transfer sets it, and a longer channel is less linear. Fix: L = 0.6 um, the tails 11 % above 24 i_b (5/4 i_b into the tail reference), and a steering node that leaves the pair 70 to 150 mV above vdsat, because the pair's output conductance against the steering node's swing of 0.6 of the input also distorts.
 
+THD of -37.4 dBc with fast transistors and high resistors at -40 C
+   At ff with high resistors and capacitors, -40 C and 1.62 V, code 0000 gave -37.4 dBc (thd bench at that crossing). The operating point put the input pair 38 mV above vdsat, against 90 mV at tt, while the cascodes kept 185 mV and the steering devices 124 mV. The steering string's drop follows i_b R, which shrinks at -40 C faster than the pair's vdsat. The Fourier transform of the voltage across Rdeg carried the same 1.4 % as the output, so the pair sets the distortion. Three attempts moved drop into the pair, each judged by the thd bench at that crossing and by the ac bench at tt, ss and ff without mismatch. First, a steering string a third longer (L = 40 um): -41.4 dBc, but the cascodes came within 50 mV of triode at tt, the bandwidth at code 1111 fell to 102.8 MHz at tt and 89.5 MHz at ff, and gain_c3 fell to -0.97 dB from nominal at ff. Second, the same string with the cascode shift a third shorter (L = 22 um), which keeps the cascodes' drop: -41.6 dBc, but the steering devices reached triode at 85 C and gain_c3 fell to -1.0 dB at ff. Third, a sixth on each (L = 35 and 27.5 um): -39.7 dBc, with gain_c3 at -0.55 dB at ff and 113.7 MHz at tt, which leaves 0.05 dB of the gain window, so it was not kept. The crossing stays open. Closing it needs a steering-node reference whose drop does not shrink at -40 C, which the present bias does not have.
+
 Input pair of the preamp in lvt
    lvt input devices gave the preamp its input range at ss, but its offset sigma rose from 0.68 to 1.30 mV (preamp bench, 30 samples). Fix: regular devices of 40/2 and a tail three times as wide, for 0.48 mV and a tail still 0.126 V above vdsat with 0.89 V in at ss.
 

@@ -53,7 +53,7 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa
 
 The noise bench prints its breakdown by device group. At ff the three largest contributions, referred to the input, are the input pair (3.18 nV/rtHz for both devices), the PMOS load sources (2.83) and the tails (2.42). The psrr bench finds its trim by an ideal search on DC operating points, with the half-LSB cell on and the logic's bit order, and not by the calibration logic itself. At ff the gains at codes 0011 and 0111 stand 0.30 and 0.40 dB below nominal, inside the rows but short of a 0.3 dB margin.
 
-The longer sweeps outside CI are recorded in doc/crossings.rst, doc/startup_temperatures.rst and doc/slow_ramp.rst, with the extracted core. At 1.62 V and 85 C every process misses gain rows (by up to 2.2 dB, at ff and code 0111) and the bandwidth of code 1111 (75 to 89 MHz). The stack of seven devices from vss to vdd needs about 1.6 V at the currents of 85 C, so the cascodes and the pair sit at the edge of saturation there. With fast transistors and high resistors at -40 C, THD at code 0000 is -37.4 dBc at 1.62 V and -37.8 dBc at 1.98 V. Every other crossing meets every gating row. Both misses stand in signoff/pending. The start-up holds at every corner from -40 to 85 C in 5 C steps, and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff.
+The longer sweeps outside CI are recorded in doc/crossings.rst, doc/startup_temperatures.rst and doc/slow_ramp.rst, with the extracted core. At 1.62 V and 85 C every process misses gain rows (by up to 2.2 dB, at ff and code 0111) and the bandwidth of code 1111 (75 to 89 MHz). The stack of seven devices from vss to vdd needs about 1.6 V at the currents of 85 C, so the cascodes and the pair sit at the edge of saturation there. THD at code 0000 misses there with slow transistors and low resistors (-37.8 dBc). With fast transistors and high resistors at -40 C, THD at code 0000 is -37.4 dBc at 1.62 V and -37.8 dBc at 1.98 V, because the steering string leaves the input pair only 38 mV above vdsat. Every other crossing meets every gating row. Both misses stand in signoff/pending, each after three attempts recorded in doc/failures.rst. The start-up holds at every corner from -40 to 85 C in 5 C steps, and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff.
 
 ## Use
 

@@ -8,12 +8,14 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCRIPTS := $(filter-out xschem/sch.tcl,$(wildcard xschem/*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics symbols sim check test signoff clean
+.PHONY: all netlist schematics symbols sim check test signoff datasheet clean flow
 all: netlist rtl gds extracted
 
 include mk/rtl.mk
 include mk/layout.mk
 include mk/sweeps.mk
+include mk/model.mk
+include mk/flow.mk
 
 netlist: $(NETLISTS)
 
@@ -28,7 +30,6 @@ build/netlist/%.spice: xschem/%.sch
 # schematics are committed sources, so only this target writes them
 schematics:
 	for script in $(SCRIPTS); do tclsh $$script; done
-	python3 xschem/bias_cells.py xschem
 
 # symbols come from xschem's make_symbol, except for the cells whose Tcl scripts write their own,
 # because make_symbol reorders the pins and the .subckt line follows the symbol
@@ -48,13 +49,21 @@ sim: all
 test:
 	tclsh tests/all.tcl
 
+# the revision is kept beside the reports, for the datasheet
 signoff: all
+	@mkdir -p build/signoff
+	@git describe --always --dirty > build/signoff/revision
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
 check: all test signoff
+
+# from the last sign-off run, which it starts if there is none
+datasheet:
+	@test -f build/signoff/gulsa/spec/values.csv || $(MAKE) signoff
+	python3 datasheet/datasheet.py build/signoff/gulsa/spec
 
 clean:
 	rm -rf build spec

@@ -162,3 +162,12 @@ Unknown outputs reported for known values
 
 Clock edges doubled by the bridge
    An adc_bridge with in_low below in_high passes an unknown state, which Icarus takes as a second edge. Fix: one threshold of 0.9 V.
+
+Real-number model
+-----------------
+
+Output common mode falling to 0.1 V after a change of code at ss
+   The model bench's settling run steps the code from 1111 to 0000. At ss the output common mode fell from 0.90 to 0.10 V within 100 ns, overshot to 1.16 V and came within 10 mV of its final value only 1.8 us after the change (model bench at ss). At tt it first rose by 0.42 V and settled in about 0.25 us. A single time constant taken from the first fall (28 ns at tt) described neither run. Fix in the model: its time constant is taken from the 10 mV settling time of a 3 us run. The circuit is not changed and the cause is not analysed. The row cm_settling holds the settling below 2 us, because ready rises 47 clocks (2.35 us) after a change of code. The cal bench makes the same change, and its searches at code 0000 still ended within 2.9 mV in every sample at ss in the clean-clone run of 940b1b5.
+
+THD record read the input
+   model/records.tcl first passed the tone bench's file to meas/thd.tcl, which reads the first data column, so it measured the input and printed -210 dBc at every amplitude. Fix: the output is written to a file of its own first.

@@ -6,6 +6,7 @@ set pins(res) {P {0 -30} M {0 30} B {-20 0}}
 set pins(cap) {c0 {0 -30} c1 {0 30}}
 set pins(diode) {d0 {0 30} d1 {0 -30}}
 set pins(capa) {p {0 -30} m {0 30}}
+set pins(pnp) {E {20 -30} B {-20 0} C {20 30}}
 
 set fet_areas {ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -26,9 +27,9 @@ proc sch_close {} {
     close $sch_out
 }
 
-proc sch_text {text x y} {
+proc sch_text {text x y {size 0.2}} {
     global sch_out
-    puts $sch_out "T {$text} $x $y 0 0 0.2 0.2 {}"
+    puts $sch_out "T {$text} $x $y 0 0 $size $size {}"
 }
 
 # a new row of devices, as a group with its label
@@ -39,10 +40,10 @@ proc sch_row {title} {
     sch_text $title -200 [expr {$sch_y - 80}]
 }
 
-proc sch_label {x y net} {
+proc sch_label {x y net {flip 0}} {
     global sch_out sch_label
     incr sch_label
-    puts $sch_out "C {devices/lab_pin.sym} $x $y 0 0 {name=l$sch_label lab=$net}"
+    puts $sch_out "C {devices/lab_pin.sym} $x $y 0 $flip {name=l$sch_label lab=$net}"
 }
 
 # kind is nfet, pfet, res, cap, diode or capa; nets follow the order of the kind's pins
@@ -120,6 +121,135 @@ proc sch_symbol {file ports} {
             puts $out "T {$name} 125 [expr {$y - 4}] 0 1 0.2 0.2 {}"
         }
         incr y 20
+    }
+    close $out
+}
+
+# Cells placed on a grid (gulsa_ota, gulsa_bias, gulsa_iref): each device at a column and row,
+# its note to the right, its labels flipped except those left of it (gate, base, a resistor's
+# body), the ports after the devices and the notes of the resistor strings last. Ports are given
+# as for sch_symbol
+set grid {480 260}
+
+proc grid_open {file ports} {
+    global grid_ports grid_notes
+    sch_open $file
+    set grid_ports $ports
+    set grid_notes {}
+}
+
+proc grid_close {} {
+    global sch_out grid_ports grid_notes
+    set number 0
+    foreach {name direction} $grid_ports {
+        set symbol [dict get {in ipin out opin inout iopin} $direction]
+        puts $sch_out "C {devices/$symbol.sym} -400 [expr {$number * 40}] 0 0 {name=p[incr number] lab=$name}"
+    }
+    foreach note $grid_notes {
+        sch_text {*}$note
+    }
+    sch_close
+}
+
+# kind is nfet, pfet, res, cap or pnp; nets follow the order of the kind's pins; x and y absolute
+proc grid_device {kind symbol attributes nets x y note} {
+    global sch_out pins
+    puts $sch_out "C {$symbol} $x $y 0 0 {$attributes}"
+    if {$note ne ""} {
+        sch_text $note [expr {$x + 130}] [expr {$y - 10}]
+    }
+    foreach {pin offset} $pins($kind) net $nets {
+        lassign $offset dx dy
+        sch_label [expr {$x + $dx}] [expr {$y + $dy}] $net [expr {$dx < 0 ? 0 : 1}]
+    }
+}
+
+proc grid_at {col row} {
+    global grid
+    list [expr {$col * [lindex $grid 0]}] [expr {$row * [lindex $grid 1]}]
+}
+
+# an nfet or a pfet, told apart by the model's name
+proc fet_at {name model nets W L nf col row note} {
+    global fet_areas
+    set kind [expr {[string match nfet* $model] ? "nfet" : "pfet"}]
+    grid_device $kind sky130_fd_pr/$model.sym "name=$name W=[format %g $W] L=[format %g $L] nf=$nf mult=1 model=$model spiceprefix=X\n$fet_areas" $nets {*}[grid_at $col $row] $note
+}
+
+proc mim_at {name nets W L MF col row note} {
+    grid_device cap sky130_fd_pr/cap_mim_m3_1.sym "name=$name model=cap_mim_m3_1 W=[format %g $W] L=[format %g $L] MF=$MF spiceprefix=X" $nets {*}[grid_at $col $row] $note
+}
+
+proc pnp_at {name model nets m col row note} {
+    grid_device pnp sky130_fd_pr/pnp_05v5.sym "name=$name model=$model m=$m spiceprefix=X" $nets {*}[grid_at $col $row] $note
+}
+
+# n series resistor units from top to bottom, per_row of them a row from x = 0 on, with the
+# substrate at vss; the inner nodes are net_1 to net_(n-1). Options -l (unit length, 4),
+# -per_row (16), -start (number of the first unit, 1) and -note. Returns the y of the next string.
+# Each unit is an instance of the width's own symbol, 1.41 um wide, because a bare res_high_po
+# instance in the deck makes ngspice drop the kit's m=0.5 on the end capacitances of every unit
+proc resistor_string {prefix top bottom n y net args} {
+    global grid_notes
+    set l 4
+    set per_row 16
+    set start 1
+    set note ""
+    foreach {option value} $args {
+        if {$option ni {-l -per_row -start -note}} {
+            error "resistor_string: unknown option $option"
+        }
+        set [string range $option 1 end] $value
+    }
+    set nets [list $top]
+    for {set i 1} {$i < $n} {incr i} {
+        lappend nets ${net}_$i
+    }
+    lappend nets $bottom
+    if {$note ne ""} {
+        lappend grid_notes [list $note -20 [expr {$y - 90}] 0.25]
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        grid_device res sky130_fd_pr/res_high_po_1p41.sym \
+            "name=$prefix[expr {$start + $i}] L=[format %g $l] model=res_high_po_1p41 spiceprefix=X mult=1" \
+            [list [lindex $nets $i] [lindex $nets $i+1] vss] \
+            [expr {$i % $per_row * 140}] [expr {$y + $i / $per_row * 150}] ""
+    }
+    expr {$y + ($n + $per_row - 1) / $per_row * 150 + 160}
+}
+
+# the symbol as xschem's make_symbol (make_sym.awk of xschem 3.4.7) draws it from the schematic:
+# inputs down the left, outputs and inouts down the right, each side in port order, so the
+# pins, and with them the .subckt line, keep the port order
+proc grid_symbol {file ports} {
+    set out [open $file w]
+    set inputs 0
+    set outputs 0
+    foreach {name direction} $ports {
+        if {$direction eq "in"} {incr inputs} else {incr outputs}
+    }
+    set n [expr {max($inputs, $outputs, 1)}]
+    set top [expr {-($n - 1) * 10}]
+    set bottom [expr {$top + $n * 20 - 10}]
+    puts $out "v {xschem version=3.4.7 file_version=1.2}"
+    puts $out "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}"
+    puts $out "T {@symname} [format %g [expr {-4.5 * [string length [file rootname [file tail $file]].sch]}]] -6 0 0 0.3 0.3 {}"
+    puts $out "T {@name} 135 [expr {$top - 22}] 0 0 0.2 0.2 {}"
+    puts $out "P 4 5 130 [expr {$top - 10}] -130 [expr {$top - 10}] -130 $bottom 130 $bottom 130 [expr {$top - 10}] {}"
+    set left $top
+    set right $top
+    foreach {name direction} $ports {
+        if {$direction eq "in"} {
+            puts $out "B 5 -152.5 [expr {$left - 2.5}] -147.5 [expr {$left + 2.5}] {name=$name dir=in}"
+            puts $out "L 4 -150 $left -130 $left {}"
+            puts $out "T {$name} -125 [expr {$left - 4}] 0 0 0.2 0.2 {}"
+            incr left 20
+        } else {
+            puts $out "B 5 147.5 [expr {$right - 2.5}] 152.5 [expr {$right + 2.5}] {name=$name dir=$direction}"
+            puts $out "L [expr {$direction eq "out" ? 4 : 7}] 130 $right 150 $right {}"
+            puts $out "T {$name} 125 [expr {$right - 4}] 0 1 0.2 0.2 {}"
+            incr right 20
+        }
     }
     close $out
 }

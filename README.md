@@ -55,6 +55,10 @@ The noise bench prints its breakdown by device group. At ff the three largest co
 
 The longer sweeps outside CI are recorded in doc/crossings.rst, doc/startup_temperatures.rst and doc/slow_ramp.rst, with the extracted core. At 1.62 V and 85 C every process misses gain rows (by up to 2.2 dB, at ff and code 0111) and the bandwidth of code 1111 (75 to 89 MHz). The stack of seven devices from vss to vdd needs about 1.6 V at the currents of 85 C, so the cascodes and the pair sit at the edge of saturation there. THD at code 0000 misses there with slow transistors and low resistors (-37.8 dBc). With fast transistors and high resistors at -40 C, THD at code 0000 is -37.4 dBc at 1.62 V and -37.8 dBc at 1.98 V, because the steering string leaves the input pair only 38 mV above vdsat. Every other crossing meets every gating row. Both misses stand in signoff/pending, each after three attempts recorded in doc/failures.rst. The start-up holds at every corner from -40 to 85 C in 5 C steps, and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff.
 
+### Calibration logic through OpenROAD
+
+`make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In `signoff sim signoff/gulsa.toml flow` (not yet a whole sign-off run) the flow took 92 s and left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
+
 ## Use
 
 | Command | What it does |
@@ -64,6 +68,10 @@ The longer sweeps outside CI are recorded in doc/crossings.rst, doc/startup_temp
 | `make layout` | Draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's own row) and the ac bench on the extracted core at tt. `make layout-png` renders doc/gulsa_core.png. |
 | `make crossings`, `make startup-temperatures`, `make slow-ramp` | The sweeps outside CI, which rewrite their tables under doc/. |
 | `make resistor-checks` | Small decks on the kit's resistor and MIM units behind two of the failure notes. |
+| `make model` | Fits the real-number model at `CORNER` from block runs (the model bench) and prints its gain against the transistors'. At tt it also rewrites model/gulsa_tt.params, which the logic bench reads. |
+| `make model-records` | THD against amplitude, the gain over frequency and 1000 calibrations on the model, written to doc/model_records.rst. |
+| `make flow` | Takes the calibration logic through OpenROAD and prints its violations and slacks. |
+| `make datasheet` | Writes doc/datasheet.md and its plots from the last sign-off run, and starts one if there is none. |
 
 The project needs the `signoff` command, the sign-off tool installed on this machine, which runs the benches at every corner and judges each figure against the locked limits in signoff/gulsa.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
@@ -85,9 +93,12 @@ The project needs the `signoff` command, the sign-off tool installed on this mac
 | Folder | Contents |
 |---|---|
 | layout/ | gulsa_core.tcl, the Magic script that draws the core, merge_fingers.tcl, which merges the extraction's fingers into devices, and png.py |
-| xschem/ | one leaf cell a schematic, with its symbol; the regular cells are typed out by the scripts beside them (gulsa_core.tcl, gulsa_cmfb.tcl, gulsa_steer.tcl with sch.tcl, and bias_cells.py with cellgen.py for gulsa_bias, gulsa_ota and gulsa_iref) |
+| xschem/ | one leaf cell a schematic, with its symbol; the regular cells are typed out by the scripts beside them (gulsa_core.tcl, gulsa_cmfb.tcl, gulsa_steer.tcl, gulsa_bias.tcl, gulsa_ota.tcl and gulsa_iref.tcl, with sch.tcl) |
 | spice/ | the levels above the leaf cells: gulsa_open (loops broken, with the core's well junctions), gulsa_analog, gulsa_logic (the calibration logic in d_cosim with kit buffers) and gulsa, and pw2dn.spice, the kit's p-well to deep n-well junction without its series resistance |
 | rtl/ | gulsa_cal.sv, the calibration logic |
+| model/ | gulsa_model.sv, the real-number model, fit.tcl, which fits it, its fitted parameters at tt, and the model's benches |
+| flow/ | the OpenROAD configuration, constraints and script of the calibration logic |
+| datasheet/ | the datasheet's generator |
 | tb/ | one ngspice deck a bench, and the shared drives in fixture.spice |
 | meas/ | Tcl measurement scripts run after the benches, tested by tests/all.tcl |
 | signoff/ | the sign-off configurations (gulsa.toml for the whole circuit, core.toml for the drawn core), the locked limits and the open items |

@@ -65,7 +65,7 @@ def source_of(bench):
     if bench["name"] == "flow":
         return "OpenROAD"
     deck = read(os.path.join(ROOT, bench["deck"]))
-    if re.search(r"^\.include .*gulsa(_analog)?\.spice", deck, re.M):
+    if re.search(r"^\.include .*gulsa(_analog|_open)?\.spice", deck, re.M):
         return "extracted core"
     return "schematic"
 
@@ -99,7 +99,7 @@ def values_by_row(path):
 def corner_text(values):
     if not values:
         return ""
-    if len(values) == 1:
+    if len(values) == 1 or min(values) == max(values):
         return number(values[0])
     return f"{number(min(values))} to {number(max(values))}"
 
@@ -114,7 +114,8 @@ def figure_table(spec_dir):
             fail(f"row {spec['name']} names the unknown bench {bench_name}")
         found = values.get(spec["name"], {})
         unit = spec.get("unit", "")
-        cells = [corner_text(found.get(corner, [])) or "not run" for corner in CORNERS]
+        cells = [corner_text(found.get(corner, [])) or ("not run" if corner in spec.get("corners", CORNERS) else "")
+                 for corner in CORNERS]
         limit = limit_text(spec) + (" (stretch)" if spec.get("stretch") else "")
         about = spec.get("about", spec["name"])
         lines.append(f"| {spec['name']} | {about} ({unit}) | {limit} | " + " | ".join(cells)
@@ -149,8 +150,8 @@ def crossing_misses():
 # plots
 def plot_gain(spec_dir, path):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for index, code in enumerate(CODES):
-        rows = columns(os.path.join(spec_dir, "ac", "tt", f"ac_c{index}.txt"), 2)
+    for code in CODES:
+        rows = columns(os.path.join(spec_dir, "ac", "tt", f"ac_code{int(code, 2)}"), 2)
         axes.semilogx([row[0] for row in rows], [row[1] for row in rows], label=code)
     axes.set_xlim(1e6, 2e9)
     axes.set_ylim(-10, 30)

@@ -1,8 +1,7 @@
 `timescale 1ns/1ps
 
-// Real-number model of gulsa_analog: the amplifier, its trim DAC, the input
-// short of the calibration switches and the comparator. The parameters are
-// fitted per corner by model/fit.tcl and read from PARAMS at time zero.
+// gulsa_analog in equations, with the parameters that model/fit.tcl fits at
+// one corner, read from PARAMS at time zero
 //
 //   units  = 1 + gain[0] + 2 gain[1] + 4 gain[2] + 8 gain[3]
 //   x      = k vin + vos + vtrim + en w[n]        (input-referred)
@@ -48,6 +47,7 @@ module gulsa_model #(
   real gain_fit  [0:POINTS-1];
   real pole_fit  [0:POINTS-1];
   real a3_fit    [0:POINTS-1];
+  // testbenches may write offset_v after time zero to set another offset
   real offset_v, trim_step_v, half_step_v, short_ohm, noise_v_rthz;
   real supply_gain, vdd_nominal, vocm_ratio, cm_kick_v, cm_tau_s;
 

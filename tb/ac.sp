@@ -52,7 +52,7 @@ foreach c 0 1 3 7 15
   let g3 = glow-3
   meas ac f3 when g=g3 fall=1
   let gains[index] = g10
-  wrdata ac_c$&index.txt g
+  wrdata ac_code$c g
   echo "gain_c$&index = $&g10"
   let bwm = f3/1e6
   echo "bw_c$&index = $&bwm"

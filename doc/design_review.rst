@@ -54,7 +54,7 @@ First review
      - minor
      - A truncating search leaves up to one LSB of residual.
      - A half-LSB cell in the trim DAC is on during the search only, so the residual is within half an LSB.
-     - row offset; the logic bench cases beside each code boundary are not built yet
+     - row offset; the logic bench's cases 0.05 and 0.01 trim steps either side of each code boundary (row logic). On the model at tt the half-LSB cell is 0.513 of the mean trim step, so the 63 cases 0.01 steps above a boundary end one code higher with up to 0.51 steps of residual, and they stay in as listed misses
    * - DR-9
      - serious
      - The gain budget was held against the wrong bound and left out the tail mirror's drain-voltage error.
@@ -135,7 +135,7 @@ Review of the first whole circuit
      - serious
      - gain_in drove the restart compare and the gain register without a synchroniser, so an edge within the compare's skew could load a new code on the old trim with ready high.
      - gain_in passes through two flops, and a code is acted on only when both stages agree. The two synchroniser clocks count towards the settle wait, so ready still comes 50.2 clocks after release and 48.2 clocks after a change.
-     - rows cal_clocks, cal_ready and system_ready; the logic bench's cases near a clock edge are not built yet
+     - rows cal_clocks, cal_ready and system_ready; the logic bench's cases of gain_in changed mid-search, within a clock of ready, skewed across a clock edge and glitched (row logic), and the planted fault that drops the agreement of the two stages, caught by six of them
    * - L-9
      - minor
      - The logic's output bridges swung to 1.98 V at every corner, 0.36 V above the kit buffers' supply at 1.62 V.

@@ -55,6 +55,14 @@ The noise bench prints its breakdown by device group. At ff the three largest co
 
 The longer sweeps outside CI are recorded in doc/crossings.rst, doc/startup_temperatures.rst and doc/slow_ramp.rst, with the extracted core. At 1.62 V and 85 C every process misses gain rows (by up to 2.2 dB, at ff and code 0111) and the bandwidth of code 1111 (75 to 89 MHz). The stack of seven devices from vss to vdd needs about 1.6 V at the currents of 85 C, so the cascodes and the pair sit at the edge of saturation there. THD at code 0000 misses there with slow transistors and low resistors (-37.8 dBc). With fast transistors and high resistors at -40 C, THD at code 0000 is -37.4 dBc at 1.62 V and -37.8 dBc at 1.98 V, because the steering string leaves the input pair only 38 mV above vdsat. Every other crossing meets every gating row. Both misses stand in signoff/pending, each after three attempts recorded in doc/failures.rst. The start-up holds at every corner from -40 to 85 C in 5 C steps, and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff.
 
+### Real-number model
+
+model/gulsa_model.sv holds the analog part as equations: a gain, an output pole and a third-order coefficient at each thermometer code, the input-referred offset, the trim DAC's step and the half-LSB cell, the input short, the amplifier's own noise as a seeded sequence, the supply-to-output gain and the output common mode's settling after a code change. The model bench (model/fit.tcl) fits them at each corner from runs of the whole analog part, extracted core included, and compares the model's gain at 10 MHz with the transistors' in the same run. In `make model` at tt, ss and ff the largest gap over the five codes was 0.0049, 0.0076 and 0.0037 dB. The same runs found the output common mode 1.8 us from settling within 10 mV after a change from code 1111 to 0000 at ss (0.25 us at tt, 1.3 us at ff), which the row cm_settling now holds below 2 us. The records too long for CI (doc/model_records.rst) come from the model at tt, and its 1000 calibrations left at most 5.5 mV of residual with the model's noise on.
+
+### Calibration logic bench
+
+tests/logic/run.tcl runs gulsa_cal against the model in Icarus over the cases in tests/cases: every trim code, offsets 0.05 and 0.01 steps either side of every code boundary and beyond both ends, resets, gain changes and glitches mid-search and around ready, the non-thermometer codes, a late bias_ok and cases with the model's noise on. The reset test drives unknown inputs and checks every output bit after reset. The 63 cases 0.01 steps above a boundary fail, because the fitted half-LSB cell is 0.513 of the mean trim step at tt, and they stay in as listed misses in tests/cases/logic_misses.txt. In `tclsh tests/logic/run.tcl` every other case passed and no output was unknown.
+
 ### Calibration logic through OpenROAD
 
 `make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In `signoff sim signoff/gulsa.toml flow` (not yet a whole sign-off run) the flow took 92 s and left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
@@ -103,4 +111,5 @@ The project needs the `signoff` command, the sign-off tool installed on this mac
 | meas/ | Tcl measurement scripts run after the benches, tested by tests/all.tcl |
 | signoff/ | the sign-off configurations (gulsa.toml for the whole circuit, core.toml for the drawn core), the locked limits and the open items |
 | sweeps/ | the scripts and configuration of the sweeps outside CI |
-| doc/ | the design review record, the log of design failures, the layout's reference page and picture, and the sweeps' tables |
+| tests/ | the measurement scripts' tests (all.tcl), the logic bench and reset test (logic/), the cases that the project writes itself (cases/) and the planted faults (faults/) |
+| doc/ | the datasheet and its plots, the design review record, the log of design failures, the layout's reference page and picture, the model's records and the sweeps' tables |

@@ -67,6 +67,17 @@ tests/logic/run.tcl runs gulsa_cal against the model in Icarus over the cases in
 
 `make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In `signoff sim signoff/gulsa.toml flow` (not yet a whole sign-off run) the flow took 92 s and left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
 
+### Planted faults
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project, and each must be caught.
+
+| Fault | Block | Caught by | Why |
+|---|---|---|---|
+| inverted_load_gate_driver | gulsa_steer | gain_c3 | the weight-4 load gates are driven the wrong way, so the gain at code 0111 falls to about -0.1 dB |
+| short_trim_msb | gulsa_trimdac | trim_up | bit 5's current source has bit 4's width, so the DAC spans 47 units instead of 63 and the span above mid-range falls to 140 mV at tt. The model's fitted trim step falls from 0.374 to 0.281 mV with it |
+| dump_cascode_gate | layout of gulsa_core | lvs (signoff/core.toml) | the dump cascodes of the weight-8 segment take their gate from gc3 in place of vcl, so the drawn core no longer matches its schematic |
+| gain_sync_single_stage | gulsa_cal | logic | a code seen at one clock edge only is acted on, which the glitch and bit-skew cases see |
+
 ## Use
 
 | Command | What it does |

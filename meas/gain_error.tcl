@@ -1,21 +1,35 @@
-# usage: tclsh meas/gain_error.tcl FILE FREQ PERIODS T0 T1 T2 T3 T4
+# usage: tclsh meas/gain_error.tcl FILE FREQ PERIODS WINDOWS
 # FILE holds the differential input and output of one transient in which the
-# gain code steps through codes 0 to 4, and Tn starts the window of code n.
+# gain code steps through codes 0 to 4. WINDOWS holds a line "FROM TO" in
+# seconds for each code, as the bench writes them from its timeline; the fit of
+# code n spans PERIODS periods from its FROM, and must end by its TO.
 # Prints gain_cN in dB for each code and gain_err_db, the largest distance in
 # dB from the nominal gain of 20 log10(2^N).
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-if {[llength $argv] != 8} {
-    meas::fail "usage: tclsh meas/gain_error.tcl FILE FREQ PERIODS T0 T1 T2 T3 T4"
+if {[llength $argv] != 4} {
+    meas::fail "usage: tclsh meas/gain_error.tcl FILE FREQ PERIODS WINDOWS"
 }
-set starts [lassign $argv path freq periods]
+lassign $argv path freq periods windows
 set freq [meas::positive $freq frequency]
 set periods [meas::count $periods "period count"]
-foreach start $starts {
-    if {![meas::is_number $start] || $start < 0} {
-        meas::fail "start time must be a number of seconds, not '$start'"
+
+# a window for each code, each long enough for the periods that are fitted
+set rows [meas::read_rows $windows]
+if {[llength $rows] != 5 || [llength [lindex $rows 0]] != 2} {
+    meas::fail "$windows has [llength $rows] lines of [llength [lindex $rows 0]] numbers, not a line FROM TO for each of the 5 codes"
+}
+set starts {}
+foreach row $rows code {0 1 2 3 4} {
+    lassign $row from to
+    if {$from < 0 || $to <= $from} {
+        meas::fail "$windows: the window of code $code, $from to $to s, does not run forward from zero or later"
     }
+    if {$periods / $freq > ($to - $from) * (1 + 1e-9)} {
+        meas::fail "$windows: $periods periods at [format %g $freq] Hz do not fit in the window of code $code, $from to $to s"
+    }
+    lappend starts [expr {double($from)}]
 }
 
 lassign [meas::read_pairs $path] scale columns

@@ -5,7 +5,7 @@
 
 SWEEP_ARGS ?=
 
-.PHONY: resistor-checks crossings startup-temperatures slow-ramp
+.PHONY: resistor-checks crossings startup-temperatures slow-ramp calibration-tone
 resistor-checks:
 	tclsh sweeps/resistor_checks.tcl
 
@@ -17,3 +17,8 @@ startup-temperatures: all
 
 slow-ramp: all
 	tclsh sweeps/slow_ramp.tcl $(SWEEP_ARGS)
+
+# a calibration at code 1111 with a 10 MHz tone at the input during the search, at 1/3, 2/3 and the
+# whole of full scale, each at eight phases, and with no tone; doc/calibration_tone.rst
+calibration-tone: all
+	tclsh sweeps/calibration_tone.tcl $(SWEEP_ARGS)

@@ -31,7 +31,7 @@ ct0 trim0 0 5f
 .control
 set num_threads=1
 save vdd outp outn ready rst_n trim5 trim4 trim3 trim2 trim1 trim0
-tran 0.5n 22.6u 0 1n
+tran 0.5n $&t_stop 0 1n
 let vd = v(outp)-v(outn)
 
 * A failed meas keeps the value it had, so every figure is first set to one that fails.
@@ -44,27 +44,28 @@ echo "cal_clocks = $&cal_clocks"
 
 * rst_n low, trim at 100000
 let in_reset = 1
-meas tran in_reset avg vd from=5u to=6.3u
+meas tran in_reset avg vd from=$&t_reset_from to=$&t_reset_to
 let offset_reset_mv = abs(in_reset)*1000
 echo "offset_reset_mv = $&offset_reset_mv"
 
 * before the search: input shorted, trim at 100000, half cell off
 let pre = 1
-meas tran pre avg vd from=7.1u to=7.3u
+meas tran pre avg vd from=$&t_pre_from to=$&t_pre_to
 let offset_pre_mv = abs(pre)*1000
 echo "offset_pre_mv = $&offset_pre_mv"
 
-* after each calibration, ready high
+* after each calibration, ready high, in the windows of tb/fixture.spice: the first code, 1111, is
+* c4 and the four that follow are c0 to c3
 let after_c4 = 1
 let after_c0 = 1
 let after_c1 = 1
 let after_c2 = 1
 let after_c3 = 1
-meas tran after_c4 avg vd from=9.3u to=9.7u
-meas tran after_c0 avg vd from=12.5u to=12.9u
-meas tran after_c1 avg vd from=15.7u to=16.1u
-meas tran after_c2 avg vd from=18.9u to=19.3u
-meas tran after_c3 avg vd from=22.1u to=22.5u
+meas tran after_c4 avg vd from=$&t_win1_from to=$&t_win1_to
+meas tran after_c0 avg vd from=$&t_win2_from to=$&t_win2_to
+meas tran after_c1 avg vd from=$&t_win3_from to=$&t_win3_to
+meas tran after_c2 avg vd from=$&t_win4_from to=$&t_win4_to
+meas tran after_c3 avg vd from=$&t_win5_from to=$&t_win5_to
 let offset_mv = abs(after_c4)*1000
 echo "offset_mv = $&offset_mv"
 let offset_c0_mv = abs(after_c0)*1000
@@ -80,17 +81,17 @@ echo "offset_c4_mv = $&offset_c4_mv"
 
 * windows with ready low
 let supply = 100
-meas tran supply find v(vdd) at=9u
+meas tran supply find v(vdd) at=$&t_win1_from
 let ready_c4 = 0
 let ready_c0 = 0
 let ready_c1 = 0
 let ready_c2 = 0
 let ready_c3 = 0
-meas tran ready_c4 min v(ready) from=9.3u to=9.7u
-meas tran ready_c0 min v(ready) from=12.5u to=12.9u
-meas tran ready_c1 min v(ready) from=15.7u to=16.1u
-meas tran ready_c2 min v(ready) from=18.9u to=19.3u
-meas tran ready_c3 min v(ready) from=22.1u to=22.5u
+meas tran ready_c4 min v(ready) from=$&t_win1_from to=$&t_win1_to
+meas tran ready_c0 min v(ready) from=$&t_win2_from to=$&t_win2_to
+meas tran ready_c1 min v(ready) from=$&t_win3_from to=$&t_win3_to
+meas tran ready_c2 min v(ready) from=$&t_win4_from to=$&t_win4_to
+meas tran ready_c3 min v(ready) from=$&t_win5_from to=$&t_win5_to
 let high = 0.5*supply
 let ready_low = (ready_c0 lt high)+(ready_c1 lt high)+(ready_c2 lt high)+(ready_c3 lt high)+(ready_c4 lt high)
 echo "ready_low = $&ready_low"
@@ -108,11 +109,16 @@ let code_c0 = -1
 let code_c1 = -1
 let code_c2 = -1
 let code_c3 = -1
-meas tran code_c4 find trim_word at=9.5u
-meas tran code_c0 find trim_word at=12.7u
-meas tran code_c1 find trim_word at=15.9u
-meas tran code_c2 find trim_word at=19.1u
-meas tran code_c3 find trim_word at=22.3u
+let mid1 = (t_win1_from + t_win1_to)/2
+let mid2 = (t_win2_from + t_win2_to)/2
+let mid3 = (t_win3_from + t_win3_to)/2
+let mid4 = (t_win4_from + t_win4_to)/2
+let mid5 = (t_win5_from + t_win5_to)/2
+meas tran code_c4 find trim_word at=$&mid1
+meas tran code_c0 find trim_word at=$&mid2
+meas tran code_c1 find trim_word at=$&mid3
+meas tran code_c2 find trim_word at=$&mid4
+meas tran code_c3 find trim_word at=$&mid5
 let trim_code_c0 = floor(code_c0+0.5)
 let trim_code_c1 = floor(code_c1+0.5)
 let trim_code_c2 = floor(code_c2+0.5)

@@ -17,10 +17,13 @@ rsn srcn inn 50
 cop outp 0 250f
 con outn 0 250f
 
-* 20 MHz clock from the start, rst_n released 5 us after the supply reaches 90 %, code 1111
+* 20 MHz clock from the start, rst_n released t_hold of tb/fixture.spice (5 us) after the supply
+* reaches 90 %, code 1111
+.param t_slow_release = {90.5u + t_hold}
+.csparam t_slow_release = {t_slow_release}
 vclk clk_in 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
-vrst rst_in 0 pwl(0 0 95.5u 0 95.5001u {vdd})
+vrst rst_in 0 pwl(0 0 {t_slow_release} 0 {t_slow_release + 0.1n} {vdd})
 xrst rst_in 0 0 vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
 bgain gain_in 0 v = v(vdd_bench)
 xgain3 gain_in 0 0 vdd_bench vdd_bench gain_in3 sky130_fd_sc_hd__buf_2
@@ -49,21 +52,22 @@ tran 0.5n 99.5u 0 1n
 let bias = v(xdut.xanalog.xopen.rb_core)
 let reference = @m.xdut.xanalog.xopen.xiref.xm3.msky130_fd_pr__pfet_01v8[id]
 let last = length(bias) - 1
-meas tran bias_settled find bias at=95.4u
-meas tran reference_settled find reference at=95.4u
+let settled_at = t_slow_release - 0.1u
+meas tran bias_settled find bias at=$&settled_at
+meas tran reference_settled find reference at=$&settled_at
 let bias_error = abs(bias/bias_settled - 1)
 let reference_error = abs(reference/reference_settled - 1)
 let v90 = 0.9*v(vdd_final)[last]
 meas tran t90 when v(vdd)=v90 rise=1
-meas tran t_bias when bias_error=0.05 cross=last from=0 to=95.4u
-meas tran t_reference when reference_error=0.05 cross=last from=0 to=95.4u
+meas tran t_bias when bias_error=0.05 cross=last from=0 to=$&settled_at
+meas tran t_reference when reference_error=0.05 cross=last from=0 to=$&settled_at
 let bias_start_us = (t_bias - t90)*1e6
 let reference_start_us = (t_reference - t90)*1e6
 let start_us = max(bias_start_us, reference_start_us)
 let bias_shift_pct = (bias[last]/bias_settled - 1)*100
 let reference_shift_pct = (reference[last]/reference_settled - 1)*100
-meas tran bias_excursion max bias_error from=95.4u to=99.5u
-meas tran reference_excursion max reference_error from=95.4u to=99.5u
+meas tran bias_excursion max bias_error from=$&settled_at to=99.5u
+meas tran reference_excursion max reference_error from=$&settled_at to=99.5u
 let bias_excursion_pct = bias_excursion*100
 let reference_excursion_pct = reference_excursion*100
 echo "bias_start_us = $&bias_start_us"
@@ -82,10 +86,11 @@ let cal_clocks = (ready_first - release)/50n
 echo "release_after_t90_us = $&release_after_t90_us"
 echo "cal_clocks = $&cal_clocks"
 
-* offset with ready high, over the same window after ready as in the calibration bench
+* offset with ready high, over a window of the length of those of tb/fixture.spice that starts,
+* as the first window of the calibration bench does, about 0.4 us after ready
 let vd = v(outp) - v(outn)
 let window_from = ready_first + 0.4u
-let window_to = ready_first + 0.8u
+let window_to = window_from + t_window
 meas tran after avg vd from=$&window_from to=$&window_to
 meas tran ready_low min v(ready) from=$&window_from to=$&window_to
 let offset_mv = abs(after)*1000

@@ -260,44 +260,89 @@ test pm-2.5 {wrong column count} -body {
 
 # gain error
 
-set windows {50e-9 350e-9 650e-9 950e-9 1250e-9}
+# a windows file as the bench writes it, a line FROM TO for each code
+proc windows_file {name rows} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+    return $path
+}
+set windows [windows_file windows.txt {{5E-08 2.5E-07} {3.5E-07 5.5E-07} {6.5E-07 8.5E-07} {9.5E-07 1.15E-06} {1.25E-06 1.45E-06}}]
 
 test gain_error-1.1 {worst error last} -body {
     set path [gain_steps gain.txt {0.1 -0.2 0.05 0.15 -0.3}]
-    rounded [measure gain_error.tcl $path 1e7 2 {*}$windows] %.3f {gain_c0 gain_c1 gain_c2 gain_c3 gain_c4 gain_err_db}
+    rounded [measure gain_error.tcl $path 1e7 2 $windows] %.3f {gain_c0 gain_c1 gain_c2 gain_c3 gain_c4 gain_err_db}
 } -result {0.100 5.821 12.091 18.212 23.782 0.300}
 
 test gain_error-1.2 {worst error first} -body {
     set path [gain_steps gain.txt {-0.4 0.1 -0.2 0.3 0.05}]
-    rounded [measure gain_error.tcl $path 1e7 2 {*}$windows] %.3f {gain_c0 gain_c4 gain_err_db}
+    rounded [measure gain_error.tcl $path 1e7 2 $windows] %.3f {gain_c0 gain_c4 gain_err_db}
 } -result {-0.400 24.132 0.400}
 
+test gain_error-1.3 {the fit starts at each window's start, whatever its end} -body {
+    set path [gain_steps gain.txt {0.1 -0.2 0.05 0.15 -0.3}]
+    set longer [windows_file longer.txt {{50e-9 280e-9} {350e-9 580e-9} {650e-9 880e-9} {950e-9 1180e-9} {1250e-9 1480e-9}}]
+    rounded [measure gain_error.tcl $path 1e7 2 $longer] %.3f {gain_c0 gain_c4 gain_err_db}
+} -result {0.100 23.782 0.300}
+
 test gain_error-2.1 {missing file} -body {
-    measure gain_error.tcl $missing 1e7 2 {*}$windows
+    measure gain_error.tcl $missing 1e7 2 $windows
 } -returnCodes error -match glob -result {*cannot read*}
 
 test gain_error-2.2 {garbled field} -body {
-    measure gain_error.tcl $garbled 1e7 2 {*}$windows
+    measure gain_error.tcl $garbled 1e7 2 $windows
 } -returnCodes error -match glob -result {*'nan' is not a number*}
 
 test gain_error-2.3 {window past the end of the data} -body {
     set path [gain_steps gain.txt {0 0 0 0 0}]
-    measure gain_error.tcl $path 1e7 2 {*}[lrange $windows 0 3] 1450e-9
+    set late [windows_file late.txt {{50e-9 250e-9} {350e-9 550e-9} {650e-9 850e-9} {950e-9 1150e-9} {1450e-9 1650e-9}}]
+    measure gain_error.tcl $path 1e7 2 $late
 } -returnCodes error -match glob -result {*outside the data*}
 
 test gain_error-2.4 {too few samples a period} -body {
     set path [transient sparse.txt 1e7 2e-8 100 0 {{0.0 {1 0.1 0}} {0.0 {1 0.1 0}}}]
-    measure gain_error.tcl $path 1e7 2 0 0 0 0 0
+    measure gain_error.tcl $path 1e7 2 [windows_file zero.txt [lrepeat 5 {0 2e-7}]]
 } -returnCodes error -match glob -result {*fewer than 8 a period*}
 
 test gain_error-2.5 {silent input} -body {
     set path [transient tone.txt 1e7 1e-10 2001 0 {{0.5 {}} {0.0 {1 0.1 0}}}]
-    measure gain_error.tcl $path 1e7 1 0 0 0 0 0
+    measure gain_error.tcl $path 1e7 1 [windows_file zero.txt [lrepeat 5 {0 1e-7}]]
 } -returnCodes error -match glob -result {*no tone at 1e+07 Hz in the input at code 0*}
 
-test gain_error-2.6 {a start for each code} -body {
-    measure gain_error.tcl $missing 1e7 2 {*}[lrange $windows 0 3]
+test gain_error-2.6 {four arguments} -body {
+    measure gain_error.tcl $missing 1e7 2 {*}[lrepeat 5 50e-9]
 } -returnCodes error -match glob -result {*usage*}
+
+test gain_error-2.7 {a window for each code} -body {
+    set path [gain_steps gain.txt {0 0 0 0 0}]
+    measure gain_error.tcl $path 1e7 2 [windows_file four.txt [lrepeat 4 {50e-9 250e-9}]]
+} -returnCodes error -match glob -result {*4 lines of 2 numbers*}
+
+test gain_error-2.8 {a start and an end on each line} -body {
+    set path [gain_steps gain.txt {0 0 0 0 0}]
+    measure gain_error.tcl $path 1e7 2 [windows_file starts.txt {50e-9 350e-9 650e-9 950e-9 1250e-9}]
+} -returnCodes error -match glob -result {*5 lines of 1 numbers*}
+
+test gain_error-2.9 {garbled window} -body {
+    set path [gain_steps gain.txt {0 0 0 0 0}]
+    measure gain_error.tcl $path 1e7 2 [windows_file garbled_windows.txt {{50e-9 250e-9} {350e-9 550e-9} {650e-9 nan} {950e-9 1150e-9} {1250e-9 1450e-9}}]
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+
+test gain_error-2.10 {window shorter than the periods fitted} -body {
+    set path [gain_steps gain.txt {0 0 0 0 0}]
+    set short [windows_file short.txt {{50e-9 250e-9} {350e-9 550e-9} {650e-9 800e-9} {950e-9 1150e-9} {1250e-9 1450e-9}}]
+    measure gain_error.tcl $path 1e7 2 $short
+} -returnCodes error -match glob -result {*2 periods at 1e+07 Hz do not fit in the window of code 2*}
+
+test gain_error-2.11 {window that runs backwards} -body {
+    set path [gain_steps gain.txt {0 0 0 0 0}]
+    set backwards [windows_file backwards.txt {{50e-9 250e-9} {550e-9 350e-9} {650e-9 850e-9} {950e-9 1150e-9} {1250e-9 1450e-9}}]
+    measure gain_error.tcl $path 1e7 2 $backwards
+} -returnCodes error -match glob -result {*window of code 1*does not run forward*}
 
 # noise groups
 

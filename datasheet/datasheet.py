@@ -147,6 +147,26 @@ def crossing_misses():
     return header.group(0), "\n".join(lines)
 
 
+# the largest offset at each tone amplitude, from the summary table of doc/calibration_tone.rst
+def calibration_tone():
+    text = read(os.path.join(DOC, "calibration_tone.rst"))
+    shares = set(re.findall(r"^\S+\s+\S+\s+\d+\s+\S+\s+(\d+\.\d+)\s", text, re.M))
+    if len(shares) != 1:
+        fail(f"doc/calibration_tone.rst gives the share at the pins as {sorted(shares)}")
+    summary = re.search(r"Largest offset mV.*?\n=+.*?\n(.*?)\n=+", text, re.S)
+    if not summary:
+        fail("doc/calibration_tone.rst has no summary table")
+    lines = ["| Source (mV peak) | Share of full scale | Largest offset after calibration (mV) | Trim codes | Within 10 mV |",
+             "|---|---|---|---|---|"]
+    for line in summary.group(1).splitlines():
+        words = line.split()
+        if len(words) < 7:
+            fail(f"doc/calibration_tone.rst: cannot read '{line}'")
+        codes = " ".join(words[5:-1])
+        lines.append(f"| {words[0]} | {words[1]} | {words[3]} | {codes} | {'yes' if words[-1] == 'met' else 'no'} |")
+    return shares.pop(), "\n".join(lines)
+
+
 # plots
 def plot_gain(spec_dir, path):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
@@ -211,7 +231,7 @@ def main():
     summary, misses = crossing_misses()
     model_records = read(os.path.join(DOC, "model_records.rst"))
     model_revision = re.search(r"on revision (\w+)", model_records)
-    tone = read(os.path.join(DOC, "calibration_tone.rst"))
+    tone_share, tone_table = calibration_tone()
 
     text = TEMPLATE.format(
         revision=revision,
@@ -220,6 +240,8 @@ def main():
         crossing_misses=misses,
         pending=pending(),
         model_revision=model_revision.group(1) if model_revision else "unknown",
+        tone_share=tone_share,
+        tone_table=tone_table,
     )
     with open(os.path.join(DOC, "datasheet.md"), "w") as handle:
         handle.write(text)
@@ -252,7 +274,13 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and
 
 After rst_n is released and the bias has started, the calibration logic shorts the input, searches the 6-bit trim code at the gain on gain_in and raises ready within 64 clocks. A new value of gain_in that is held for two clocks starts a new search, and ready is low until it ends. A change seen by only one clock edge is ignored. Any gain code is applied to the steering arrays, and a code outside 0000, 0001, 0011, 0111 and 1111 steers 1 + b0 + 2 b1 + 4 b2 + 8 b3 sixteenths of the current into the loads. rst_n asserted during a search returns the logic to its reset state, with the trim at 100000.
 
-The input is shorted by about 40 Ohm at tt during a search, so a quarter to a third of the source's signal stays at the pins. The search must run without a signal at the input. The measured effect of a tone during the search is in doc/calibration_tone.rst.
+## Calibration needs
+
+The input signal must be muted from each change of gain_in, or from the release of rst_n, until ready rises. During a search the input is shorted across the source, but {tone_share} % of a 100 Ohm source's signal stays at the pins at tt. The comparator decides every 4 clocks, which is 2 periods of a 10 MHz tone, so it sees the tone at one phase and trims it with the offset. A third of full scale already took the offset after calibration past 10 mV at some phases, as the table shows (tb/cal_tone.sp at tt, extracted core, every phase in 45 degree steps, doc/calibration_tone.rst).
+
+{tone_table}
+
+Full scale is 9.4 mV peak at the source, 300 mVppd at the output at code 1111.
 
 ## Figures
 

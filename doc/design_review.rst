@@ -159,5 +159,5 @@ Review of the first whole circuit
    * - L-13
      - serious
      - The input short in gulsa_calsw is about 75 Ohm at ss and 40 Ohm at tt across a 100 Ohm differential source, so 29 to 43 % of the source's signal stays at the pins during a search. A full-scale tone at code 1111 then puts about 64 mV of tone on the comparator, which trims the tone and not the offset, and the system bench hides it because its tone is gated by ready.
-     - Not built yet. Neither the measurement with a tone present nor a fix or a stated input condition exists.
-     - listed in signoff/pending as calibration_input
+     - Measured rather than fixed. With a 10 MHz tone during the search at tt, 24.7 % of the source's tone stays at the pins, and the offset after calibration reached 13.0, 24.9 and 37.0 mV at a third, two thirds and all of full scale, at the worst of eight tone phases. By estimate, a short that left under 2 % of the tone at the pins would need switches about sixteen times wider. The datasheet states that the input must be muted from a change of gain_in or the release of rst_n until ready rises, with the measured table. The system bench's tone now runs through every search, and its gain rows still hold (0.175 dB at tt), while its offset at code 1111 rises from 0.9 to 7.0 mV.
+     - make calibration-tone (doc/calibration_tone.rst); the system bench with its tone running (row system); the datasheet's calibration section

@@ -163,6 +163,9 @@ Unknown outputs reported for known values
 Clock edges doubled by the bridge
    An adc_bridge with in_low below in_high passes an unknown state, which Icarus takes as a second edge. Fix: one threshold of 0.9 V.
 
+Offset of 37 mV with a tone during the search
+   With a 10 MHz tone at the source during the search, 24.7 % of it stays at the pins across the input short, and the comparator, which decides every 2 tone periods, trims the tone's value at one phase along with the offset. At full scale at code 1111 the offset after calibration reached 37.0 mV, and at a third of full scale 13.0 mV (make calibration-tone at tt, worst of eight phases). Fix: none in the circuit. The datasheet requires the input to be muted during a search and gives the measured table.
+
 Real-number model
 -----------------
 

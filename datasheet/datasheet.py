@@ -220,7 +220,7 @@ def main():
     if len(sys.argv) != 2:
         fail("usage: python3 datasheet/datasheet.py SPEC")
     spec_dir = sys.argv[1]
-    revision_path = os.path.join(os.path.dirname(os.path.normpath(spec_dir)), "revision")
+    revision_path = os.path.join(os.path.dirname(os.path.dirname(os.path.normpath(spec_dir))), "revision")
     revision = read(revision_path).strip()
     if not revision:
         fail(f"{revision_path} is empty")

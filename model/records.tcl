@@ -37,6 +37,11 @@ foreach name {gain_c4 trim_step_v} {
     }
 }
 set header [lindex [split [exec head -1 $params] \n] 0]
+set run_revision [file join [file dirname [file dirname [file dirname [file normalize $values]]]] revision]
+if {![file readable $run_revision]} {
+    meas::fail "cannot read $run_revision, the revision of the sign-off run behind $values"
+}
+set run_revision [string trim [exec cat $run_revision]]
 
 # spread of the offset before trim, every sample at tt
 set offsets {}
@@ -193,7 +198,7 @@ puts $channel "================================"
 puts $channel ""
 puts $channel "Every figure here comes from the model, model/gulsa_model.sv, with the parameters of\
     [file tail $params] ([string trimleft $header {# }]), on revision $revision. The model's noise\
-    is off for the THD and gain records and on for the calibrations."
+    is off for the THD and gain records, and the calibrations were run with it on and off."
 puts $channel ""
 puts $channel "THD against output amplitude"
 puts $channel "----------------------------"
@@ -241,7 +246,7 @@ puts $channel "------------------------------"
 puts $channel ""
 puts $channel "Each draw resets gulsa_cal and calibrates at code 1111 against an input-referred offset drawn\
     from a normal spread of [format %.3f [expr {$sigma_in * 1e3}]] mV, the root mean square of the\
-    [llength $offsets] transistor samples of offset_pre at tt in [file tail $values]\
+    [llength $offsets] transistor samples of offset_pre at tt in the sign-off run on revision $run_revision\
     ([format %.2f $sigma_out_mv] mV at the output) divided by the fitted gain at code 1111. The residual\
     is the output offset averaged over 1 us after ready. One LSB is [format %.2f [expr {$lsb * 1e3}]] mV\
     at the output."

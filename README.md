@@ -21,7 +21,7 @@ The input pair converts the input voltage into a current that the steering array
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision 751bf13, made by `.ci/run` in a clean clone (its table is build/signoff/gulsa/spec/table.md). doc/datasheet.md has every row of that run at each corner, with the source of each figure, the conditions of use and the plots. The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. Rows with mismatch give the range over their 10 samples.
+Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision a31d3eb, made by `.ci/run` in a clean clone (its table is build/signoff/gulsa/spec/table.md). doc/datasheet.md has every row of that run at each corner, with the source of each figure, the conditions of use and the plots. The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. Rows with mismatch give the range over their 10 samples.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -66,11 +66,11 @@ model/gulsa_model.sv holds the analog part as equations: a gain, an output pole 
 
 ### Calibration logic bench
 
-tests/logic/run.tcl runs gulsa_cal against the model in Icarus over the cases in tests/cases: every trim code, offsets 0.05 and 0.01 steps either side of every code boundary and beyond both ends, resets, gain changes and glitches mid-search and around ready, the non-thermometer codes, a late bias_ok and cases with the model's noise on. The reset test drives unknown inputs and checks every output bit after reset. The 63 cases 0.01 steps above a boundary fail, because the fitted half-LSB cell is 0.513 of the mean trim step at tt, and they stay in as listed misses in tests/cases/logic_misses.txt. In the sign-off run on 751bf13 every other case passed and no output was unknown.
+tests/logic/run.tcl runs gulsa_cal against the model in Icarus over the cases in tests/cases: every trim code, offsets 0.05 and 0.01 steps either side of every code boundary and beyond both ends, resets, gain changes and glitches mid-search and around ready, the non-thermometer codes, a late bias_ok and cases with the model's noise on. The reset test drives unknown inputs and checks every output bit after reset. The 63 cases 0.01 steps above a boundary fail, because the fitted half-LSB cell is 0.513 of the mean trim step at tt, and they stay in as listed misses in tests/cases/logic_misses.txt. In the sign-off run on a31d3eb every other case passed and no output was unknown.
 
 ### Calibration logic through OpenROAD
 
-`make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In the sign-off run on 751bf13 the flow took 84 s and left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
+`make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In the sign-off run on a31d3eb the flow took 76 s and left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
 
 ### Planted faults
 

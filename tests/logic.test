@@ -234,5 +234,29 @@ test unknowns-2.2 {two counts} -body {
     logic::unknowns "unknowns = 0\nunknowns = 0\n"
 } -returnCodes error -result {the reset test printed no single unknowns line}
 
+# listed misses
+
+test misses-1.1 {patterns and reasons, with comments} -body {
+    logic::read_misses [scratch_file misses.txt "# listed\nnear_*_above  half cell at 0.513 steps\ncentre_05 known\n"]
+} -result {near_*_above {half cell at 0.513 steps} centre_05 known}
+
+test misses-2.1 {a pattern with no reason} -body {
+    logic::read_misses [scratch_file bare.txt "near_*_above\n"]
+} -returnCodes error -match glob -result {*bare.txt:1: 'near_*_above' has no reason}
+
+test misses-2.2 {missing file} -body {
+    logic::read_misses [file join $scratch none.txt]
+} -returnCodes error -match glob -result {cannot read *}
+
+test misses-3.1 {listed and unlisted misses, in both orders} -body {
+    set listed {near_*_above reason}
+    list [logic::sort_misses {near_16_17_above a centre_05 b} $listed] \
+        [logic::sort_misses {centre_05 b near_16_17_above a} $listed]
+} -result {{{near_16_17_above a} {centre_05 b}} {{near_16_17_above a} {centre_05 b}}}
+
+test misses-3.2 {a below case is not covered by an above pattern} -body {
+    logic::sort_misses {near_16_17_below a} {near_*_above reason}
+} -result {{} {near_16_17_below a}}
+
 file delete -force $scratch
 cleanupTests

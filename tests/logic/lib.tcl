@@ -6,22 +6,30 @@ namespace eval logic {
     variable slots 4
 }
 
-# name value lines, with # comments
-proc logic::read_params {path} {
+# the numbered lines of a file that are neither blank nor # comments
+proc logic::read_lines {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "cannot read $path"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
-    set params {}
+    set kept {}
     set number 0
     foreach line $lines {
         incr number
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend kept $number $line
         }
+    }
+    return $kept
+}
+
+# name value lines
+proc logic::read_params {path} {
+    set params {}
+    foreach {number line} [read_lines $path] {
         if {[llength $line] != 2 || ![meas::is_number [lindex $line 1]]} {
             error "$path:$number: not a 'name value' line: $line"
         }
@@ -137,19 +145,7 @@ proc logic::read_cases {paths} {
     set cases {}
     set names {}
     foreach path $paths {
-        if {![file isfile $path] || ![file readable $path]} {
-            error "cannot read $path"
-        }
-        set channel [open $path r]
-        set lines [split [read $channel] \n]
-        close $channel
-        set number 0
-        foreach line $lines {
-            incr number
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} {
-                continue
-            }
+        foreach {number line} [read_lines $path] {
             if {[catch {parse_case $line} case]} {
                 error "$path:$number: $case"
             }
@@ -165,6 +161,38 @@ proc logic::read_cases {paths} {
         error "no cases in [join $paths {, }]"
     }
     return $cases
+}
+
+# cases that fail and stay in: a name or glob pattern and its reason a line
+proc logic::read_misses {path} {
+    set listed {}
+    foreach {number line} [read_lines $path] {
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> pattern reason]} {
+            error "$path:$number: '$line' has no reason"
+        }
+        lappend listed $pattern $reason
+    }
+    return $listed
+}
+
+# the misses split into those that a listed pattern covers and the others
+proc logic::sort_misses {misses listed} {
+    set known {}
+    set unknown {}
+    foreach {name reason} $misses {
+        set covered 0
+        foreach {pattern -} $listed {
+            if {[string match $pattern $name]} {
+                set covered 1
+            }
+        }
+        if {$covered} {
+            lappend known $name $reason
+        } else {
+            lappend unknown $name $reason
+        }
+    }
+    return [list $known $unknown]
 }
 
 # one line of the bench's case file, with the offset in volts

@@ -36,6 +36,7 @@ set case_files [list [file join $root tests cases logic_offsets.cases] [file joi
 if {[catch {
     set params [logic::read_params $params_path]
     set cases [logic::read_cases $case_files]
+    set listed [logic::read_misses [file join $root tests cases logic_misses.txt]]
 } message]} {
     fail $message
 }
@@ -105,37 +106,14 @@ foreach line [split $output \n] {
 }
 
 # listed misses stay in the case set, and only the others count as failures
-set listed {}
-set channel [open [file join $root tests cases logic_misses.txt] r]
-foreach line [split [read $channel] \n] {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} {
-        continue
-    }
-    if {![regexp {^(\S+)\s+(\S.*)$} $line -> pattern reason]} {
-        fail "tests/cases/logic_misses.txt: '$line' has no reason"
-    }
-    lappend listed $pattern $reason
+lassign [logic::sort_misses $misses $listed] known unknown
+foreach {name reason} $unknown {
+    puts "miss $name: $reason"
 }
-close $channel
-set failures 0
-set known 0
-foreach {name reason} $misses {
-    set why ""
-    foreach {pattern listed_reason} $listed {
-        if {[string match $pattern $name]} {
-            set why $listed_reason
-        }
-    }
-    if {$why eq ""} {
-        puts "miss $name: $reason"
-        incr failures
-    } else {
-        puts "listed miss $name: $reason"
-        incr known
-    }
+foreach {name reason} $known {
+    puts "listed miss $name: $reason"
 }
 puts "cases = $count"
-puts "listed_misses = $known"
-puts "failures = $failures"
+puts "listed_misses = [expr {[llength $known] / 2}]"
+puts "failures = [expr {[llength $unknown] / 2}]"
 puts "unknowns = $unknowns"

@@ -159,3 +159,4 @@ The short benches were also run at every combination of process, supply and temp
 |---|---|
 | low_supply_hot | make crossings misses the gain and bandwidth rows at 1.62 V and 85 C at every process (up to 2.2 dB low, code 1111 down to 75 MHz), and thd_c0 at ss_rc_low there (-37.8 dBc), because the seven devices from vss to vdd need about 1.6 V at the currents of 85 C; three attempts in doc/failures.rst |
 | thd_fast_cold_high_r | make crossings misses thd_c0 with fast transistors, high resistors and capacitors at -40 C (best -37.4 dBc at 1.62 V, -37.8 at 1.98 V), because the input pair keeps only 38 mV above vdsat there; three attempts in doc/failures.rst |
+| half_lsb_residual | the trim DAC's half-LSB cell is 0.513 of the mean trim step at tt (0.496 at ss, 0.528 at ff, model bench), so a calibration can leave up to 0.513 steps of residual against the half step of DR-8; the 63 logic cases 0.01 steps above a code boundary stand as listed misses in tests/cases/logic_misses.txt; no attempt made yet |

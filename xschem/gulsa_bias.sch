@@ -304,27 +304,27 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1960 1160 0 0 {name=R15 L=4 model=res_high
 C {devices/lab_pin.sym} 1960 1130 0 1 {name=l145 lab=shift_14}
 C {devices/lab_pin.sym} 1960 1190 0 1 {name=l146 lab=cas_diode}
 C {devices/lab_pin.sym} 1940 1160 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 1470 0 0 {name=R16 L=32.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1470 0 0 {name=R16 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1440 0 1 {name=l148 lab=steer}
 C {devices/lab_pin.sym} 0 1500 0 1 {name=l149 lab=steer_1}
 C {devices/lab_pin.sym} -20 1470 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 140 1470 0 0 {name=R17 L=32.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 1470 0 0 {name=R17 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 140 1440 0 1 {name=l151 lab=steer_1}
 C {devices/lab_pin.sym} 140 1500 0 1 {name=l152 lab=steer_2}
 C {devices/lab_pin.sym} 120 1470 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 280 1470 0 0 {name=R18 L=32.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 1470 0 0 {name=R18 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 1440 0 1 {name=l154 lab=steer_2}
 C {devices/lab_pin.sym} 280 1500 0 1 {name=l155 lab=steer_3}
 C {devices/lab_pin.sym} 260 1470 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 1470 0 0 {name=R19 L=32.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 1470 0 0 {name=R19 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 1440 0 1 {name=l157 lab=steer_3}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l158 lab=steer_4}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l159 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 1470 0 0 {name=R20 L=32.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 1470 0 0 {name=R20 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 1440 0 1 {name=l160 lab=steer_4}
 C {devices/lab_pin.sym} 560 1500 0 1 {name=l161 lab=steer_5}
 C {devices/lab_pin.sym} 540 1470 0 0 {name=l162 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 1470 0 0 {name=R21 L=32.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 1470 0 0 {name=R21 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1440 0 1 {name=l163 lab=steer_5}
 C {devices/lab_pin.sym} 700 1500 0 1 {name=l164 lab=tail_drain}
 C {devices/lab_pin.sym} 680 1470 0 0 {name=l165 lab=vss}

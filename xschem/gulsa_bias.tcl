@@ -8,7 +8,7 @@ grid_open [file join [file dirname [info script]] gulsa_bias.sch] $ports
 # it, the loop capacitor's multiplier, the vcas replica's width and the strings' unit lengths and
 # counts; the ota's entries are in gulsa_ota.tcl
 array set MIR [list model pfet_01v8 w 32 l 1 nf 4 det [expr {2.25 / 8}] cc_mf 6 rz 2 cas_w 2.52 \
-    steer_l 32.5 steer_units 6 shift_l 33 shift_units 3]
+    steer_l 30 steer_units 6 shift_l 33 shift_units 3]
 
 # mirror row: fraction of the unit's width, on vgpb from vdd
 proc mirror {name drain fraction nf col note} {

@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l37 lab=vss}
 T {3 um fingers as the replica, long for flicker} 440 240 0 0 0.2 0.2 {}
 T {steering, side p} -200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSAp W=24 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSAp W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l38 lab=lap}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l39 lab=vcas}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l40 lab=snp}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l41 lab=vss}
-T {always-on unit, 75 uA, 6 um2 for matching, W for headroom at ff} 40 440 0 0 0.2 0.2 {}
+T {always-on unit, 75 uA, 24 um wide for headroom at 1.62 V and 12 um2 for matching} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MCAp W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 380 400 0 0 {name=l43 lab=vcl}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l44 lab=lap}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l45 lab=vss}
 T {load cascode, L 0.5 for the load and dump split} 440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=ML0p W=24 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=ML0p W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1180 400 0 0 {name=l51 lab=gc0}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l52 lab=l0p}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l53 lab=vss}
 T {load cascode, off with its segment} 1240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MD0p W=24 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MD0p W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1980 400 0 0 {name=l59 lab=vcl}
 C {devices/lab_pin.sym} 2020 430 0 0 {name=l60 lab=d0p}
 C {devices/lab_pin.sym} 2020 400 0 0 {name=l61 lab=vss}
 T {dump cascode, same density as the load one} 2040 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=ML1p W=48 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=ML1p W=48 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 2780 400 0 0 {name=l67 lab=gc1}
 C {devices/lab_pin.sym} 2820 430 0 0 {name=l68 lab=l1p}
 C {devices/lab_pin.sym} 2820 400 0 0 {name=l69 lab=vss}
 T {load cascode, off with its segment} 2840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MD1p W=48 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MD1p W=48 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 3580 400 0 0 {name=l75 lab=vcl}
 C {devices/lab_pin.sym} 3620 430 0 0 {name=l76 lab=d1p}
 C {devices/lab_pin.sym} 3620 400 0 0 {name=l77 lab=vss}
 T {dump cascode, same density as the load one} 3640 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=ML2p W=96 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=ML2p W=96 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 4380 400 0 0 {name=l83 lab=gc2}
 C {devices/lab_pin.sym} 4420 430 0 0 {name=l84 lab=l2p}
 C {devices/lab_pin.sym} 4420 400 0 0 {name=l85 lab=vss}
 T {load cascode, off with its segment} 4440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 400 0 0 {name=MD2p W=96 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4800 400 0 0 {name=MD2p W=96 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 5180 400 0 0 {name=l91 lab=vcl}
 C {devices/lab_pin.sym} 5220 430 0 0 {name=l92 lab=d2p}
 C {devices/lab_pin.sym} 5220 400 0 0 {name=l93 lab=vss}
 T {dump cascode, same density as the load one} 5240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 400 0 0 {name=ML3p W=192 L=0.5 nf=16 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5600 400 0 0 {name=ML3p W=192 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 5980 400 0 0 {name=l99 lab=gc3}
 C {devices/lab_pin.sym} 6020 430 0 0 {name=l100 lab=l3p}
 C {devices/lab_pin.sym} 6020 400 0 0 {name=l101 lab=vss}
 T {load cascode, off with its segment} 6040 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6400 400 0 0 {name=MD3p W=192 L=0.5 nf=16 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 6400 400 0 0 {name=MD3p W=192 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 420 830 0 0 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l125 lab=vss}
 T {3 um fingers as the replica, long for flicker} 440 840 0 0 0.2 0.2 {}
 T {steering, side n} -200 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MSAn W=24 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MSAn W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 20 970 0 0 {name=l126 lab=lan}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l127 lab=vcas}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l128 lab=snn}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l129 lab=vss}
-T {always-on unit, 75 uA, 6 um2 for matching, W for headroom at ff} 40 1040 0 0 0.2 0.2 {}
+T {always-on unit, 75 uA, 24 um wide for headroom at 1.62 V and 12 um2 for matching} 40 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=MCAn W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 380 1000 0 0 {name=l131 lab=vcl}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l132 lab=lan}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l133 lab=vss}
 T {load cascode, L 0.5 for the load and dump split} 440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=ML0n W=24 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=ML0n W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 1180 1000 0 0 {name=l139 lab=gc0}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l140 lab=l0n}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l141 lab=vss}
 T {load cascode, off with its segment} 1240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MD0n W=24 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MD0n W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 1980 1000 0 0 {name=l147 lab=vcl}
 C {devices/lab_pin.sym} 2020 1030 0 0 {name=l148 lab=d0n}
 C {devices/lab_pin.sym} 2020 1000 0 0 {name=l149 lab=vss}
 T {dump cascode, same density as the load one} 2040 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=ML1n W=48 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=ML1n W=48 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 2780 1000 0 0 {name=l155 lab=gc1}
 C {devices/lab_pin.sym} 2820 1030 0 0 {name=l156 lab=l1n}
 C {devices/lab_pin.sym} 2820 1000 0 0 {name=l157 lab=vss}
 T {load cascode, off with its segment} 2840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1000 0 0 {name=MD1n W=48 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1000 0 0 {name=MD1n W=48 L=0.5 nf=2 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 3580 1000 0 0 {name=l163 lab=vcl}
 C {devices/lab_pin.sym} 3620 1030 0 0 {name=l164 lab=d1n}
 C {devices/lab_pin.sym} 3620 1000 0 0 {name=l165 lab=vss}
 T {dump cascode, same density as the load one} 3640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1000 0 0 {name=ML2n W=96 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1000 0 0 {name=ML2n W=96 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 4380 1000 0 0 {name=l171 lab=gc2}
 C {devices/lab_pin.sym} 4420 1030 0 0 {name=l172 lab=l2n}
 C {devices/lab_pin.sym} 4420 1000 0 0 {name=l173 lab=vss}
 T {load cascode, off with its segment} 4440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 1000 0 0 {name=MD2n W=96 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4800 1000 0 0 {name=MD2n W=96 L=0.5 nf=4 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -381,7 +381,7 @@ C {devices/lab_pin.sym} 5180 1000 0 0 {name=l179 lab=vcl}
 C {devices/lab_pin.sym} 5220 1030 0 0 {name=l180 lab=d2n}
 C {devices/lab_pin.sym} 5220 1000 0 0 {name=l181 lab=vss}
 T {dump cascode, same density as the load one} 5240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 1000 0 0 {name=ML3n W=192 L=0.5 nf=16 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5600 1000 0 0 {name=ML3n W=192 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 5980 1000 0 0 {name=l187 lab=gc3}
 C {devices/lab_pin.sym} 6020 1030 0 0 {name=l188 lab=l3n}
 C {devices/lab_pin.sym} 6020 1000 0 0 {name=l189 lab=vss}
 T {load cascode, off with its segment} 6040 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6400 1000 0 0 {name=MD3n W=192 L=0.5 nf=16 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 6400 1000 0 0 {name=MD3n W=192 L=0.5 nf=8 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -15,15 +15,15 @@ foreach side {p n} {
 
     # lvt cascodes, so that vcl sits lower for the same drain voltage of the steering devices
     sch_row "steering, side $side"
-    nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 24 0.5 2 "always-on unit, 75 uA, 6 um2 for matching, W for headroom at ff"
+    nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 24 0.5 1 "always-on unit, 75 uA, 24 um wide for headroom at 1.62 V and 12 um2 for matching"
     nfet MCA$side nfet_01v8_lvt "out$side vcl la$side vss" 10 0.5 1 "load cascode, L 0.5 for the load and dump split"
     foreach bit {0 1 2 3} {
         set weight [expr {1 << $bit}]
         set w [expr {24 * $weight}]
         set wc [expr {10 * $weight}]
-        nfet ML$bit$side nfet_01v8 "l$bit$side gl$bit sn$side vss" $w 0.5 [expr {2 * $weight}] "load, weight $weight"
+        nfet ML$bit$side nfet_01v8 "l$bit$side gl$bit sn$side vss" $w 0.5 $weight "load, weight $weight"
         nfet MCL$bit$side nfet_01v8_lvt "out$side gc$bit l$bit$side vss" $wc 0.5 $weight "load cascode, off with its segment"
-        nfet MD$bit$side nfet_01v8 "d$bit$side gd$bit sn$side vss" $w 0.5 [expr {2 * $weight}] "dump, weight $weight"
+        nfet MD$bit$side nfet_01v8 "d$bit$side gd$bit sn$side vss" $w 0.5 $weight "dump, weight $weight"
         nfet MCD$bit$side nfet_01v8_lvt "vdd vcl d$bit$side vss" $wc 0.5 $weight "dump cascode, same density as the load one"
     }
 

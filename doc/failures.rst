@@ -81,6 +81,9 @@ Bias vcl string out of saturation at 1.62 V and 85 C
 Gain 0.9 to 2.2 dB low at 1.62 V and 85 C
    At every process, 1.62 V and 85 C, the tail, pair, steering device and cascode need about 0.8 V of vdsat below an output common mode of 0.89 V, and the two PMOS devices about 0.56 V above it, so no device keeps more than a few tens of mV (ac bench at tt, 1.62 V, 85 C, op margins 0.001 to 0.053 V). Three attempts were made, each judged at that crossing on the ac bench at tt. First, lvt cascodes and a steering-node string from the replica of the pair's sources: code 0000 went from -2.2 to -0.86 dB and is kept. Second, vocm at 15/26 of vdd instead of 11/20: -0.72 dB, while the output resistance at code 1111 fell from 91 to 79 kOhm at tt and 60 to 47 kOhm at ff, so it was not kept. Third, a vcp diode of 1.1 um instead of 0.8 um, to give the PMOS cascode more of the PMOS headroom: the output resistance at code 1111 at ss fell from 86 to 21 kOhm, so it was not kept. The crossing stays open. Closing it needs about 0.1 V of vdsat out of the stack, which wider devices would take from the bandwidth.
 
+Gain and bandwidth still low at 1.62 V and 85 C with wider steering units
+   With the steering units at 24/0.5 every process still missed the gain rows at 1.62 V and 85 C (down to 22.92 dB at code 1111 and -0.90 dB at code 0000 at ff) and the bandwidth at code 1111 (84 to 87 MHz), and the bandwidth at code 1111 missed at 1.75 V too (88 to 94 MHz), on the ac bench with the extracted core. The headroom bench shows the cause: at ff and 85 C the six devices of a side need 1.39 V of vdsat and 0.15 V of swing, so each keeps 14 to 58 mV, and near that edge the cascodes' gm/gds falls to 4 to 7 and a tail's output resistance to 830 Ohm. Three levers were tried on the schematic at the crossings, each described in doc/headroom.rst: a PMOS cascode of L = 0.35 um with a wider vcp diode, NMOS cascodes of L = 0.35 um, and a regular-threshold vcp diode. Each lost the output resistance or the bandwidth at another corner, and none was kept. No fix within six stacked devices was found, and the crossing stays in the pending list.
+
 
 Schematics
 ----------
@@ -102,7 +105,7 @@ Distortion worse with longer input devices
 
 THD of -37.4 dBc with fast transistors and high resistors at -40 C
    At ff with high resistors and capacitors, -40 C and 1.62 V, code 0000 gave -37.4 dBc (thd bench at that crossing). The operating point put the input pair 38 mV above vdsat, against 90 mV at tt, while the cascodes kept 185 mV and the steering devices 124 mV. The steering string's drop follows i_b R, which shrinks at -40 C faster than the pair's vdsat. The Fourier transform of the voltage across Rdeg carried the same 1.4 % as the output, so the pair sets the distortion. Three attempts moved drop into the pair, each judged by the thd bench at that crossing and by the ac bench at tt, ss and ff without mismatch. First, a steering string a third longer (L = 40 um): -41.4 dBc, but the cascodes came within 50 mV of triode at tt, the bandwidth at code 1111 fell to 102.8 MHz at tt and 89.5 MHz at ff, and gain_c3 fell to -0.97 dB from nominal at ff. Second, the same string with the cascode shift a third shorter (L = 22 um), which keeps the cascodes' drop: -41.6 dBc, but the steering devices reached triode at 85 C and gain_c3 fell to -1.0 dB at ff. Third, a sixth on each (L = 35 and 27.5 um): -39.7 dBc, with gain_c3 at -0.55 dB at ff and 113.7 MHz at tt, which leaves 0.05 dB of the gain window, so it was not kept. The crossing stays open. Closing it needs a steering-node reference whose drop does not shrink at -40 C, which the present bias does not have.
-
+ The crossing closed later from the other side: steering units of 24/0.5 instead of 12/0.5 lower the steering devices' vgs, and since vcas comes from a replica of the unit, the steering node rises by the same amount and the input pair gains that margin. THD at code 0000 at that crossing is -38.7 dBc at 1.62 V (thd bench on the extracted core, revision 4c13976), and the margins of the sign-off corners hold (doc/headroom.rst).
 Input pair of the preamp in lvt
    lvt input devices gave the preamp its input range at ss, but its offset sigma rose from 0.68 to 1.30 mV (preamp bench, 30 samples). Fix: regular devices of 40/2 and a tail three times as wide, for 0.48 mV and a tail still 0.126 V above vdsat with 0.89 V in at ss.
 

@@ -20,12 +20,14 @@ PMOS cascode, lvt 320/0.5   358 (149)     -40 (-54)     182           300
 PMOS source, 640/0.9        270 (99)      131 (527)     163           68
 =========================== ============= ============= ============= =============
 
-At ff and 85 C the six vdsat add up to 1.39 V. With 150 mV of swing the stack needs 1.54 V of the 1.62 V, which leaves 80 mV for six margins. Near the edge of saturation a device has little output resistance left: the headroom bench's operating point at that crossing gives an intrinsic gain gm/gds of 6.9 for the NMOS cascode and 3.7 to 5.3 for the PMOS cascode, and 830 Ohm of output resistance for a tail against the 75 Ohm of Rdeg/2 at its source. The differential output resistance at code 1111 falls from 93 kOhm at tt and 1.8 V to 22 kOhm there, and every code loses 0.9 to 1.2 dB. At -40 C with fast transistors and high resistors the current is low and the stack has room, but the steering-node reference, whose drop follows i_b R, leaves the input device only 47 mV above vdsat, and its output conductance against the steering node's swing adds to the third harmonic at code 0000.
+At ff and 85 C the six vdsat add up to 1.39 V. With 150 mV of swing the stack needs 1.54 V of the 1.62 V, which leaves 80 mV for six margins. Near the edge of saturation a device has little output resistance left: the headroom bench's operating point at that crossing gives an intrinsic gain gm/gds of 6.9 for the NMOS cascode and 3.7 to 5.3 for the PMOS cascode, and 830 Ohm of output resistance for a tail against the 75 Ohm of Rdeg/2 at its source. The output resistance of each side at code 1111 falls from 93 kOhm at tt and 1.8 V to 22 kOhm there, and every code loses 0.9 to 1.7 dB. At -40 C with fast transistors and high resistors the current is low and the stack has room, but the steering-node reference, whose drop follows i_b R, leaves the input device only 47 mV above vdsat, and its output conductance against the steering node's swing adds to the third harmonic at code 0000.
 
 Change built
 ------------
 
-The steering units are 24/0.5 instead of 12/0.5, one finger a unit as before, with the vcas replica in gulsa_bias widened with them. The steering devices carry no noise to the output and their capacitance sits on the steering node and the cascode sources, not on the outputs, so their vdsat falls by about 45 mV (197 to 152 mV at ff and 85 C) at no cost in noise or bandwidth. Because vcas is set by a replica of the steering unit, the steering node rises by the same amount, and the margin goes to the input device, which is the device that sets the distortion at code 0000. Their area doubles to 12 um2 a unit, which halves the mismatch variance of the steering ratio.
+The steering units are 24/0.5 instead of 12/0.5, one finger a unit as before, with the vcas replica in gulsa_bias widened with them. Their capacitance sits on the steering node and the cascode sources, not on the outputs, and their vdsat falls by about 45 mV (197 to 152 mV at ff and 85 C). Because the replica was widened too, vcas falls with the units' vgs and the steering node moves little: at the cold crossing the input device's margin rose only from 38 to 47 mV, while THD at code 0000 there improved from -37.4 to -38.7 dBc. How much of that gain comes from the 9 mV and how much from the lower impedance of the wider units at the steering node was not separated.
+
+Two side effects were estimated and not simulated. The area of a unit doubles to 12 um2, but the lower vdsat raises gm/I, so the mismatch variance of the steering ratio falls by about a sixth and not by half. A unit that dumps adds its drain current noise to the steering node, and at code 0111, where half the units dump, this adds an estimated 30 % to the noise power of the steering devices. The noise row is judged at code 1111, where no unit dumps.
 
 At the sign-off corners on the extracted core, every margin that the specification asks to hold holds or improves (ac, thd and noise benches at tt, ss and ff): the lowest bandwidth is 118.3, 111.2 and 122.3 MHz against 116.7, 111.2 and 116.4, THD at code 0000 is -44.3, -41.0 and -46.0 dBc against -43.2, -40.5 and -44.6, and the noise is 5.26, 4.82 and 5.37 nV/rtHz against 5.26, 4.83 and 5.39. THD at code 0000 with fast transistors, high resistors and -40 C is -38.7 dBc at 1.62 V.
 
@@ -44,4 +46,19 @@ Neither the load cascode's bias nor the steering-node string can be placed to su
 What remains
 ------------
 
-At 85 C the gain and bandwidth rows still miss at 1.62 V at every process, and the bandwidth at code 1111 still misses at 1.75 V (88 to 94 MHz at every process, ac bench on the extracted core). Meeting them needs about 0.3 V more than the stack has at 1.62 V, which no sizing within six stacked devices gives without raising the noise of the tails and load sources or the capacitance of the outputs. The options that remain are a topology with one device fewer on the output path and a load cascode bias that follows the load source's own vdsat, or a supply range that starts higher at 85 C. Neither is built.
+At 85 C the gain and bandwidth rows still miss at 1.62 V at every process, and the bandwidth at code 1111 still misses at 1.75 V (88 to 94 MHz at every process, ac bench on the extracted core).
+
+The ac bench's run at ff, 1.62 V and 85 C on the extracted core of revision 4c13976 was taken apart against tt, 1.8 V and 27 C by measuring, in copies of its deck with zero-volt sources in the core,, at 10 MHz, the input device's signal current, the load path's share of it and the output resistance. The table gives the three parts of the loss.
+
+=============================== ============ ============ ====================================
+Part                            ff, 85 C     tt, 27 C     Loss at ff, 85 C
+=============================== ============ ============ ====================================
+Gm times RL (each side)         7.75         8.13         0.41 dB at every code
+Load share at code 0000         0.943/16     0.986/16     0.39 dB at code 0000
+Output resistance, code 0111    14.6 kOhm    116 kOhm     1.18 dB (0.18 dB at tt)
+Output resistance, code 1111    21.6 kOhm    93 kOhm      0.81 dB (0.22 dB at tt)
+=============================== ============ ============ ====================================
+
+Gm times RL is 0.45 dB higher at 1.98 V and 85 C, so the constant-gm bias holds gm R only while the input device has room. The load share falls because the load cascodes drain into the output at 0.89 V and the dump cascodes into vdd. The output resistance at codes 0001 to 0111 is set by the NMOS side, since moving vcp by 0.2 V changes it by less than 10 %.
+
+Ideal sources in place of vocm, vcp, vcl and vcas, over 36 combinations in a copy of that run, left the best gain 1.32 dB below nominal (doc/failures.rst). The crossing cannot be met by where the bias strings place the gates. It needs less vdsat in the stack at that current, or a stack that shares the supply differently, for example a folded load or a dump path that drains into a node at the output common mode. Neither is built.

@@ -48,7 +48,7 @@ What remains
 
 At 85 C the gain and bandwidth rows still miss at 1.62 V at every process, and the bandwidth at code 1111 still misses at 1.75 V (88 to 94 MHz at every process, ac bench on the extracted core).
 
-The ac bench's run at ff, 1.62 V and 85 C on the extracted core of revision 4c13976 was taken apart against tt, 1.8 V and 27 C by measuring, in copies of its deck with zero-volt sources in the core,, at 10 MHz, the input device's signal current, the load path's share of it and the output resistance. The table gives the three parts of the loss.
+The ac bench's run at ff, 1.62 V and 85 C on the extracted core of revision 4c13976 was taken apart against tt, 1.8 V and 27 C by measuring, in copies of its deck with zero-volt sources in the core, at 10 MHz the input device's signal current, the load path's share of it and the output resistance. The table gives the three parts of the loss.
 
 =============================== ============ ============ ====================================
 Part                            ff, 85 C     tt, 27 C     Loss at ff, 85 C

@@ -161,3 +161,53 @@ Review of the first whole circuit
      - The input short in gulsa_calsw is about 75 Ohm at ss and 40 Ohm at tt across a 100 Ohm differential source, so 29 to 43 % of the source's signal stays at the pins during a search. A full-scale tone at code 1111 then puts about 64 mV of tone on the comparator, which trims the tone and not the offset, and the system bench hides it because its tone is gated by ready.
      - Measured rather than fixed. With a 10 MHz tone during the search at tt, 24.7 % of the source's tone stays at the pins, and the offset after calibration reached 13.0, 24.9 and 37.0 mV at a third, two thirds and all of full scale, at the worst of eight tone phases. By estimate, a short that left under 2 % of the tone at the pins would need switches about sixteen times wider. The datasheet states that the input must be muted from a change of gain_in or the release of rst_n until ready rises, with the measured table. The system bench's tone now runs through every search, and its gain rows still hold (0.175 dB at tt), while its offset at code 1111 rises from 0.9 to 7.0 mV.
      - make calibration-tone (doc/calibration_tone.rst); the system bench with its tone running (row system); the datasheet's calibration section
+
+Review of the headroom note
+---------------------------
+
+The headroom note (doc/headroom.rst, revision 7a7ccfb) was reviewed with only the specification beside it, by a review that had no part in the note or the circuit. It worked through the headroom at both crossings, the common-mode loop's range, start-up and the bandwidth with the real load. Note that the wider steering units had been built before the review, so its findings could change only what came after. It found no fault in the note's sums, in its comparison with the sign-off figures, in the saturation of the stack at the cold crossing at code 1111 or in the bandwidth cost of the wider units (under 1 %). Start-up could not be judged from the note. The responses below name the run that answers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - Id
+     - Severity
+     - Finding
+     - Response
+     - Covered by
+   * - AR-1
+     - serious
+     - The budget leaves out the swing of the input device's source at code 0000. At 0.5 mA of peak signal current the sources move by about 37 mV and the steering node by about 20 mV, so the NMOS half needs 934 to 960 mV against a vocm of 891 mV. A vocm raised at code 0000 only was proposed.
+     - Tested with ideal sources rather than built. In a copy of the ac bench's run at ff, 1.62 V and 85 C, a vocm of 0.95 V with vcl and vcas raised brought code 0000 to -0.44 dB, but codes 0001 to 1111 still missed by 0.6 to 1.4 dB, so a vocm for code 0000 alone cannot close the crossing.
+     - doc/failures.rst, No bias point meets the gain rows at 1.62 V and 85 C; pending row low_supply_hot
+   * - AR-2
+     - serious
+     - The hot crossing is limited by the PMOS cascode's bias rather than the stack's height (729 mV for the PMOS half against 703 mV needed, 891 mV for the NMOS half against 838 mV). A cascode in triode adds about 0.67 pF to each output, which explains the lost bandwidth. vcp from vocm through an lvt PMOS replica was proposed.
+     - Tested with an ideal vcp. With vcp 0.85 V below vdd the bandwidth at codes 0000 to 0011 at that crossing rose from 96 to 104 MHz to 132 to 146 MHz, which confirms the capacitance, but code 1111 lost 1.5 dB. The output resistance at code 0111 moved by less than 10 % with vcp, so the NMOS side sets the gain at codes 0001 to 0111, and the lost gain has three parts, none of them vcp (doc/headroom.rst, What remains). Not built.
+     - doc/headroom.rst; pending row low_supply_hot
+   * - AR-3
+     - serious
+     - The note's conclusion that the stack needs about 0.3 V more is not derived, and the levers are judged against the recorded figures rather than the limits.
+     - The sentence is gone. The note now splits the loss at that crossing into Gm times RL, the load share and the output resistance, each measured, and reports the bias-point search. The levers stay judged against the sign-off figures, because those margins must hold or improve, which is stricter than the limits.
+     - doc/headroom.rst, What remains
+   * - AR-4
+     - moderate
+     - The output resistances are not labelled per side (92 to 40 kOhm per side costs 0.28 dB). An equal loss of 0.9 to 1.2 dB at every code needs a code-independent loss of Gm of at least 0.3 dB, so the tail current and gm R at the crossing should be measured.
+     - Labelled per side. Gm times RL is 7.75 at ff, 1.62 V and 85 C against 8.13 at tt, 0.41 dB low at every code, with 1.72 mA in each tail, and 0.45 dB higher at 1.98 V and 85 C.
+     - doc/headroom.rst, What remains
+   * - AR-5
+     - moderate
+     - The mechanism given for the wider units contradicts itself: with the vcas replica widened with the units, the steering node should hold, not rise.
+     - Correct. The input device's margin at the cold crossing rose only from 38 to 47 mV. The note now says so, and says that the share of the THD improvement due to the lower impedance at the steering node was not separated.
+     - doc/headroom.rst, Change built; thd_c0 at the crossings
+   * - AR-6
+     - minor
+     - The mismatch variance of the steering ratio falls by about 16 %, not by half, because (gm/I) squared rises 1.68 times while the area doubles.
+     - Corrected in the note as an estimate. Gain under mismatch is judged by its own rows.
+     - rows gain_c0_mismatch and gain_c1_mismatch
+   * - AR-7
+     - minor
+     - The wider units add noise at mid codes, about 30 % of the steering devices' noise power at code 0111. No binding row is affected.
+     - Stated in the note as an estimate. The noise row is judged at code 1111, where no unit dumps.
+     - row noise

@@ -180,12 +180,12 @@ The headroom note (doc/headroom.rst, revision 7a7ccfb) was reviewed with only th
      - serious
      - The budget leaves out the swing of the input device's source at code 0000. At 0.5 mA of peak signal current the sources move by about 37 mV and the steering node by about 20 mV, so the NMOS half needs 934 to 960 mV against a vocm of 891 mV. A vocm raised at code 0000 only was proposed.
      - Tested with ideal sources rather than built. In a copy of the ac bench's run at ff, 1.62 V and 85 C, a vocm of 0.95 V with vcl and vcas raised brought code 0000 to -0.44 dB, but codes 0001 to 1111 still missed by 0.6 to 1.4 dB, so a vocm for code 0000 alone cannot close the crossing.
-     - doc/failures.rst, No bias point meets the gain rows at 1.62 V and 85 C; pending row low_supply_hot
+     - doc/failures.rst, No bias point meets the gain rows at 1.62 V and 85 C; pending rows *_low_supply_hot
    * - AR-2
      - serious
      - The hot crossing is limited by the PMOS cascode's bias rather than the stack's height (729 mV for the PMOS half against 703 mV needed, 891 mV for the NMOS half against 838 mV). A cascode in triode adds about 0.67 pF to each output, which explains the lost bandwidth. vcp from vocm through an lvt PMOS replica was proposed.
      - Tested with an ideal vcp. With vcp 0.85 V below vdd the bandwidth at codes 0000 to 0011 at that crossing rose from 96 to 104 MHz to 132 to 146 MHz, which confirms the capacitance, but code 1111 lost 1.5 dB. The output resistance at code 0111 moved by less than 10 % with vcp, so the NMOS side sets the gain at codes 0001 to 0111, and the lost gain has three parts, none of them vcp (doc/headroom.rst, What remains). Not built.
-     - doc/headroom.rst; pending row low_supply_hot
+     - doc/headroom.rst; pending rows *_low_supply_hot
    * - AR-3
      - serious
      - The note's conclusion that the stack needs about 0.3 V more is not derived, and the levers are judged against the recorded figures rather than the limits.

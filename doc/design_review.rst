@@ -184,8 +184,8 @@ The headroom note (doc/headroom.rst, revision 7a7ccfb) was reviewed with only th
    * - AR-2
      - serious
      - The hot crossing is limited by the PMOS cascode's bias rather than the stack's height (729 mV for the PMOS half against 703 mV needed, 891 mV for the NMOS half against 838 mV). A cascode in triode adds about 0.67 pF to each output, which explains the lost bandwidth. vcp from vocm through an lvt PMOS replica was proposed.
-     - Tested with an ideal vcp. With vcp 0.85 V below vdd the bandwidth at codes 0000 to 0011 at that crossing rose from 96 to 104 MHz to 132 to 146 MHz, which confirms the capacitance, but code 1111 lost 1.5 dB. The output resistance at code 0111 moved by less than 10 % with vcp, so the NMOS side sets the gain at codes 0001 to 0111, and the lost gain has three parts, none of them vcp (doc/headroom.rst, What remains). Not built.
-     - doc/headroom.rst; pending rows *_low_supply_hot
+     - Built in another form. With an ideal vcp 0.85 V below vdd the bandwidth at codes 0000 to 0011 at that crossing rose from 96 to 104 MHz to 132 to 146 MHz, but code 1111 lost 1.5 dB, so vcp must differ with the code. The vcp diode now carries a copy of the load current taken from vgp, so the load source keeps about 0.29 V at every code and the cascode gets the rest. The bandwidth at codes 0000 to 0111 at 1.62 V and 85 C is now 100.2 MHz or more at tt, ss and ff, and at code 1111 it rose to 82.7 to 98.2 MHz, still short. The output resistance at code 0111 moved by less than 10 % with vcp, so the NMOS side sets the gain at codes 0001 to 0111, and the lost gain has three parts, none of them vcp (doc/headroom.rst, What remains).
+     - rows bw_c0_range to bw_c3_range; pending rows *_low_supply_hot
    * - AR-3
      - serious
      - The note's conclusion that the stack needs about 0.3 V more is not derived, and the levers are judged against the recorded figures rather than the limits.

@@ -31,6 +31,8 @@ Two side effects were estimated and not simulated. The area of a unit doubles to
 
 At the sign-off corners on the extracted core, every margin that the specification asks to hold holds or improves (ac, thd and noise benches at tt, ss and ff): the lowest bandwidth is 118.3, 111.2 and 122.3 MHz against 116.7, 111.2 and 116.4, THD at code 0000 is -44.3, -41.0 and -46.0 dBc against -43.2, -40.5 and -44.6, and the noise is 5.26, 4.82 and 5.37 nV/rtHz against 5.26, 4.83 and 5.39. THD at code 0000 with fast transistors, high resistors and -40 C is -38.7 dBc at 1.62 V.
 
+The load cascode's gate vcp was later made to follow the load current. Its diode in gulsa_cmfb carries a copy of the load current taken from vgp (1/533 of a load source, mirrored twice) and 3.5 uA from vtn, so the load source keeps about 0.29 V at every code at tt instead of up to 0.63 V (code 0000 at ff, 1.62 V and 85 C), and the cascode gets the rest. At 1.62 V and 85 C this brought the bandwidth at codes 0000 to 0111 above 100 MHz at tt, ss and ff, and at code 1111 from 83.8, 80.4 and 85.5 MHz to 89.7, 82.7 and 98.2 MHz. At the sign-off corners the lowest bandwidth rose to 120.4, 111.4 and 129.3 MHz, THD at code 0000 is -44.4, -41.1 and -46.6 dBc, the noise 5.23, 4.82 and 5.33 nV/rtHz and the power at tt 6.022 mW against 6.033 mW (ac, thd, noise and power benches on the extracted core, without mismatch). The gain at code 1111 fell by 0.10 dB at tt and ff.
+
 Levers tried on the schematic
 -----------------------------
 
@@ -46,7 +48,7 @@ Neither the load cascode's bias nor the steering-node string can be placed to su
 What remains
 ------------
 
-At 85 C the gain and bandwidth rows still miss at 1.62 V at every process, and the bandwidth at code 1111 still misses at 1.75 V (88 to 94 MHz at every process, ac bench on the extracted core).
+At 1.62 V and 85 C the gain rows and the bandwidth at code 1111 still miss at one or more of tt, ss and ff (worst gain 1.58 dB below nominal at code 0111 at ff, bandwidth at code 1111 82.7 MHz at ss, ac bench on the extracted core with vcp following the load current).
 
 The ac bench's run at ff, 1.62 V and 85 C on the extracted core of revision 4c13976 was taken apart against tt, 1.8 V and 27 C by measuring, in copies of its deck with zero-volt sources in the core, at 10 MHz the input device's signal current, the load path's share of it and the output resistance. The table gives the three parts of the loss.
 

@@ -318,181 +318,208 @@ C {devices/lab_pin.sym} 420 1370 0 0 {name=l145 lab=xd}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l146 lab=vdd}
 T {1/4 of a load cascode} 440 1440 0 0 0.2 0.2 {}
 T {load cascode gate} -200 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNV W=9 L=1.5 nf=3 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPM W=1.2 L=0.9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l147 lab=vcp}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l148 lab=vtn}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l149 lab=vss}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l150 lab=vss}
-T {three tail fingers, 21 uA} 40 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=MPV W=0.8 L=0.5 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l147 lab=copy}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l148 lab=vgp}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l149 lab=vdd}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l150 lab=vdd}
+T {1/533 of a load source} 40 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MNM1 W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1630 0 0 {name=l151 lab=vcp}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l152 lab=vcp}
-C {devices/lab_pin.sym} 420 1570 0 0 {name=l153 lab=vdd}
-C {devices/lab_pin.sym} 420 1600 0 0 {name=l154 lab=vdd}
-T {narrow, leaves 0.3 V across the load source} 440 1640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l151 lab=copy}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l152 lab=copy}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 420 1600 0 0 {name=l154 lab=vss}
+T {mirror in} 440 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MNM2 W=4 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l155 lab=vcp}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l156 lab=copy}
+C {devices/lab_pin.sym} 820 1630 0 0 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l158 lab=vss}
+T {twice the copy, 8.4 uA at code 1111 and tt} 840 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MNV W=1.5 L=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l159 lab=vcp}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l160 lab=vtn}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l162 lab=vss}
+T {half a tail finger, 3.5 uA} 1240 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1600 0 0 {name=MPV W=0.5 L=0.5 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1630 0 0 {name=l163 lab=vcp}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l164 lab=vcp}
+C {devices/lab_pin.sym} 1620 1570 0 0 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} 1620 1600 0 0 {name=l166 lab=vdd}
+T {narrow, 0.29 V across the load source at every code at tt} 1640 1640 0 0 0.2 0.2 {}
 T {error amplifier, output current into the diode} -200 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MEB W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1770 0 0 {name=l155 lab=ibias}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l156 lab=ibias}
-C {devices/lab_pin.sym} 20 1830 0 0 {name=l157 lab=vss}
-C {devices/lab_pin.sym} 20 1800 0 0 {name=l158 lab=vss}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l167 lab=ibias}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l168 lab=ibias}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l170 lab=vss}
 T {10 uA in} 40 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MET W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1770 0 0 {name=l159 lab=etail}
-C {devices/lab_pin.sym} 380 1800 0 0 {name=l160 lab=ibias}
-C {devices/lab_pin.sym} 420 1830 0 0 {name=l161 lab=vss}
-C {devices/lab_pin.sym} 420 1800 0 0 {name=l162 lab=vss}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l171 lab=etail}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l172 lab=ibias}
+C {devices/lab_pin.sym} 420 1830 0 0 {name=l173 lab=vss}
+C {devices/lab_pin.sym} 420 1800 0 0 {name=l174 lab=vss}
 T {10 uA tail} 440 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1800 0 0 {name=ME1 W=2 L=2 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 1770 0 0 {name=l163 lab=emirror}
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l164 lab=cm}
-C {devices/lab_pin.sym} 820 1830 0 0 {name=l165 lab=etail}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 820 1770 0 0 {name=l175 lab=emirror}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l176 lab=cm}
+C {devices/lab_pin.sym} 820 1830 0 0 {name=l177 lab=etail}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l178 lab=vss}
 T {lvt keeps the tail out of triode at ss} 840 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=ME2 W=2 L=2 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 1770 0 0 {name=l167 lab=vgp}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l168 lab=vocm}
-C {devices/lab_pin.sym} 1220 1830 0 0 {name=l169 lab=etail}
-C {devices/lab_pin.sym} 1220 1800 0 0 {name=l170 lab=vss}
+C {devices/lab_pin.sym} 1220 1770 0 0 {name=l179 lab=vgp}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l180 lab=vocm}
+C {devices/lab_pin.sym} 1220 1830 0 0 {name=l181 lab=etail}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=l182 lab=vss}
 T {gm sets the loop crossover} 1240 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1800 0 0 {name=MEM W=4 L=1 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 1830 0 0 {name=l171 lab=emirror}
-C {devices/lab_pin.sym} 1580 1800 0 0 {name=l172 lab=emirror}
-C {devices/lab_pin.sym} 1620 1770 0 0 {name=l173 lab=vdd}
-C {devices/lab_pin.sym} 1620 1800 0 0 {name=l174 lab=vdd}
+C {devices/lab_pin.sym} 1620 1830 0 0 {name=l183 lab=emirror}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l184 lab=emirror}
+C {devices/lab_pin.sym} 1620 1770 0 0 {name=l185 lab=vdd}
+C {devices/lab_pin.sym} 1620 1800 0 0 {name=l186 lab=vdd}
 T {mirror} 1640 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=MEO W=4 L=1 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1830 0 0 {name=l175 lab=vgp}
-C {devices/lab_pin.sym} 1980 1800 0 0 {name=l176 lab=emirror}
-C {devices/lab_pin.sym} 2020 1770 0 0 {name=l177 lab=vdd}
-C {devices/lab_pin.sym} 2020 1800 0 0 {name=l178 lab=vdd}
+C {devices/lab_pin.sym} 2020 1830 0 0 {name=l187 lab=vgp}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l188 lab=emirror}
+C {devices/lab_pin.sym} 2020 1770 0 0 {name=l189 lab=vdd}
+C {devices/lab_pin.sym} 2020 1800 0 0 {name=l190 lab=vdd}
 T {mirror} 2040 1840 0 0 0.2 0.2 {}
 T {integrator} -200 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MAT W=0.5 L=2.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=l179 lab=atail}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l180 lab=ibias}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l181 lab=vss}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=l182 lab=vss}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l191 lab=atail}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l192 lab=ibias}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l193 lab=vss}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l194 lab=vss}
 T {1 uA} 40 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2000 0 0 {name=MA1 W=0.42 L=16 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1970 0 0 {name=l183 lab=amirror}
-C {devices/lab_pin.sym} 380 2000 0 0 {name=l184 lab=cm}
-C {devices/lab_pin.sym} 420 2030 0 0 {name=l185 lab=atail}
-C {devices/lab_pin.sym} 420 2000 0 0 {name=l186 lab=vss}
+C {devices/lab_pin.sym} 420 1970 0 0 {name=l195 lab=amirror}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l196 lab=cm}
+C {devices/lab_pin.sym} 420 2030 0 0 {name=l197 lab=atail}
+C {devices/lab_pin.sym} 420 2000 0 0 {name=l198 lab=vss}
 T {gm about 1 uS} 440 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2000 0 0 {name=MA2 W=0.42 L=16 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 1970 0 0 {name=l187 lab=vint}
-C {devices/lab_pin.sym} 780 2000 0 0 {name=l188 lab=vocm}
-C {devices/lab_pin.sym} 820 2030 0 0 {name=l189 lab=atail}
-C {devices/lab_pin.sym} 820 2000 0 0 {name=l190 lab=vss}
+C {devices/lab_pin.sym} 820 1970 0 0 {name=l199 lab=vint}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l200 lab=vocm}
+C {devices/lab_pin.sym} 820 2030 0 0 {name=l201 lab=atail}
+C {devices/lab_pin.sym} 820 2000 0 0 {name=l202 lab=vss}
 T {gm about 1 uS} 840 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=MAM W=2 L=8 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 2030 0 0 {name=l191 lab=amirror}
-C {devices/lab_pin.sym} 1180 2000 0 0 {name=l192 lab=amirror}
-C {devices/lab_pin.sym} 1220 1970 0 0 {name=l193 lab=vdd}
-C {devices/lab_pin.sym} 1220 2000 0 0 {name=l194 lab=vdd}
+C {devices/lab_pin.sym} 1220 2030 0 0 {name=l203 lab=amirror}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l204 lab=amirror}
+C {devices/lab_pin.sym} 1220 1970 0 0 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 1220 2000 0 0 {name=l206 lab=vdd}
 T {mirror, long for matching} 1240 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=MAO W=2 L=8 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 2030 0 0 {name=l195 lab=vint}
-C {devices/lab_pin.sym} 1580 2000 0 0 {name=l196 lab=amirror}
-C {devices/lab_pin.sym} 1620 1970 0 0 {name=l197 lab=vdd}
-C {devices/lab_pin.sym} 1620 2000 0 0 {name=l198 lab=vdd}
+C {devices/lab_pin.sym} 1620 2030 0 0 {name=l207 lab=vint}
+C {devices/lab_pin.sym} 1580 2000 0 0 {name=l208 lab=amirror}
+C {devices/lab_pin.sym} 1620 1970 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 1620 2000 0 0 {name=l210 lab=vdd}
 T {mirror, long for matching} 1640 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=CINT model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1970 0 0 {name=l199 lab=vint}
-C {devices/lab_pin.sym} 2000 2030 0 0 {name=l200 lab=vss}
+C {devices/lab_pin.sym} 2000 1970 0 0 {name=l211 lab=vint}
+C {devices/lab_pin.sym} 2000 2030 0 0 {name=l212 lab=vss}
 T {3 pF} 2040 2040 0 0 0.2 0.2 {}
 T {integrator output, current into the diode} -200 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MFT W=4 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2170 0 0 {name=l201 lab=ftail}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l202 lab=ibias}
-C {devices/lab_pin.sym} 20 2230 0 0 {name=l203 lab=vss}
-C {devices/lab_pin.sym} 20 2200 0 0 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l213 lab=ftail}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l214 lab=ibias}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l216 lab=vss}
 T {20 uA tail, sets the correction range} 40 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2200 0 0 {name=MF1 W=4 L=1 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 2170 0 0 {name=l205 lab=fmirror}
-C {devices/lab_pin.sym} 380 2200 0 0 {name=l206 lab=vint}
-C {devices/lab_pin.sym} 420 2230 0 0 {name=l207 lab=ftail}
-C {devices/lab_pin.sym} 420 2200 0 0 {name=l208 lab=vss}
+C {devices/lab_pin.sym} 420 2170 0 0 {name=l217 lab=fmirror}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l218 lab=vint}
+C {devices/lab_pin.sym} 420 2230 0 0 {name=l219 lab=ftail}
+C {devices/lab_pin.sym} 420 2200 0 0 {name=l220 lab=vss}
 T {gm about 150 uS} 440 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2200 0 0 {name=MF2 W=4 L=1 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 2170 0 0 {name=l209 lab=vgp}
-C {devices/lab_pin.sym} 780 2200 0 0 {name=l210 lab=vocm}
-C {devices/lab_pin.sym} 820 2230 0 0 {name=l211 lab=ftail}
-C {devices/lab_pin.sym} 820 2200 0 0 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 820 2170 0 0 {name=l221 lab=vgp}
+C {devices/lab_pin.sym} 780 2200 0 0 {name=l222 lab=vocm}
+C {devices/lab_pin.sym} 820 2230 0 0 {name=l223 lab=ftail}
+C {devices/lab_pin.sym} 820 2200 0 0 {name=l224 lab=vss}
 T {gm about 150 uS} 840 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=MFM W=8 L=1 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 2230 0 0 {name=l213 lab=fmirror}
-C {devices/lab_pin.sym} 1180 2200 0 0 {name=l214 lab=fmirror}
-C {devices/lab_pin.sym} 1220 2170 0 0 {name=l215 lab=vdd}
-C {devices/lab_pin.sym} 1220 2200 0 0 {name=l216 lab=vdd}
+C {devices/lab_pin.sym} 1220 2230 0 0 {name=l225 lab=fmirror}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l226 lab=fmirror}
+C {devices/lab_pin.sym} 1220 2170 0 0 {name=l227 lab=vdd}
+C {devices/lab_pin.sym} 1220 2200 0 0 {name=l228 lab=vdd}
 T {mirror} 1240 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 2200 0 0 {name=MFO W=8 L=1 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 2230 0 0 {name=l217 lab=vgp}
-C {devices/lab_pin.sym} 1580 2200 0 0 {name=l218 lab=fmirror}
-C {devices/lab_pin.sym} 1620 2170 0 0 {name=l219 lab=vdd}
-C {devices/lab_pin.sym} 1620 2200 0 0 {name=l220 lab=vdd}
+C {devices/lab_pin.sym} 1620 2230 0 0 {name=l229 lab=vgp}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=l230 lab=fmirror}
+C {devices/lab_pin.sym} 1620 2170 0 0 {name=l231 lab=vdd}
+C {devices/lab_pin.sym} 1620 2200 0 0 {name=l232 lab=vdd}
 T {mirror} 1640 2240 0 0 0.2 0.2 {}
 T {common-mode capacitor at the load tap} -200 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CMID model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l221 lab=cm}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l233 lab=cm}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l234 lab=vss}
 T {9.8 pF, sets the loop crossover} 40 2440 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 2400 0 0 {name=CWG value=10f}
-C {devices/lab_pin.sym} 400 2370 0 0 {name=l223 lab=vgp}
-C {devices/lab_pin.sym} 400 2430 0 0 {name=l224 lab=vss}
+C {devices/lab_pin.sym} 400 2370 0 0 {name=l235 lab=vgp}
+C {devices/lab_pin.sym} 400 2430 0 0 {name=l236 lab=vss}
 T {wire estimate} 440 2440 0 0 0.2 0.2 {}

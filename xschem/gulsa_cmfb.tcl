@@ -31,9 +31,15 @@ sch_row "cascoded diode, a quarter of one side's load"
 pfet MPD pfet_01v8 "xd vgp vdd vdd" 160 0.9 8 "1/4 of a load source"
 pfet MPDC pfet_01v8_lvt "vgp vcp xd vdd" 80 0.5 8 "1/4 of a load cascode"
 
+# vcp follows the load current, so the load source keeps a small margin at every code and the
+# load cascode stays out of triode at the low codes when hot. The fixed part holds vcp while the
+# loads are still off at power-up.
 sch_row "load cascode gate"
-nfet MNV nfet_01v8 "vcp vtn vss vss" 9 1.5 3 "three tail fingers, 21 uA"
-pfet MPV pfet_01v8_lvt "vcp vcp vdd vdd" 0.8 0.5 1 "narrow, leaves 0.3 V across the load source"
+pfet MPM pfet_01v8 "copy vgp vdd vdd" 1.2 0.9 1 "1/533 of a load source"
+nfet MNM1 nfet_01v8 "copy copy vss vss" 2 1 1 "mirror in"
+nfet MNM2 nfet_01v8 "vcp copy vss vss" 4 1 1 "twice the copy, 8.4 uA at code 1111 and tt"
+nfet MNV nfet_01v8 "vcp vtn vss vss" 1.5 1.5 1 "half a tail finger, 3.5 uA"
+pfet MPV pfet_01v8_lvt "vcp vcp vdd vdd" 0.5 0.5 1 "narrow, 0.29 V across the load source at every code at tt"
 
 sch_row "error amplifier, output current into the diode"
 nfet MEB nfet_01v8 "ibias ibias vss vss" 2 1 1 "10 uA in"

@@ -342,6 +342,7 @@ foreach index {0 1 2 3 4} {
 meas::print fit_offset_mv [expr {$offset * 1e3}] %.4g
 meas::print fit_trim_step_mv [expr {$trim_step * 1e3}] %.4g
 meas::print fit_half_step_mv [expr {$half_step * 1e3}] %.4g
+meas::print fit_half_ratio [expr {abs($half_step / $trim_step)}] %.4f
 meas::print fit_short_ohm $short_ohm %.4g
 meas::print fit_noise_nv [expr {$noise_v * 1e9}] %.4g
 meas::print fit_supply_gain $supply_gain %.4g

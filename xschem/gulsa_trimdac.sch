@@ -20,6 +20,9 @@ C {devices/iopin.sym} -600 440 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -600 480 0 0 {name=p13 lab=vss}
 
 T {bit 5} -200 -20 0 0 0.4 0.4 {}
+T {switch w/l follows its current, so every source sees the same drain voltage} 0 -90 0 0 0.2 0.2 {}
+T {every source is the same 1/16 unit with mult, so all units take one model bin and its corner shifts,
+and the kit scales each mismatch draw by 1/sqrt(mult)} 1000 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Msp5 W=2 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,7 +41,7 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 lab=outn}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=gn5}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=src5}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mcs5 W=64 L=16 nf=64 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mcs5 W=1 L=16 nf=1 mult=64 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -121,7 +124,7 @@ C {devices/lab_pin.sym} 520 270 0 1 {name=l41 lab=outn}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l42 lab=gn4}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l43 lab=src4}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mcs4 W=32 L=16 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mcs4 W=1 L=16 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -204,7 +207,7 @@ C {devices/lab_pin.sym} 520 570 0 1 {name=l77 lab=outn}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l78 lab=gn3}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l79 lab=src3}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=Mcs3 W=16 L=16 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=Mcs3 W=1 L=16 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -269,16 +272,16 @@ C {devices/lab_pin.sym} 2920 630 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 2920 600 0 1 {name=l108 lab=vss}
 
 T {bit 2} -200 880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=Msp2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=Msp2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum width from here down} 40 940 0 0 0.2 0.2 {}
+T {minimum width, l=1 for the current density of bit 3} 40 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l109 lab=outp}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l110 lab=gp2}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l111 lab=src2}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 900 0 0 {name=Msn2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 900 0 0 {name=Msn2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -287,7 +290,7 @@ C {devices/lab_pin.sym} 520 870 0 1 {name=l113 lab=outn}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l114 lab=gn2}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l115 lab=src2}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=Mcs2 W=8 L=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=Mcs2 W=1 L=16 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -352,16 +355,16 @@ C {devices/lab_pin.sym} 2920 930 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 2920 900 0 1 {name=l144 lab=vss}
 
 T {bit 1} -200 1180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=Msp1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=Msp1 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum width} 40 1240 0 0 0.2 0.2 {}
+T {minimum width, l=2 as bit 2} 40 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l145 lab=outp}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l146 lab=gp1}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l147 lab=src1}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1200 0 0 {name=Msn1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1200 0 0 {name=Msn1 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -370,7 +373,7 @@ C {devices/lab_pin.sym} 520 1170 0 1 {name=l149 lab=outn}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l150 lab=gn1}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l151 lab=src1}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=Mcs1 W=4 L=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=Mcs1 W=1 L=16 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -435,16 +438,16 @@ C {devices/lab_pin.sym} 2920 1230 0 1 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 2920 1200 0 1 {name=l180 lab=vss}
 
 T {bit 0} -200 1480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=Msp0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=Msp0 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum width} 40 1540 0 0 0.2 0.2 {}
+T {minimum width, l=4 as bit 2} 40 1540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l181 lab=outp}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l182 lab=gp0}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l183 lab=src0}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l184 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1500 0 0 {name=Msn0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1500 0 0 {name=Msn0 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -453,7 +456,7 @@ C {devices/lab_pin.sym} 520 1470 0 1 {name=l185 lab=outn}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l186 lab=gn0}
 C {devices/lab_pin.sym} 520 1530 0 1 {name=l187 lab=src0}
 C {devices/lab_pin.sym} 520 1500 0 1 {name=l188 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=Mcs0 W=2 L=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=Mcs0 W=1 L=16 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -518,16 +521,16 @@ C {devices/lab_pin.sym} 2920 1530 0 1 {name=l215 lab=vss}
 C {devices/lab_pin.sym} 2920 1500 0 1 {name=l216 lab=vss}
 
 T {half-lsb cell, steered the other way round} -200 1780 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=Msph W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=Msph W=0.42 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum width} 40 1840 0 0 0.2 0.2 {}
+T {minimum width, l=8 as bit 2} 40 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l217 lab=outp}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l218 lab=gph}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l219 lab=srch}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1800 0 0 {name=Msnh W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1800 0 0 {name=Msnh W=0.42 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -536,11 +539,11 @@ C {devices/lab_pin.sym} 520 1770 0 1 {name=l221 lab=outn}
 C {devices/lab_pin.sym} 480 1800 0 0 {name=l222 lab=gnh}
 C {devices/lab_pin.sym} 520 1830 0 1 {name=l223 lab=srch}
 C {devices/lab_pin.sym} 520 1800 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=Mcsh W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=Mcsh W=1 L=16.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {one unit, 0.625 ua} 1040 1840 0 0 0.2 0.2 {}
+T {one unit, 0.625 ua, drawn 0.1 longer to sit just under half a step} 1040 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 1770 0 1 {name=l225 lab=srch}
 C {devices/lab_pin.sym} 980 1800 0 0 {name=l226 lab=iref}
 C {devices/lab_pin.sym} 1020 1830 0 1 {name=l227 lab=vss}
@@ -601,7 +604,7 @@ C {devices/lab_pin.sym} 2920 1830 0 1 {name=l251 lab=vss}
 C {devices/lab_pin.sym} 2920 1800 0 1 {name=l252 lab=vss}
 
 T {reference, replica output and cascode bias} -200 2080 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=Mref W=16 L=16 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=Mref W=1 L=16 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -619,7 +622,7 @@ C {devices/lab_pin.sym} 20 2020 0 1 {name=l257 lab=iref}
 C {devices/lab_pin.sym} -20 2050 0 0 {name=l258 lab=vcas}
 C {devices/lab_pin.sym} 20 2080 0 1 {name=l259 lab=refd}
 C {devices/lab_pin.sym} 20 2050 0 1 {name=l260 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=Mrep W=16 L=16 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=Mrep W=1 L=16 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -637,7 +640,7 @@ C {devices/lab_pin.sym} 1020 2020 0 1 {name=l265 lab=rep}
 C {devices/lab_pin.sym} 980 2050 0 0 {name=l266 lab=vcas}
 C {devices/lab_pin.sym} 1020 2080 0 1 {name=l267 lab=repd}
 C {devices/lab_pin.sym} 1020 2050 0 1 {name=l268 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=Mbias W=4 L=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=Mbias W=1 L=16 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -673,8 +676,8 @@ C {devices/lab_pin.sym} 2120 2170 0 1 {name=l281 lab=vcas}
 C {devices/lab_pin.sym} 2080 2200 0 0 {name=l282 lab=vcas}
 C {devices/lab_pin.sym} 2120 2230 0 1 {name=l283 lab=casd}
 C {devices/lab_pin.sym} 2120 2200 0 1 {name=l284 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2120 2400 0 0 {name=Rcas L=160 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {160 kohm, 0.4 v at 2.5 ua keeps the sources out of triode} 2160 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2120 2400 0 0 {name=Rcas L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {200 kohm, 0.5 v at 2.5 ua holds every source in saturation} 2160 2420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 2370 0 1 {name=l285 lab=casd}
 C {devices/lab_pin.sym} 2120 2430 0 1 {name=l286 lab=vss}
 C {devices/lab_pin.sym} 2100 2400 0 0 {name=l287 lab=vss}

@@ -136,6 +136,9 @@ Trim DAC bias moved with the code at ff
 Trim DAC output took 31 ns to settle
    The DAC's cascode bias fell to 0.72 V on a code step with nothing to hold it. Fix: a 200 fF MIM capacitor, 6 ns.
 
+Half-LSB cell above half a step and a short carry step
+   The half-LSB cell was 0.513 of the mean trim step at tt, 0.496 at ss and 0.528 at ff (model bench), and the step from trim code 31 to 32 was 4.96 mV against a mean step of 5.90 mV, with 3.65 to 5.89 mV over ten mismatch samples (trim bench at tt, schematic, revision 6c33a54). Each bit's switch is also the cascode of its current source, with its gate at vcas. The switches of bits 5 to 3 were scaled with their current, but those of bits 2 to 0 and of the half cell were all 0.42/0.5, so they ran at a lower current density and held their sources higher, from 0.29 V for bit 5 to 0.51 V for the half cell. The sources of the large bits then sat at their vdsat of 0.28 V, the small bits and the half cell carried 1.5 to 2.5 % more than their share, and the switches' own mismatch moved the large bits' currents (the DAC alone at tt with its outputs held at 0.99 V, schematic). Two partial changes were tried on the DAC alone first. Every source drawn as the same 1/16 unit, with nothing else changed, left the half cell at 0.5125 of a step at tt. Switches scaled with their current and vcas raised by 0.1 V, with the sources still drawn with nf equal to their unit count, gave 0.501 at tt but 0.489 at ss and 0.511 at ff, so the bits did not track over process. A half cell 16.05 um long with both changes gave 0.4996 at tt on the trim bench, too close to half a step. Fix: every source, the reference, the replica and the cascode bias source are the one 1/16 unit with mult, the switches of bits 2 to 0 and of the half cell are 0.42 um wide and 1, 2, 4 and 8 um long so that each runs near the current density of bit 3, Rcas is 200 kOhm, which puts every source 0.37 to 0.41 V above vss at tt, and the half cell's unit is 16.1 um long. On the trim bench (schematic) the half cell is 0.498, 0.498 and 0.499 of the mean step and the carry step 0.99, 1.01 and 0.97 steps at tt, ss and ff, with spans of 181 to 188 mV. Over ten mismatch samples at tt the carry step is 5.08 to 6.29 mV (0.91 to 1.04 steps) and the half cell 0.494 to 0.503 steps, so no sample's search can leave more than 0.54 steps at the carry before the comparator's offset. The model bench fits the half cell at 0.498 of the trim step at tt and ss and 0.499 at ff, and the cal bench at tt ends every one of ten mismatch samples within 2.97 mV at code 1111 (schematic).
+
 Preamp enable could not pass its current at ss
    An nfet_01v8 enable switch left the bias pin at 1.49 V. Fix: nfet_01v8_lvt.
 

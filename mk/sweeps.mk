@@ -5,7 +5,7 @@
 
 SWEEP_ARGS ?=
 
-.PHONY: resistor-checks crossings startup-temperatures slow-ramp calibration-tone
+.PHONY: resistor-checks crossings startup-temperatures slow-ramp calibration-tone mismatch-groups
 resistor-checks:
 	tclsh sweeps/resistor_checks.tcl
 
@@ -22,3 +22,10 @@ slow-ramp: all
 # whole of full scale, each at eight phases, and with no tone; doc/calibration_tone.rst
 calibration-tone: all
 	tclsh sweeps/calibration_tone.tcl $(SWEEP_ARGS)
+
+# the ac bench's mismatch samples at CORNER, each run again with mismatch on one device group at a
+# time; the table is written to build/mismatch/CORNER_groups/groups.rst, and -split devices gives
+# finer groups. doc/mismatch_groups.rst
+mismatch-groups: all
+	signoff sim signoff/gulsa.toml ac --corner $(CORNER) --samples 10 -j 2 --out build/mismatch/$(CORNER)
+	tclsh sweeps/mismatch_groups.tcl -run build/mismatch/$(CORNER) -codes 0,1 $(SWEEP_ARGS)

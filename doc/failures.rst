@@ -85,6 +85,9 @@ Gain and bandwidth still low at 1.62 V and 85 C with wider steering units
    With the steering units at 24/0.5 every process still missed the gain rows at 1.62 V and 85 C (down to 22.92 dB at code 1111 and -0.90 dB at code 0000 at ff) and the bandwidth at code 1111 (84 to 87 MHz), and the bandwidth at code 1111 missed at 1.75 V too (88 to 94 MHz), on the ac bench with the extracted core. The headroom bench shows the cause: at ff and 85 C the six devices of a side need 1.39 V of vdsat and 0.15 V of swing, so each keeps 14 to 58 mV, and near that edge the cascodes' gm/gds falls to 4 to 7 and a tail's output resistance to 830 Ohm. Three levers were tried on the schematic at the crossings, each described in doc/headroom.rst: a PMOS cascode of L = 0.35 um with a wider vcp diode, NMOS cascodes of L = 0.35 um, and a regular-threshold vcp diode. Each lost the output resistance or the bandwidth at another corner, and none was kept. No fix within six stacked devices was found, and the crossing stays in the pending list.
 
 
+Gain spread under mismatch from the constant-gm pair
+   Over 10 mismatch samples of the ac bench at ss on the extracted core of 6c33a54, codes 0000 and 0001 had a sigma of 0.31 and 0.27 dB, and the mismatch of MB1 and MB2 and of the bias mirror M1 and M2 gave about 0.16 dB each (doc/mismatch_groups.rst). The attempts on the constant-gm pair were judged on the same samples with the sizes edited into the netlist, by the gain at code 0000 without mismatch and by its shift for 1 mV on the gate of each device. MB1 and MB2 at L = 1.8 um with the same W/L (36/1.8 and 144/1.8) halved the pair's term, but raised the mirror's by half and lowered the gain by 0.37 dB at ss. MB1 and MB2 both two or four times wider lowered the gain by 1.0 to 2.3 dB and made every shift 2.5 to 5 times larger. K = 16 with RB at 2.25 units raised the gain by 0.7 dB at ss, and RB at 3.5 units or more stopped the loop, with the gain 1.5 dB low. K = 8 with RB at two units raised the gain by 0.28 dB at ss and left 0.34 dB between ss and ff. K = 16 with RB at 8/3 units kept tt and halved the pair's term, but the gain at ss rose by 0.05 dB and the lowest bandwidth at ss fell from 111.24 to 110.99 MHz (ac bench at ss, extracted core). The last attempt, K = 16, RB at 8/3 units and MB1 at 12.25 um, was drawn and passed ``signoff run signoff/core.toml``. Over 30 samples it cut the sigma at code 0000 to 0.16, 0.18 and 0.14 dB at tt, ss and ff, but the larger K tilts the current over the corners: the gain without mismatch fell by 0.06 dB at tt and 0.13 dB at ff, thd_c0 rose from -44.3 to -43.9 dBc at tt and from -46.0 to -45.7 dBc at ff, and the noise at ff from 5.37 to 5.40 nV/rtHz (thd and noise benches, extracted core). It was not kept. The bias mirror's term belongs to gulsa_bias, and the pair's term stays open.
+
 Schematics
 ----------
 

@@ -154,7 +154,7 @@ Review of the first whole circuit
    * - L-12
      - serious
      - A capacitance-only extraction cannot see the straps in series with Rdeg, at about 0.03 dB an ohm.
-     - The straps are estimated by hand at 1.1 Ohm, 0.03 dB less gain at every code, and the metal from RL to the output tracks at 5 to 6 Ohm, 0.02 dB more. The estimate and its geometry are in Layout of the core, section Straps in series with the degeneration.
+     - The straps are estimated by hand at 1.1 Ohm, 0.03 dB less gain at every code, and the metal from RL to the output tracks at 6 to 7 Ohm since the steering row grew with its 24 um units, 0.025 dB more. The estimate and its geometry are in Layout of the core, section Straps in series with the degeneration.
      - hand estimate in the layout document; no run
    * - L-13
      - serious

@@ -88,8 +88,11 @@ Load cascode in triode at the low codes at 1.62 V and 85 C
    vcp was set by a diode on a fixed current, so the load source's voltage grew as its current fell with the code. At ff, 1.62 V and 85 C the load source had 0.63 V across it at code 0000, the PMOS cascode only 0.10 V against 0.15 V of vdsat, and the bandwidth at codes 0000 to 0111 was 96 to 104 MHz, and at ss 94.5 MHz at code 0111 (ac bench on the extracted core, revision 4c13976). An ideal vcp 0.85 V below vdd in a copy of that run raised it to 132 to 146 MHz, so the cascode's bias set it. Fix: the vcp diode in gulsa_cmfb carries a copy of the load current from vgp (1/533 of a load source, mirrored twice) on top of 3.5 uA from vtn, so the load source keeps about 0.29 V at every code at tt. At 1.62 V and 85 C the bandwidth at codes 0000 to 0111 is now 100.2 MHz or more at tt, ss and ff, and the lowest bandwidth at the sign-off corners rose to 120.4, 111.4 and 129.3 MHz. The gain at code 1111 fell by 0.10 dB at tt and ff, because the load source keeps less voltage there, and the supply rejection without mismatch fell by 0.01 to 0.05 dB, while its worst of 10 mismatch samples rose from 61.5, 59.8 and 61.5 dB to 62.7, 60.7 and 62.6 dB at tt, ss and ff (psrr bench). The bandwidth at code 1111 at 1.62 V and 85 C still misses (82.7 to 98.2 MHz).
 
 No bias point meets the gain rows at 1.62 V and 85 C
-   To see whether the misses at ff, 1.62 V and 85 C come from where the bias strings put the cascode gates or from the stack itself, vocm, vcp, vcl and vcas were each replaced by an ideal source in a copy of the ac bench's run at that crossing (extracted core, revision 4c13976), over 36 combinations: vocm 0.891, 0.92 and 0.95 V, vcp 0.85, 0.95 and 1.07 V below vdd, vcl 1.444 and 1.50 V, vcas 1.289 and 1.33 V. The best combination still left a gain 1.32 dB below nominal, against 1.67 dB with the bias as built, Of the 30 combinations that raised the gains at codes 0000 to 0011, 29 lost gain or bandwidth at code 1111, and the one that lost neither raised those gains by at most 0.06 dB. The same runs split the loss against tt, 1.8 V and 27 C into three parts. The degenerated pair's transconductance times the load resistance is 0.41 dB low at every code, and 0.45 dB higher at 1.98 V and 85 C, so the constant-gm bias does not hold gm R across the supply when the pair is near triode. The output resistance of each side falls to 64, 36, 21, 14.6 and 21.6 kOhm at codes 0000, 0001, 0011, 0111 and 1111 (against 519, 302, 177, 116 and 93 kOhm at tt), which costs up to 1.18 dB at code 0111, and a vcp that moves by 0.2 V changes it by less than 10 % at that code, so the NMOS side sets it. At code 0000 the load path's share of the signal current is 0.943 of its nominal 1/16 against 0.986 at tt, because the load cascodes drain into the output at 0.89 V and the dump cascodes into vdd. An ideal dump node at 0.891 V recovered 0.30 dB at code 0000 and 0.16 dB at code 0111. Two size changes were run in the same copies at ff, 1.62 V and 85 C and at tt, 1.8 V and 27 C. Input devices twice as wide (480/0.6), with seven or six degeneration units to bring the gain back, raised every gain by the same amount at both points, so the loss at the crossing stayed at 0.91 to 0.97 dB at code 0000: the source rose with the lower vgs, the steering node did not, and the margin went to the tail. Steering devices of 48/1.0 in place of 24/0.5 lost 0.1 to 0.3 dB more at codes 0000 to 0111 at the crossing, and the bandwidth at code 1111 fell from 118.3 to 109.7 MHz at tt and from 85.5 to 67.1 MHz at the crossing. Fix: none in this revision. The result shows that the crossing cannot be met by moving bias voltages within the present stack, and it stays in the pending list.
+   To see whether the misses at ff, 1.62 V and 85 C come from where the bias strings put the cascode gates or from the stack itself, vocm, vcp, vcl and vcas were each replaced by an ideal source in a copy of the ac bench's run at that crossing (extracted core, revision 4c13976), over 36 combinations: vocm 0.891, 0.92 and 0.95 V, vcp 0.85, 0.95 and 1.07 V below vdd, vcl 1.444 and 1.50 V, vcas 1.289 and 1.33 V. The best combination still left a gain 1.32 dB below nominal, against 1.67 dB with the bias as built. Of the 30 combinations that raised the gains at codes 0000 to 0011, 29 lost gain or bandwidth at code 1111, and the one that lost neither raised those gains by at most 0.06 dB. The same runs split the loss against tt, 1.8 V and 27 C into three parts. The degenerated pair's transconductance times the load resistance is 0.41 dB low at every code, and 0.45 dB higher at 1.98 V and 85 C, so the constant-gm bias does not hold gm R across the supply when the pair is near triode. The output resistance of each side falls to 64, 36, 21, 14.6 and 21.6 kOhm at codes 0000, 0001, 0011, 0111 and 1111 (against 519, 302, 177, 116 and 93 kOhm at tt), which costs up to 1.18 dB at code 0111, and a vcp that moves by 0.2 V changes it by less than 10 % at that code, so the NMOS side sets it. At code 0000 the load path's share of the signal current is 0.943 of its nominal 1/16 against 0.986 at tt, because the load cascodes drain into the output at 0.89 V and the dump cascodes into vdd. An ideal dump node at 0.891 V recovered 0.30 dB at code 0000 and 0.16 dB at code 0111. Two size changes were run in the same copies at ff, 1.62 V and 85 C and at tt, 1.8 V and 27 C. Input devices twice as wide (480/0.6), with seven or six degeneration units to bring the gain back, raised every gain by the same amount at both points, so the loss at the crossing stayed at 0.91 to 0.97 dB at code 0000: the source rose with the lower vgs, the steering node did not, and the margin went to the tail. Steering devices of 48/1.0 in place of 24/0.5 lost 0.1 to 0.3 dB more at codes 0000 to 0111 at the crossing, and the bandwidth at code 1111 fell from 118.3 to 109.7 MHz at tt and from 85.5 to 67.1 MHz at the crossing. Fix: none in this revision. The result shows that the crossing cannot be met by moving bias voltages within the present stack, and it stays in the pending list.
 
+
+Gain at code 0000 beyond 0.6 dB in one mismatch sample at ss
+   The rows gain_c0_mismatch and gain_c1_mismatch had met at every sample on revision a31d3eb (worst 0.52 dB at ss). After the core was drawn again with the 24 um steering units, sample 6 at ss gave 0.824 dB at code 0000 and 6.698 dB at code 0001 (ac bench, extracted core, 30 samples on revision 6ba04c8), and over those 30 samples the sigma at code 0000 is 0.25 dB at ss, 0.22 dB at tt and 0.17 dB at ff. The steering units carry 0.06 dB of the 0.31 dB at ss (doc/mismatch_groups.rst), so the new worst sample shows the spread of the bias rather than a change that the units brought. Fix: none in this revision. Both rows and the 3-sigma rows stand out of reach with the attempts below.
 
 Gain spread under mismatch from the constant-gm pair
    Over 10 mismatch samples of the ac bench at ss on the extracted core of 6c33a54, codes 0000 and 0001 had a sigma of 0.31 and 0.27 dB, and the mismatch of MB1 and MB2 and of the bias mirror M1 and M2 gave about 0.16 dB each (doc/mismatch_groups.rst). The attempts on the constant-gm pair were judged on the same samples with the sizes edited into the netlist, by the gain at code 0000 without mismatch and by its shift for 1 mV on the gate of each device. MB1 and MB2 at L = 1.8 um with the same W/L (36/1.8 and 144/1.8) halved the pair's term, but raised the mirror's by half and lowered the gain by 0.37 dB at ss. MB1 and MB2 both two or four times wider lowered the gain by 1.0 to 2.3 dB and made every shift 2.5 to 5 times larger. K = 16 with RB at 2.25 units raised the gain by 0.7 dB at ss, and RB at 3.5 units or more stopped the loop, with the gain 1.5 dB low. K = 8 with RB at two units raised the gain by 0.28 dB at ss and left 0.34 dB between ss and ff. K = 16 with RB at 8/3 units kept tt and halved the pair's term, but the gain at ss rose by 0.05 dB and the lowest bandwidth at ss fell from 111.24 to 110.99 MHz (ac bench at ss, extracted core). The last attempt, K = 16, RB at 8/3 units and MB1 at 12.25 um, was drawn and passed ``signoff run signoff/core.toml``. Over 30 samples it cut the sigma at code 0000 to 0.16, 0.18 and 0.14 dB at tt, ss and ff, but the larger K tilts the current over the corners: the gain without mismatch fell by 0.06 dB at tt and 0.13 dB at ff, thd_c0 rose from -44.3 to -43.9 dBc at tt and from -46.0 to -45.7 dBc at ff, and the noise at ff from 5.37 to 5.40 nV/rtHz (thd and noise benches, extracted core). It was not kept. The bias mirror's term belongs to gulsa_bias, and the pair's term stays open.

@@ -8,7 +8,7 @@ The core (gulsa_core) is drawn by layout/gulsa_core.tcl in Magic from the kit's 
 Floorplan
 ---------
 
-The cell is 155.2 um wide and 182.5 um high (28327 um2, figure gulsa_core.area_um2 of ``signoff run signoff/core.toml``). From the bottom up it contains:
+The cell is 155.2 um wide and 194.5 um high (30189 um2, figure gulsa_core.area_um2 of ``signoff run signoff/core.toml`` on revision 639bce3). From the bottom up it contains:
 
 .. list-table::
    :header-rows: 1
@@ -129,12 +129,12 @@ Extraction gives capacitance only, so the resistance between the pair's sources 
      - 0.6 to 1.0 a unit
      - 0.10
 
-The sum is about 1.1 ohm in series with the 150 ohm of Rdeg (eight units of 1199 ohm in parallel at tt). At about 0.03 dB for each ohm this lowers the gain by 0.03 dB at every code. The metal 4 from RL1 and RL4 to the output tracks (61 and 54 um, 0.5 um wide) adds 5.8 and 5.1 ohm to the 2398 ohm of RL on each side, which raises the gain by 0.02 dB. These are hand estimates from the layout, and no run contains them.
+The pair, the straps and the resistor array lie below the steering row, so they did not move when that row grew with the 24 um steering units. The sum is about 1.1 ohm in series with the 150 ohm of Rdeg (eight units of 1199 ohm in parallel at tt). At about 0.03 dB for each ohm this lowers the gain by 0.03 dB at every code. The metal 4 from RL1 and RL4 to the output tracks (73.5 and 66.0 um, 0.5 um wide, longer by the 12 um that the steering row grew with its 24 um units) adds 6.9 and 6.2 ohm to the 2398 ohm of RL on each side, which raises the gain by 0.025 dB. These are hand estimates from the layout, and no run contains them.
 
 Verification
 ------------
 
-``signoff run signoff/core.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the transconductance row and the planted fault. The extracted netlist adds 2851 fF of wiring capacitance (figure gulsa_core.wiring_fF). The nets of the signal path carry (sums of the capacitors on each net in build/extracted/gulsa_core.spice):
+``signoff run signoff/core.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the transconductance row and the planted fault. The extracted netlist adds 2971 fF of wiring capacitance (figure gulsa_core.wiring_fF, same run). The nets of the signal path carry (sums of the capacitors on each net in build/extracted/gulsa_core.spice):
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +143,11 @@ Verification
      - Wiring (fF)
      - Largest parts (fF)
    * - outp
-     - 55.3
-     - xp 13.9, vcp 9.3, vss 5.5, vdd 4.9
+     - 56.3
+     - xp 13.9, vcp 9.3, vss 5.9, vdd 4.9
    * - outn
-     - 59.1
-     - xn 13.9, vcp 9.3, vdd 5.1, vss 5.1
+     - 60.2
+     - xn 13.9, vcp 9.3, vss 5.9, vdd 5.1
    * - xp
      - 89.2
      - vdd 37.1, vgp 23.1, outp 13.9, vcp 13.4
@@ -155,11 +155,11 @@ Verification
      - 84.2
      - vdd 34.0, vgp 23.0, outn 13.9, vcp 11.9
    * - snp
-     - 129.0
-     - srcp 28.9, snn 18.1, vss 16.4, inp 15.3
+     - 169.1
+     - srcp 28.9, snn 24.9, vss 22.8, inp 15.3
    * - snn
-     - 132.4
-     - srcn 28.8, snp 18.1, vss 17.5, inn 14.9
+     - 172.5
+     - srcn 28.8, snp 24.9, vss 23.9, inn 14.9
 
 Most of what is left on the outputs lies inside the devices, between the local interconnect of the drain contacts and the neighbouring sources and gates of MPC and the load cascodes.
 
@@ -174,14 +174,14 @@ The core's own bench, tb/core.sp, holds the outputs at 0.55 vdd, biases the core
      - ff
      - Limit
    * - Schematic (``signoff sim signoff/core.toml gm --schematic``)
-     - 3.368
-     - 2.861
-     - 3.615
+     - 3.439
+     - 2.879
+     - 3.845
      - 2.5 to 4.2
    * - Extracted layout (``signoff sim signoff/core.toml gm``)
-     - 3.380
-     - 2.846
-     - 3.637
+     - 3.450
+     - 2.862
+     - 3.872
      - 2.5 to 4.2
 
 The ac bench of the whole circuit was run with the extracted core (``signoff sim signoff/gulsa.toml ac --samples 0``, whose gulsa_core entry names build/layout/gulsa_core.gds) and with the schematic core (the same command with ``--schematic``), both without mismatch. Gains are at 10 MHz.

@@ -184,7 +184,7 @@ The core's own bench, tb/core.sp, holds the outputs at 0.55 vdd, biases the core
      - 3.872
      - 2.5 to 4.2
 
-The ac bench of the whole circuit was run with the extracted core (``signoff sim signoff/gulsa.toml ac --samples 0``, whose gulsa_core entry names build/layout/gulsa_core.gds) and with the schematic core (the same command with ``--schematic``), both without mismatch. Gains are at 10 MHz.
+The ac bench of the whole circuit was run with the extracted core (``signoff sim signoff/gulsa.toml ac --samples 0``, whose gulsa_core entry names build/layout/gulsa_core.gds) and with the schematic core (the same command with ``--schematic``), both without mismatch, on revision a6d69a3. Gains are at 10 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -197,96 +197,96 @@ The ac bench of the whole circuit was run with the extracted core (``signoff sim
      - Bandwidth, extracted (MHz)
    * - 0000
      - tt
-     - -0.071
-     - -0.060
-     - 144.5
-     - 131.0
+     - -0.031
+     - -0.021
+     - 146.7
+     - 132.8
    * - 0001
      - tt
-     - 5.923
-     - 5.935
-     - 143.5
-     - 130.3
+     - 5.964
+     - 5.974
+     - 145.7
+     - 132.0
    * - 0011
      - tt
-     - 11.902
-     - 11.914
-     - 141.1
-     - 128.5
-   * - 0111
-     - tt
-     - 17.877
-     - 17.889
-     - 136.1
-     - 124.6
-   * - 1111
-     - tt
-     - 23.905
-     - 23.917
-     - 126.3
-     - 116.8
-   * - 0000
-     - ss
-     - 0.154
-     - 0.118
+     - 11.940
+     - 11.950
+     - 143.7
      - 130.4
-     - 118.4
+   * - 0111
+     - tt
+     - 17.898
+     - 17.909
+     - 139.5
+     - 127.3
+   * - 1111
+     - tt
+     - 23.855
+     - 23.868
+     - 131.2
+     - 120.6
+   * - 0000
+     - ss
+     - 0.178
+     - 0.187
+     - 131.0
+     - 118.8
    * - 0001
      - ss
-     - 6.160
-     - 6.124
-     - 130.0
-     - 118.1
+     - 6.180
+     - 6.189
+     - 130.5
+     - 118.4
    * - 0011
      - ss
-     - 12.164
-     - 12.121
-     - 128.8
-     - 117.3
+     - 12.173
+     - 12.182
+     - 129.4
+     - 117.5
    * - 0111
      - ss
-     - 18.157
-     - 18.107
-     - 125.9
-     - 115.3
+     - 18.143
+     - 18.153
+     - 126.9
+     - 115.7
    * - 1111
      - ss
-     - 24.074
-     - 24.028
-     - 120.7
-     - 111.4
+     - 24.087
+     - 24.099
+     - 121.8
+     - 111.8
    * - 0000
      - ff
-     - -0.156
-     - -0.109
-     - 157.9
-     - 142.9
+     - -0.081
+     - -0.068
+     - 168.7
+     - 152.6
    * - 0001
      - ff
-     - 5.799
-     - 5.845
-     - 156.2
-     - 141.6
+     - 5.892
+     - 5.906
+     - 167.0
+     - 151.1
    * - 0011
      - ff
-     - 11.713
-     - 11.761
-     - 152.0
-     - 138.4
+     - 11.833
+     - 11.849
+     - 163.6
+     - 148.5
    * - 0111
      - ff
-     - 17.634
-     - 17.683
-     - 143.3
-     - 131.4
+     - 17.766
+     - 17.784
+     - 156.3
+     - 142.7
    * - 1111
      - ff
-     - 23.843
-     - 23.895
-     - 125.0
-     - 115.6
+     - 23.798
+     - 23.814
+     - 140.2
+     - 129.3
 
-The extraction costs 7 to 10 % of the bandwidth and moves the gain by at most 0.05 dB.
+The extraction costs 7.7 to 9.5 % of the bandwidth and moves the gain by at most 0.02 dB.
 
 Planted fault
 -------------

@@ -184,8 +184,8 @@ The headroom note (doc/headroom.rst, revision 7a7ccfb) was reviewed with only th
    * - AR-2
      - serious
      - The hot crossing is limited by the PMOS cascode's bias rather than the stack's height (729 mV for the PMOS half against 703 mV needed, 891 mV for the NMOS half against 838 mV). A cascode in triode adds about 0.67 pF to each output, which explains the lost bandwidth. vcp from vocm through an lvt PMOS replica was proposed.
-     - Built in another form. With an ideal vcp 0.85 V below vdd the bandwidth at codes 0000 to 0011 at that crossing rose from 96 to 104 MHz to 132 to 146 MHz, but code 1111 lost 1.5 dB, so vcp must differ with the code. The vcp diode now carries a copy of the load current taken from vgp, so the load source keeps about 0.29 V at every code and the cascode gets the rest. The bandwidth at codes 0000 to 0111 at 1.62 V and 85 C is now 100.2 MHz or more at tt, ss and ff, and at code 1111 it rose to 82.7 to 98.2 MHz, still short. The output resistance at code 0111 moved by less than 10 % with vcp, so the NMOS side sets the gain at codes 0001 to 0111, and the lost gain has three parts, none of them vcp (doc/headroom.rst, What remains).
-     - rows bw_c0_range to bw_c3_range; pending rows *_low_supply_hot
+     - Built in another form. With an ideal vcp 0.85 V below vdd the bandwidth at codes 0000 to 0011 at that crossing rose from 96 to 104 MHz to 132 to 146 MHz, but code 1111 lost 1.5 dB, so vcp must differ with the code. The vcp diode now carries a copy of the load current taken from vgp, so the load source keeps about 0.29 V at every code and the cascode gets the rest. The bandwidth at codes 0000 to 0011 at 1.62 V and 85 C is now 105 MHz or more at tt, ss and ff, at code 0111 it is 99.99 MHz at ss, and at code 1111 it rose to 82.5 to 97.9 MHz, still short (make crossings, revision a6d69a3). The output resistance at code 0111 moved by less than 10 % with vcp, so the NMOS side sets the gain at codes 0001 to 0111, and the lost gain has three parts, none of them vcp (doc/headroom.rst, What remains).
+     - rows bw_c0_range to bw_c2_range; pending rows *_low_supply_hot
    * - AR-3
      - serious
      - The note's conclusion that the stack needs about 0.3 V more is not derived, and the levers are judged against the recorded figures rather than the limits.
@@ -211,3 +211,58 @@ The headroom note (doc/headroom.rst, revision 7a7ccfb) was reviewed with only th
      - The wider units add noise at mid codes, about 30 % of the steering devices' noise power at code 0111. No binding row is affected.
      - Stated in the note as an estimate. The noise row is judged at code 1111, where no unit dumps.
      - row noise
+
+Review over the supply and temperature range
+--------------------------------------------
+
+The findings below came from the crossings of process, supply and temperature, the mismatch runs and the logic bench, read against the specification's range of 1.62 to 1.98 V and -40 to 85 C. L-16, L-17 and L-19 concern gain changes while the signal runs, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - L-14
+     - serious
+     - At 1.62 V and 85 C every process missed the gain rows and the bandwidth at code 1111 (make crossings on revision 9967e6e). The worst gain was 15.81 dB at code 0111 at ff, 2.25 dB low, and the bandwidth at code 1111 was 75.2 MHz with fast transistors and high resistors and 78.6 to 88.1 MHz at the other processes.
+     - Steering units of 24/0.5, and a load cascode gate that follows the load current. The bandwidth at codes 0000 to 0011 now meets its rows at 1.62 V and 85 C at every process. The gain rows and the bandwidth at code 1111 still miss there (make crossings on revision a6d69a3: worst gain 16.49 dB at code 0111 at ff, 1.57 dB below nominal, and at code 1111 82.5 MHz at ss and 82.8 MHz with fast transistors and high resistors; code 0111 reaches 99.99 MHz at ss). The loss was split into Gm times RL, the load share and the output resistance, and ideal bias points over 36 combinations left the best gain 1.32 dB low, so the rows stand out of reach after the attempts in doc/failures.rst.
+     - rows gain_c0_cold to gain_c4_hot, bw_c3_cold, bw_c3_hot, bw_c4_cold and bw_c4_hot at tt, ss and ff; bw_c0_range to bw_c2_range; rows *_low_supply_hot, out of reach and pending; make crossings (doc/crossings.rst); doc/headroom.rst
+   * - L-15
+     - serious
+     - With fast transistors, high resistors and capacitors at -40 C, THD at code 0000 was -37.4 dBc at 1.62 V and -37.8 dBc at 1.98 V, because the steering-node reference left the input pair 38 mV above vdsat.
+     - Steering units of 24/0.5 instead of 12/0.5, with the vcas replica widened with them. THD at code 0000 at that corner is -38.73 dBc at 1.62 V and -39.06 dBc at 1.98 V, and every other crossing is at -40.07 dBc or better (make crossings on revision a6d69a3). The margin at that corner is 0.7 dB.
+     - rows thd_c0_range and thd_c4_range at tt, ss and ff; make crossings for the two skewed processes (doc/crossings.rst)
+   * - L-16
+     - serious
+     - A change of code from 0000 to 1111 at ss throws the output common mode to 1.571 V and it settles within 10 mV only after 2172 ns (model bench's settling deck, step reversed).
+     - Not built. It belongs to the work on gain changes while the signal runs.
+     - row cm_settling for the change from 1111 to 0000 only
+   * - L-17
+     - minor
+     - The settling fit takes its final value 3.0 us after the step while the integrator still drifts, so the signed-off 1805 ns is about 1923 ns.
+     - Not built. It belongs to the work on gain changes while the signal runs.
+     - row cm_settling, with the short window
+   * - L-18
+     - serious
+     - Over 10 samples at ss, codes 0000 and 0001 had a mean of +0.18 dB and a sigma of 0.19 dB, so mean plus 3 sigma was 0.74 dB against 0.6 dB, and tt and ff reached -0.57 and -0.55 dB at minus 3 sigma. After the core was drawn again, sample 6 at ss gave 0.824 dB.
+     - Not fixed. A mismatch run by device group (sweeps/mismatch_groups.tcl) found the bias mirror M1 and M2 and the constant-gm pair MB1 and MB2 at about 0.16 dB each of the 0.31 dB sigma at ss, the steering units at 0.06 dB. Three changes of the constant-gm pair each cut the pair's term but moved or tilted the gain over the corners, and the last, drawn and extracted, worsened THD and noise, so none was kept. Over 30 samples on revision 6ba04c8, mean and 3 sigma reach 0.945 dB at ss and -0.664 dB at tt at code 0000, and ff meets the rows. The rows stand out of reach.
+     - rows gain_c0_3sigma and gain_c1_3sigma (30 samples, mean and 3 sigma at tt, ss and ff), gain_c0_mismatch and gain_c1_mismatch (10 samples, every sample); doc/mismatch_groups.rst
+   * - L-19
+     - serious
+     - Every change of gain_in runs a 47-clock search with the input shorted, so 2.35 us of signal are lost at each AGC step and the search trims the IF signal into the offset.
+     - Not built. It belongs to the work on gain changes while the signal runs. The datasheet requires the input to be muted during a search.
+     - the system bench with its tone through every search; doc/calibration_tone.rst
+   * - L-20
+     - minor
+     - At ff the gains at codes 0011 and 0111 sat 0.30 and 0.40 dB below nominal, while ss sat 0.18 dB above.
+     - Partly. The gains at codes 0011 and 0111 at ff are now 0.19 and 0.28 dB below nominal, after the wider steering units, but code 1111 at ff and tt sits 0.27 and 0.21 dB below after the load cascode gate change, and code 0000 at ss 0.19 dB above (ac bench on the extracted core, revision a6d69a3, without mismatch). The aim of 0.15 dB is not met and stands in the pending list.
+     - rows gain_c0 to gain_c4; the README's results table
+   * - L-21
+     - minor
+     - The half-LSB cell was 0.513 of the mean trim step at tt (0.496 at ss, 0.528 at ff, model bench), and the step from trim code 31 to 32 was 4.96 mV against a mean of 5.99 mV at code 1111 (trim bench). Mismatch sample 9 at tt ended its calibration at 4.14 mV, 0.69 of a step, and the 63 logic cases 0.01 steps above a code boundary were listed misses.
+     - The minimum-size switches of the small bits had held their sources above those of the large bits, whose sources sat at the edge of triode, and sources drawn with different finger counts did not track over process. Every source, the reference, the replica and the cascode bias source are now one W/L = 1/16 unit with mult, and the half cell is one such unit 16.1 um long. The switches of bits 2 to 0 and of the half cell are 0.42 um wide and 1, 2, 4 and 8 um long, and Rcas is 200 kOhm, so every source stays in saturation. On the schematic the half cell is 0.498 to 0.499 of the trim step at tt, ss and ff (model and trim benches) and the carry step 0.97 to 1.01 steps. Over 10 mismatch samples at tt the carry step is 0.91 to 1.04 steps, and the cal bench ends every sample within 2.97 mV at code 1111, at most 0.2 mV beyond half a step, which is within the comparator's offset.
+     - row trim_half (trim bench at tt, ss and ff); row logic with no listed misses; row offset

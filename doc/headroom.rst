@@ -6,7 +6,7 @@ Each side of the signal path is a stack of six devices between the supplies: the
 Stack at the two crossings
 --------------------------
 
-The table gives each device's vdsat and its margin (vds less vdsat) at code 1111 and 1.62 V, without signal, from the headroom bench (tb/headroom.sp) on the extracted core of revision 4c13976. The PMOS rows at code 0000 are in brackets where they differ.
+The table gives each device's vdsat and its margin (vds less vdsat) at code 1111 and 1.62 V, without signal, from the headroom bench (tb/headroom.sp, ``signoff sim sweeps/gulsa_sweeps.toml headroom --corner CORNER --at vdd=1.62 --at temp=TEMP --samples 0``) on the extracted core of revision 4c13976. The PMOS rows at code 0000 are in brackets where they differ.
 
 =========================== ============= ============= ============= =============
 Device                      ff, 85 C      ff, 85 C      ff_rc_high,   ff_rc_high,

@@ -17,60 +17,69 @@ GULSA is a fully differential IF programmable-gain amplifier for the first IF st
                  gulsa_bias + gulsa_ota: constant-gm bias around MB1, MB2 and RB, vtn, vcas, vcd, vocm, bias_ok
 ```
 
-The input pair converts the input voltage into a current that the steering arrays pass to the loads in steps of 2^n/16, and the rest is dumped to vdd. The load cascodes of a segment that dumps are switched off with it, so they add no channel capacitance to the output. The constant-gm bias uses a resistor of the same unit as RL and Rdeg, so the gain is set by resistor and device ratios. The common-mode loop feeds the loads' diode with a replica of the steered current switched by the same gain bits, so its loop gain does not follow the code, and an integrator beside its error amplifier removes the replica's remaining error at DC. After reset the calibration logic shorts the input, searches the trim code at the gain in use and raises ready. A change of gain_in, held for two clocks, runs the search again.
+The input pair converts the input voltage into a current that the steering arrays pass to the loads in steps of 2^n/16, and the rest is dumped to vdd. The load cascodes of a segment that dumps are switched off with it, so they add no channel capacitance to the output. The constant-gm bias uses a resistor of the same unit as RL and Rdeg, so the gain is set by resistor and device ratios. The common-mode loop feeds the loads' diode with a replica of the steered current switched by the same gain bits, so its loop gain does not follow the code, and an integrator beside its error amplifier removes the replica's remaining error at DC. The load cascodes' gate vcp comes from a diode that carries a copy of the load current, so the load sources keep about 0.29 V at every code and the cascodes stay out of triode at the low codes when hot. After reset the calibration logic shorts the input, searches the trim code at the gain in use and raises ready. A change of gain_in, held for two clocks, runs the search again.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision a31d3eb, made by `.ci/run` in a clean clone (its table is build/signoff/gulsa/spec/table.md). doc/datasheet.md has every row of that run at each corner, with the source of each figure, the conditions of use and the plots. The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. Rows with mismatch give the range over their 10 samples.
+Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision fa89e55, made by `.ci/run` in a clean clone in 1621 s of wall time (its table is build/signoff/gulsa/spec/table.md). doc/datasheet.md has every row of that run at each corner, with the source of each figure, the conditions of use and the plots. The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. Rows with mismatch give the range over their 10 samples. The run ends SIGNOFF OPEN: every row that failed stands in signoff/pending as out of reach, with its three attempts in doc/attempts.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Gain, code 0000 (dB) | -0.060 | 0.164 | -0.140 | 0 ± 0.6 | ac |
-| Gain, code 0001 (dB) | 5.934 | 6.170 | 5.817 | 6.02 ± 0.6 | ac |
-| Gain, code 0011 (dB) | 11.91 | 12.18 | 11.74 | 12.04 ± 0.6 | ac |
-| Gain, code 0111 (dB) | 17.89 | 18.17 | 17.66 | 18.06 ± 0.6 | ac |
-| Gain, code 1111 (dB) | 23.92 | 24.09 | 23.86 | 24.08 ± 0.6 | ac |
-| Gain, code 0000, 10 samples (dB) | -0.32 to 0.27 | -0.14 to 0.52 | -0.32 to 0.11 | 0 ± 0.6 | ac |
-| -3 dB bandwidth, lowest over the codes, at code 1111 (MHz) | 116.7 | 111.2 | 116.4 | at least 100 | ac |
+| Gain, code 0000 (dB) | -0.021 | 0.187 | -0.068 | 0 ± 0.6 | ac |
+| Gain, code 0001 (dB) | 5.974 | 6.189 | 5.906 | 6.02 ± 0.6 | ac |
+| Gain, code 0011 (dB) | 11.95 | 12.18 | 11.85 | 12.04 ± 0.6 | ac |
+| Gain, code 0111 (dB) | 17.91 | 18.15 | 17.78 | 18.06 ± 0.6 | ac |
+| Gain, code 1111 (dB) | 23.87 | 24.10 | 23.81 | 24.08 ± 0.6 | ac |
+| Gain, code 0000, 10 samples (dB) | -0.38 to 0.52 | -0.23 to 0.82 (missed) | -0.35 to 0.35 | 0 ± 0.6 | ac |
+| Gain, code 0000, mean and 3 sigma over 30 samples (dB) | -0.66 to 0.62 (missed) | -0.56 to 0.94 (missed) | -0.59 to 0.45 | 0 ± 0.6 | ac |
+| Gain, worst distance from nominal over the codes at 1.62 and 1.98 V, -40 C and at 1.98 V, 85 C (dB) | 0.18 | 0.24 | 0.40 | 0.6 | ac |
+| Gain, worst distance from nominal at 1.62 V, 85 C (dB) | 1.05 (missed) | 0.70 (missed) | 1.57 (missed) | 0.6 | ac |
+| -3 dB bandwidth, lowest over the codes, at code 1111 (MHz) | 120.6 | 111.8 | 129.3 | at least 100 | ac |
+| -3 dB bandwidth, lowest at -40 C and at 1.98 V, 85 C, code 1111 (MHz) | 115.2 | 102.8 | 129.3 | at least 100 | ac |
+| -3 dB bandwidth at 1.62 V, 85 C, codes 0000 to 0011 (MHz) | 120.9 | 106.2 | 141.8 | at least 100 | ac |
+| -3 dB bandwidth at 1.62 V, 85 C, codes 0111 and 1111 (MHz) | 112.2, 89.5 (missed) | 99.99, 82.5 (missed) | 129.3, 97.9 (missed) | at least 100 | ac |
 | Output common mode less vocm, worst code (mV) | 4.2 | 6.6 | 3.1 | ± 30 | ac |
-| THD, code 0000, 300 mVppd out (dBc) | -43.2 | -40.5 | -44.6 | at most -38 | thd |
-| THD, code 1111, 300 mVppd out (dBc) | -59.8 | -64.6 | -56.0 | at most -38 | thd |
-| Input-referred noise at 10 MHz, code 1111 (nV/rtHz) | 5.26 | 4.83 | 5.39 | at most 6 | noise |
-| Offset after calibration, code 1111, 10 samples (mV) | 0.69 to 4.14 | 0.50 to 2.74 | 0.36 to 3.22 | at most 10 | cal |
-| Offset after calibration, worst of the five codes, 10 samples (mV) | 4.14 | 4.28 | 3.46 | printed | cal |
-| Offset before trim, code 1111, 10 samples (mV) | 1.5 to 25.1 | 1.2 to 13.9 | 1.7 to 23.2 | printed | cal |
+| THD, code 0000, 300 mVppd out (dBc) | -44.4 | -41.0 | -46.6 | at most -38 | thd |
+| THD, code 0000, worst at 1.62 and 1.98 V, -40 and 85 C (dBc) | -40.5 | -41.0 | -40.2 | at most -38 | thd |
+| THD, code 1111, 300 mVppd out (dBc) | -64.1 | -68.0 | -59.1 | at most -38 | thd |
+| THD, code 1111, worst at 1.62 and 1.98 V, -40 and 85 C (dBc) | -49.3 | -50.1 | -48.1 | at most -38 | thd |
+| Input-referred noise at 10 MHz, code 1111 (nV/rtHz) | 5.23 | 4.82 | 5.33 | at most 6 | noise |
+| Offset after calibration, code 1111, 10 samples (mV) | 0.20 to 3.17 | 0.06 to 2.72 | 0.38 to 3.44 | at most 10 | cal |
+| Offset after calibration, worst of the five codes, 10 samples (mV) | 3.40 | 3.27 | 3.44 | printed | cal |
+| Offset before trim, code 1111, 10 samples (mV) | 2.4 to 15.6 | 1.0 to 10.2 | 2.5 to 14.3 | printed | cal |
 | Clocks from reset release to ready | 50.2 | 50.2 | 50.2 | at most 64 | cal |
-| Trim span from mid-range, code 1111 (mV) | 185.7 | 181.7 | 187.4 | at least 160 | trim |
+| Trim span from mid-range, code 1111 (mV) | 183.3 | 180.8 | 185.3 | at least 160 | trim |
+| Half-LSB cell over the mean trim step | 0.498 | 0.498 | 0.499 | at most 0.5 | trim |
 | Preamp offset sigma, 30 samples (mV) | 0.48 | 0.48 | 0.47 | at most 1.5 | preamp |
-| Supply rejection, lowest to 20 MHz, code 1111, worst of 10 samples (dB) | 62.9 | 60.0 | 63.7 | at least 40 | psrr |
-| Power after calibration (mW) | 6.03 | | | at most 8 | power |
-| Phase margin, bias loop (deg) | 59.6 | 62.8 | 56.9 | at least 45 | loops |
+| Supply rejection, lowest to 20 MHz, code 1111, worst of 10 samples (dB) | 63.1 | 60.9 | 63.3 | at least 40 | psrr |
+| Power after calibration (mW) | 6.02 | | | at most 8 | power |
+| Phase margin, bias loop (deg) | 59.6 | 62.7 | 56.9 | at least 45 | loops |
 | Phase margin, reference loop (deg) | 89.0 | 87.1 | 90.9 | at least 45 | loops |
-| Phase margin, common-mode loop, code 0000 (deg) | 58.9 | 62.1 | 57.9 | at least 45 | loops |
-| Phase margin, common-mode loop, code 1111 (deg) | 83.9 | 84.2 | 87.3 | at least 45 | loops |
-| Start-up after the supply reaches 90 % (us) | 0.48 | 1.14 | 0.20 | at most 5 | startup |
-| Whole circuit, largest gain error over the five codes, tone running through every search (dB) | 0.175 | 0.163 | 0.410 | at most 0.6 | system |
-| Model against transistors, largest gain gap at 10 MHz (dB) | 0.0049 | 0.0076 | 0.0037 | at most 0.2 | model |
-| Output common mode within 10 mV after a change from code 1111 to 0000 (ns) | 254 | 1805 | 1306 | at most 2000 | model |
-| Logic bench failures, outside the 63 listed misses of 371 cases | 0 | | | at most 0 | logic |
+| Phase margin, common-mode loop, code 0000 (deg) | 58.2 | 61.5 | 56.5 | at least 45 | loops |
+| Phase margin, common-mode loop, code 1111 (deg) | 85.2 | 86.3 | 87.1 | at least 45 | loops |
+| Start-up after the supply reaches 90 % (us) | 0.48 | 1.13 | 0.21 | at most 5 | startup |
+| Whole circuit, largest gain error over the five codes, tone running through every search (dB) | 0.218 | 0.186 | 0.282 | at most 0.6 | system |
+| Model against transistors, largest gain gap at 10 MHz (dB) | 0.0059 | 0.0089 | 0.0044 | at most 0.2 | model |
+| Output common mode within 10 mV after a change from code 1111 to 0000 (ns) | 1606 | 1706 | 1250 | at most 2000 | model |
+| Logic bench failures, of 371 cases | 0 | | | at most 0 | logic |
 | Unknown outputs after reset | 0 | | | at most 0 | logic |
 | OpenROAD flow: violations, worst setup and hold slack (ns) | 0, 37.91, 0.066 | | | 0, at least 0, at least 0 | flow |
 
-The noise bench prints its breakdown by device group. At ff the three largest contributions, referred to the input, are the input pair (3.18 nV/rtHz for both devices), the PMOS load sources (2.83) and the tails (2.42). The psrr bench finds its trim by an ideal search on DC operating points, with the half-LSB cell on and the logic's bit order, and not by the calibration logic itself. At ff the gains at codes 0011 and 0111 stand 0.30 and 0.40 dB below nominal, inside the rows but short of a 0.3 dB margin.
+The noise bench prints its breakdown by device group. The psrr bench finds its trim by an ideal search on DC operating points, with the half-LSB cell on and the logic's bit order, and not by the calibration logic itself. The gains at ff stand 0.28 and 0.27 dB below nominal at codes 0111 and 1111, and at ss 0.19 dB above at code 0000, which is more than the 0.15 dB aimed for (gain_centring in signoff/pending). The spread of the gain under mismatch comes mostly from the bias mirror and the constant-gm pair (doc/mismatch_groups.rst).
 
-The longer sweeps outside CI are recorded in doc/crossings.rst, doc/startup_temperatures.rst and doc/slow_ramp.rst, with the extracted core. At 1.62 V and 85 C every process misses gain rows (by up to 2.2 dB, at ff and code 0111) and the bandwidth of code 1111 (75 to 89 MHz). The stack of seven devices from vss to vdd needs about 1.6 V at the currents of 85 C, so the cascodes and the pair sit at the edge of saturation there. THD at code 0000 misses there with slow transistors and low resistors (-37.8 dBc). With fast transistors and high resistors at -40 C, THD at code 0000 is -37.4 dBc at 1.62 V and -37.8 dBc at 1.98 V, because the steering string leaves the input pair only 38 mV above vdsat. Every other crossing meets every gating row. Both misses stand in signoff/pending, each after three attempts recorded in doc/failures.rst. The start-up holds at every corner from -40 to 85 C in 5 C steps, and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff.
+The rows over the supply and temperature range run the ac and thd benches at 1.62 and 1.98 V and -40 and 85 C at tt, ss and ff in CI. At 1.62 V and 85 C the stack of six devices on each side keeps only 14 to 58 mV of margin at the currents of 85 C (doc/headroom.rst), and the gain rows and the bandwidth at codes 0111 and 1111 miss there. These rows stand out of reach after the attempts in doc/attempts. The two skewed processes stay in make crossings (doc/crossings.rst, revision a6d69a3), where the same crossing misses with slow transistors and low resistors and with fast transistors and high resistors, and every other crossing meets every gating row. THD at code 0000 with fast transistors and high resistors at -40 C is -38.73 dBc at 1.62 V and -39.06 dBc at 1.98 V. The start-up holds at every corner from -40 to 85 C in 5 C steps (doc/startup_temperatures.rst), and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff (doc/slow_ramp.rst), both on earlier revisions that they name.
 
 ### Real-number model
 
-model/gulsa_model.sv holds the analog part as equations: a gain, an output pole and a third-order coefficient at each thermometer code, the input-referred offset, the trim DAC's step and the half-LSB cell, the input short, the amplifier's own noise as a seeded sequence, the supply-to-output gain and the output common mode's settling after a code change. The model bench (model/fit.tcl) fits them at each corner from runs of the whole analog part, extracted core included, and compares the model's gain at 10 MHz with the transistors' in the same run. In `make model` at tt, ss and ff the largest gap over the five codes was 0.0049, 0.0076 and 0.0037 dB. The same runs found the output common mode 1.8 us from settling within 10 mV after a change from code 1111 to 0000 at ss (0.25 us at tt, 1.3 us at ff), which the row cm_settling now holds below 2 us. The records too long for CI (doc/model_records.rst) come from the model at tt, and its 1000 calibrations left at most 5.5 mV of residual with the model's noise on.
+model/gulsa_model.sv holds the analog part as equations: a gain, an output pole and a third-order coefficient at each thermometer code, the input-referred offset, the trim DAC's step and the half-LSB cell, the input short, the amplifier's own noise as a seeded sequence, the supply-to-output gain and the output common mode's settling after a code change. The model bench (model/fit.tcl) fits them at each corner from runs of the whole analog part, extracted core included, and compares the model's gain at 10 MHz with the transistors' in the same run. In the sign-off run on fa89e55 the largest gap over the five codes was 0.0059, 0.0089 and 0.0044 dB at tt, ss and ff. The same runs found the output common mode 1.6, 1.7 and 1.25 us from settling within 10 mV after a change from code 1111 to 0000 at tt, ss and ff, which the row cm_settling holds below 2 us. At tt this is longer than the 0.25 us of revision a31d3eb, and the cause was not analysed. The records too long for CI (doc/model_records.rst) come from the model fitted at tt on revision fa89e55, and its 1000 calibrations left at most 5.88 mV of residual with the model's noise on and 2.92 mV with it off.
 
 ### Calibration logic bench
 
-tests/logic/run.tcl runs gulsa_cal against the model in Icarus over the cases in tests/cases: every trim code, offsets 0.05 and 0.01 steps either side of every code boundary and beyond both ends, resets, gain changes and glitches mid-search and around ready, the non-thermometer codes, a late bias_ok and cases with the model's noise on. The reset test drives unknown inputs and checks every output bit after reset. The 63 cases 0.01 steps above a boundary fail, because the fitted half-LSB cell is 0.513 of the mean trim step at tt, and they stay in as listed misses in tests/cases/logic_misses.txt. In the sign-off run on a31d3eb every other case passed and no output was unknown.
+tests/logic/run.tcl runs gulsa_cal against the model in Icarus over the cases in tests/cases: every trim code, offsets 0.05 and 0.01 steps either side of every code boundary and beyond both ends, resets, gain changes and glitches mid-search and around ready, the non-thermometer codes, a late bias_ok and cases with the model's noise on. The reset test drives unknown inputs and checks every output bit after reset. The half-LSB cell is 0.498 of the mean trim step in the fit at tt, so the cases 0.01 steps above a boundary end at the right code, and tests/cases/logic_misses.txt lists no miss. In the sign-off run on fa89e55 every case passed and no output was unknown.
 
 ### Calibration logic through OpenROAD
 
-`make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In the sign-off run on a31d3eb the flow took 76 s and left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
+`make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In the sign-off run on fa89e55 the flow left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
 
 ### Planted faults
 
@@ -79,7 +88,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | Fault | Block | Caught by | Why |
 |---|---|---|---|
 | inverted_load_gate_driver | gulsa_steer | gain_c3 | the weight-4 load gates are driven the wrong way, so the gain at code 0111 falls to about -0.1 dB |
-| short_trim_msb | gulsa_trimdac | trim_up | bit 5's current source has bit 4's width, so the DAC spans 47 units instead of 63 and the span above mid-range falls to 140 mV at tt. The model's fitted trim step falls from 0.374 to 0.281 mV with it |
+| short_trim_msb | gulsa_trimdac | trim_up | bit 5's current source has bit 4's multiplier, so the DAC spans 47 units instead of 63 and the span above mid-range falls to 138.8 mV at tt |
 | dump_cascode_gate | layout of gulsa_core | lvs (signoff/core.toml) | the dump cascodes of the weight-8 segment take their gate from gc3 in place of vcl, so the drawn core no longer matches its schematic |
 | gain_sync_single_stage | gulsa_cal | logic | a code seen at one clock edge only is acted on, which the glitch and bit-skew cases see |
 
@@ -92,6 +101,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | `make layout` | Draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's own row) and the ac bench on the extracted core at tt. `make layout-png` renders doc/gulsa_core.png. |
 | `make crossings`, `make startup-temperatures`, `make slow-ramp` | The sweeps outside CI, which rewrite their tables under doc/. |
 | `make resistor-checks` | Small decks on the kit's resistor and MIM units behind two of the failure notes. |
+| `make mismatch-groups` | Runs the ac bench with mismatch samples at `CORNER` and again with the mismatch of one device group at a time, for doc/mismatch_groups.rst. |
 | `make model` | Fits the real-number model at `CORNER` from block runs (the model bench) and prints its gain against the transistors'. At tt it also rewrites model/gulsa_tt.params, which the logic bench reads. |
 | `make model-records` | THD against amplitude, the gain over frequency and 1000 calibrations on the model, written to doc/model_records.rst. |
 | `make flow` | Takes the calibration logic through OpenROAD and prints its violations and slacks. |
@@ -128,4 +138,4 @@ The project needs the `signoff` command, the sign-off tool installed on this mac
 | signoff/ | the sign-off configurations (gulsa.toml for the whole circuit, core.toml for the drawn core), the locked limits and the open items |
 | sweeps/ | the scripts and configuration of the sweeps outside CI |
 | tests/ | the measurement scripts' tests (all.tcl), the logic bench and reset test (logic/), the cases that the project writes itself (cases/) and the planted faults (faults/) |
-| doc/ | the datasheet and its plots, the design review record, the log of design failures, the layout's reference page and picture, the model's records and the sweeps' tables |
+| doc/ | the datasheet and its plots, the design review record, the log of design failures, the notes on headroom and on gain under mismatch, the records of the attempts behind each out-of-reach row (attempts/), the layout's reference page and picture, the model's records and the sweeps' tables |

@@ -4,7 +4,7 @@
 
 GULSA is a fully differential IF programmable-gain amplifier on SKY130 with gains of 0 to 24 dB in 6.02 dB steps, at least 100 MHz of bandwidth at every step, and an offset calibration that runs after reset and after every change of gain.
 
-The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revision a31d3eb, unless a section names another run. In that run the core (input pair, steering arrays, loads, degeneration and constant-gm pair) was simulated from its extracted layout, with capacitance only, and every other cell from its schematic. The source column says which: extracted core, schematic (a block alone), model (the real-number model in Icarus) or OpenROAD (the calibration logic's flow).
+The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revision fa89e55, unless a section names another run. In that run the core (input pair, steering arrays, loads, degeneration and constant-gm pair) was simulated from its extracted layout, with capacitance only, and every other cell from its schematic. The source column says which: extracted core, schematic (a block alone), model (the real-number model in Icarus) or OpenROAD (the calibration logic's flow).
 
 ## Conditions of use
 
@@ -41,58 +41,87 @@ Full scale is 9.4 mV peak at the source, 300 mVppd at the output at code 1111.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| gain_c0 | gain at 10 MHz, code 0000 (nominal 0 dB) (dB) | ≥ -0.6 and ≤ 0.6 | -0.05991 | 0.1639 | -0.1405 | extracted core |
-| gain_c1 | gain at 10 MHz, code 0001 (nominal 6.02 dB) (dB) | ≥ 5.42 and ≤ 6.62 | 5.935 | 6.17 | 5.817 | extracted core |
-| gain_c2 | gain at 10 MHz, code 0011 (nominal 12.04 dB) (dB) | ≥ 11.44 and ≤ 12.64 | 11.91 | 12.17 | 11.74 | extracted core |
-| gain_c3 | gain at 10 MHz, code 0111 (nominal 18.06 dB) (dB) | ≥ 17.46 and ≤ 18.66 | 17.89 | 18.17 | 17.66 | extracted core |
-| gain_c4 | gain at 10 MHz, code 1111 (nominal 24.08 dB) (dB) | ≥ 23.48 and ≤ 24.68 | 23.92 | 24.09 | 23.86 | extracted core |
-| bw_c0 | -3 dB bandwidth, code 0000 (MHz) | ≥ 100 | 131 | 118.4 | 143.2 | extracted core |
-| bw_c1 | -3 dB bandwidth, code 0001 (MHz) | ≥ 100 | 130.2 | 118.1 | 141.9 | extracted core |
-| bw_c2 | -3 dB bandwidth, code 0011 (MHz) | ≥ 100 | 128.5 | 117.2 | 138.7 | extracted core |
-| bw_c3 | -3 dB bandwidth, code 0111 (MHz) | ≥ 100 | 124.6 | 115.1 | 131.7 | extracted core |
-| bw_c4 | -3 dB bandwidth, code 1111 (MHz) | ≥ 100 | 116.7 | 111.2 | 116.4 | extracted core |
-| step_c1 | gain step from code 0000 to 0001 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.995 | 6.006 | 5.958 | extracted core |
-| step_c2 | gain step from code 0001 to 0011 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.979 | 6.005 | 5.919 | extracted core |
-| step_c3 | gain step from code 0011 to 0111 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.976 | 5.993 | 5.925 | extracted core |
-| step_c4 | gain step from code 0111 to 1111 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 6.027 | 5.919 | 6.196 | extracted core |
-| thd_c0 | THD at 300 mVppd output, 10 MHz, code 0000 (dBc) | ≤ -38 | -43.18 | -40.47 | -44.58 | extracted core |
-| thd_c4 | THD at 300 mVppd output, 10 MHz, code 1111 (dBc) | ≤ -38 | -59.81 | -64.55 | -56.02 | extracted core |
-| thd_c0_stretch | THD at 300 mVppd output, 10 MHz, code 0000 (stretch) (dBc) | ≤ -46 (stretch) | -43.18 | -40.47 | -44.58 | extracted core |
-| thd_c4_stretch | THD at 300 mVppd output, 10 MHz, code 1111 (stretch) (dBc) | ≤ -46 (stretch) | -59.81 | -64.55 | -56.02 | extracted core |
-| noise | input-referred noise density at 10 MHz, code 1111, from .noise (nV/rtHz) | ≤ 6 | 5.264 | 4.825 | 5.385 | extracted core |
-| offset | magnitude of the output offset after calibration, code 1111 (mV) | ≤ 10 | 0.6892 to 4.143 | 0.4961 to 2.738 | 0.3606 to 3.224 | extracted core |
+| gain_c0 | gain at 10 MHz, code 0000 (nominal 0 dB) (dB) | ≥ -0.6 and ≤ 0.6 | -0.02137 | 0.1865 | -0.06789 | extracted core |
+| gain_c1 | gain at 10 MHz, code 0001 (nominal 6.02 dB) (dB) | ≥ 5.42 and ≤ 6.62 | 5.974 | 6.189 | 5.906 | extracted core |
+| gain_c2 | gain at 10 MHz, code 0011 (nominal 12.04 dB) (dB) | ≥ 11.44 and ≤ 12.64 | 11.95 | 12.18 | 11.85 | extracted core |
+| gain_c3 | gain at 10 MHz, code 0111 (nominal 18.06 dB) (dB) | ≥ 17.46 and ≤ 18.66 | 17.91 | 18.15 | 17.78 | extracted core |
+| gain_c4 | gain at 10 MHz, code 1111 (nominal 24.08 dB) (dB) | ≥ 23.48 and ≤ 24.68 | 23.87 | 24.1 | 23.81 | extracted core |
+| bw_c0 | -3 dB bandwidth, code 0000 (MHz) | ≥ 100 | 132.8 | 118.8 | 152.6 | extracted core |
+| bw_c1 | -3 dB bandwidth, code 0001 (MHz) | ≥ 100 | 132 | 118.4 | 151.1 | extracted core |
+| bw_c2 | -3 dB bandwidth, code 0011 (MHz) | ≥ 100 | 130.4 | 117.5 | 148.5 | extracted core |
+| bw_c3 | -3 dB bandwidth, code 0111 (MHz) | ≥ 100 | 127.3 | 115.7 | 142.7 | extracted core |
+| bw_c4 | -3 dB bandwidth, code 1111 (MHz) | ≥ 100 | 120.6 | 111.8 | 129.3 | extracted core |
+| step_c1 | gain step from code 0000 to 0001 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.995 | 6.002 | 5.974 | extracted core |
+| step_c2 | gain step from code 0001 to 0011 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.977 | 5.994 | 5.943 | extracted core |
+| step_c3 | gain step from code 0011 to 0111 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.958 | 5.97 | 5.935 | extracted core |
+| step_c4 | gain step from code 0111 to 1111 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.959 | 5.946 | 6.03 | extracted core |
+| thd_c0 | THD at 300 mVppd output, 10 MHz, code 0000 (dBc) | ≤ -38 | -44.39 | -41.04 | -46.59 | extracted core |
+| thd_c4 | THD at 300 mVppd output, 10 MHz, code 1111 (dBc) | ≤ -38 | -64.05 | -68.02 | -59.05 | extracted core |
+| thd_c0_stretch | THD at 300 mVppd output, 10 MHz, code 0000 (stretch) (dBc) | ≤ -46 (stretch) | -44.39 | -41.04 | -46.59 | extracted core |
+| thd_c4_stretch | THD at 300 mVppd output, 10 MHz, code 1111 (stretch) (dBc) | ≤ -46 (stretch) | -64.05 | -68.02 | -59.05 | extracted core |
+| noise | input-referred noise density at 10 MHz, code 1111, from .noise (nV/rtHz) | ≤ 6 | 5.228 | 4.819 | 5.331 | extracted core |
+| offset | magnitude of the output offset after calibration, code 1111 (mV) | ≤ 10 | 0.2049 to 3.172 | 0.05736 to 2.722 | 0.3764 to 3.441 | extracted core |
 | cal_clocks | clocks from reset release until calibration is done (clocks) | ≤ 64 | 50.21 to 50.21 | 50.21 to 50.21 | 50.21 to 50.21 | extracted core |
-| offset_pre | magnitude of the output offset before trim, code 1111 (printed) (mV) | printed (stretch) | 1.521 to 25.06 | 1.147 to 13.91 | 1.682 to 23.16 | extracted core |
-| trim_up | output shift from the middle of the trim range to code 63, code 1111 (mV) | ≥ 160 | 185.7 | 181.7 | 187.4 | extracted core |
-| trim_down | output shift from the middle of the trim range to code 0, code 1111 (mV) | ≥ 160 | 185.7 | 181.7 | 187.4 | extracted core |
+| offset_pre | magnitude of the output offset before trim, code 1111 (printed) (mV) | printed (stretch) | 2.415 to 15.59 | 0.9975 to 10.22 | 2.469 to 14.27 | extracted core |
+| trim_up | output shift from the middle of the trim range to code 63, code 1111 (mV) | ≥ 160 | 183.3 | 180.8 | 185.3 | extracted core |
+| trim_down | output shift from the middle of the trim range to code 0, code 1111 (mV) | ≥ 160 | 183.3 | 180.8 | 185.3 | extracted core |
 | preamp_offset | comparator preamp input offset, standard deviation (mV) | ≤ 1.5 | 0.4766 | 0.4789 | 0.4747 | schematic |
-| psrr | differential gain over supply-to-differential-output gain, lowest from DC to 20 MHz, code 1111 (dB) | ≥ 40 | 62.93 to 78.72 | 59.99 to 75.81 | 63.72 to 75.11 | extracted core |
-| power | supply power after calibration, 20 MHz clock running (mW) | ≤ 8 | 6.028 |  |  | extracted core |
-| pm_bias | phase margin of the constant-gm bias loop around its OTA (deg) | ≥ 45 | 59.62 | 62.76 | 56.89 | extracted core |
+| psrr | differential gain over supply-to-differential-output gain, lowest from DC to 20 MHz, code 1111 (dB) | ≥ 40 | 63.14 to 81.41 | 60.92 to 85.21 | 63.28 to 82.96 | extracted core |
+| power | supply power after calibration, 20 MHz clock running (mW) | ≤ 8 | 6.021 |  |  | extracted core |
+| pm_bias | phase margin of the constant-gm bias loop around its OTA (deg) | ≥ 45 | 59.61 | 62.74 | 56.88 | extracted core |
 | pm_ref | phase margin of the trim DAC's current reference loop (deg) | ≥ 45 | 89.03 | 87.13 | 90.89 | extracted core |
-| pm_cm_c0 | phase margin of the common-mode loop, code 0000 (deg) | ≥ 45 | 58.92 | 62.07 | 57.9 | extracted core |
-| pm_cm_c4 | phase margin of the common-mode loop, code 1111 (deg) | ≥ 45 | 83.91 | 84.19 | 87.33 | extracted core |
-| startup | time from the supply reaching 90 % until the constant-gm and reference currents are within 5 % of their final values (us) | ≤ 5 | 0.4817 | 1.136 | 0.2046 | extracted core |
-| system_tt | whole circuit: largest gain error over the five codes, typical corner (dB) | ≤ 0.6 | 0.1753 |  |  | extracted core |
-| system | whole circuit: largest gain error over the five codes (dB) | ≤ 0.6 | 0.1753 | 0.1634 | 0.4105 | extracted core |
-| model | largest difference between the model's and the transistors' gain over the five codes (dB) | ≤ 0.2 | 0.0049 | 0.0076 | 0.0037 | model and extracted core |
+| pm_cm_c0 | phase margin of the common-mode loop, code 0000 (deg) | ≥ 45 | 58.15 | 61.48 | 56.49 | extracted core |
+| pm_cm_c4 | phase margin of the common-mode loop, code 1111 (deg) | ≥ 45 | 85.24 | 86.31 | 87.09 | extracted core |
+| startup | time from the supply reaching 90 % until the constant-gm and reference currents are within 5 % of their final values (us) | ≤ 5 | 0.4811 | 1.133 | 0.2057 | extracted core |
+| system_tt | whole circuit: largest gain error over the five codes, typical corner (dB) | ≤ 0.6 | 0.2178 |  |  | extracted core |
+| system | whole circuit: largest gain error over the five codes (dB) | ≤ 0.6 | 0.2178 | 0.1863 | 0.2823 | extracted core |
+| model | largest difference between the model's and the transistors' gain over the five codes (dB) | ≤ 0.2 | 0.0059 | 0.0089 | 0.0044 | model and extracted core |
 | logic | self-checking calibration bench around the model (failures) | ≤ 0 | 0 |  |  | model |
 | logic_reset | outputs unknown after reset (outputs) | ≤ 0 | 0 |  |  | model |
 | flow_drc | routing and antenna violations after the OpenROAD flow (violations) | ≤ 0 | 0 |  |  | OpenROAD |
 | flow_setup | worst setup slack at the slow and fast corners, 5 % derate (ns) | ≥ 0 | 37.91 |  |  | OpenROAD |
 | flow_hold | worst hold slack at the slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.0661 |  |  | OpenROAD |
-| cm_settling | time for the output common mode to settle within 10 mV after a code change from 1111 to 0000 (ns) | ≤ 2000 | 254 | 1805 | 1306 | model and extracted core |
+| cm_settling | time for the output common mode to settle within 10 mV after a code change from 1111 to 0000 (ns) | ≤ 2000 | 1606 | 1706 | 1250 | model and extracted core |
+| trim_half | half-LSB cell over the mean trim step, code 1111 (steps) | ≤ 0.5 | 0.4981 | 0.4981 | 0.4986 | extracted core |
 | cal_ready | offset windows of the calibration bench in which ready is low (windows) | ≤ 0 | 0 | 0 | 0 | extracted core |
 | system_ready | tone windows of the whole-circuit bench in which ready is low (windows) | ≤ 0 | 0 | 0 | 0 | extracted core |
-| gain_c0_mismatch | gain at 10 MHz, code 0000, every mismatch sample (dB) | ≥ -0.6 and ≤ 0.6 | -0.3226 to 0.2653 | -0.1418 to 0.5175 | -0.3244 to 0.1087 | extracted core |
-| gain_c1_mismatch | gain at 10 MHz, code 0001, every mismatch sample (dB) | ≥ 5.42 and ≤ 6.62 | 5.688 to 6.235 | 5.88 to 6.501 | 5.662 to 6.009 | extracted core |
-| cm_error_c0 | output common mode less vocm, code c0 (mV) | ≥ -30 and ≤ 30 | 4.205 | 6.647 | 3.051 | extracted core |
-| cm_error_c1 | output common mode less vocm, code c1 (mV) | ≥ -30 and ≤ 30 | 4.206 | 6.642 | 3.064 | extracted core |
-| cm_error_c2 | output common mode less vocm, code c2 (mV) | ≥ -30 and ≤ 30 | 4.212 | 6.631 | 3.09 | extracted core |
-| cm_error_c3 | output common mode less vocm, code c3 (mV) | ≥ -30 and ≤ 30 | 4.218 | 6.601 | 3.13 | extracted core |
-| cm_error_c4 | output common mode less vocm, code c4 (mV) | ≥ -30 and ≤ 30 | 4.171 | 6.423 | 3.116 | extracted core |
-| startup_reference | trim reference current at the end of the start-up run (a false point sat near 55 % of it) (uA) | ≥ 7 and ≤ 14 | 10.08 | 8.973 | 11.62 | extracted core |
+| gain_c0_mismatch | gain at 10 MHz, code 0000, every mismatch sample (dB) | ≥ -0.6 and ≤ 0.6 | -0.3805 to 0.5158 | -0.2317 to 0.8238 | -0.351 to 0.3533 | extracted core |
+| gain_c1_mismatch | gain at 10 MHz, code 0001, every mismatch sample (dB) | ≥ 5.42 and ≤ 6.62 | 5.609 to 6.423 | 5.762 to 6.698 | 5.623 to 6.246 | extracted core |
+| cm_error_c0 | output common mode less vocm, code c0 (mV) | ≥ -30 and ≤ 30 | 4.198 | 6.641 | 3.041 | extracted core |
+| cm_error_c1 | output common mode less vocm, code c1 (mV) | ≥ -30 and ≤ 30 | 4.2 | 6.632 | 3.055 | extracted core |
+| cm_error_c2 | output common mode less vocm, code c2 (mV) | ≥ -30 and ≤ 30 | 4.204 | 6.618 | 3.082 | extracted core |
+| cm_error_c3 | output common mode less vocm, code c3 (mV) | ≥ -30 and ≤ 30 | 4.204 | 6.582 | 3.116 | extracted core |
+| cm_error_c4 | output common mode less vocm, code c4 (mV) | ≥ -30 and ≤ 30 | 4.137 | 6.416 | 3.072 | extracted core |
+| startup_reference | trim reference current at the end of the start-up run (a false point sat near 55 % of it) (uA) | ≥ 7 and ≤ 14 | 10.08 | 8.973 | 11.63 | extracted core |
 | startup_bias | constant-gm voltage across RB at the end of the start-up run (mV) | ≥ 50 and ≤ 140 | 86.39 | 69.88 | 104.5 | extracted core |
+| thd_c0_range | THD at 300 mVppd output, 10 MHz, code 0000, at 1.62 and 1.98 V, -40 and 85 C (dBc) | ≤ -38 | -46.49 to -40.49 | -46.25 to -41 | -46.59 to -40.21 | extracted core |
+| thd_c4_range | THD at 300 mVppd output, 10 MHz, code 1111, at 1.62 and 1.98 V, -40 and 85 C (dBc) | ≤ -38 | -80.69 to -49.33 | -81.9 to -50.12 | -79.04 to -48.09 | extracted core |
+| gain_c0_cold | gain at 10 MHz, code 0000, at 1.62 and 1.98 V, -40 C (dB) | ≥ -0.6 and ≤ 0.6 | 0.08293 to 0.144 | 0.1865 to 0.237 | -0.03396 to 0.04317 | extracted core |
+| gain_c0_hot | gain at 10 MHz, code 0000, at 1.98 V, 85 C (dB) | ≥ -0.6 and ≤ 0.6 | 0.01475 | 0.09327 | -0.06789 | extracted core |
+| gain_c0_low_supply_hot | gain at 10 MHz, code 0000, at 1.62 V, 85 C (dB) | ≥ -0.6 and ≤ 0.6 | -0.5394 | -0.3323 | -0.8333 | extracted core |
+| gain_c1_cold | gain at 10 MHz, code 0001, at 1.62 and 1.98 V, -40 C (dB) | ≥ 5.42 and ≤ 6.62 | 6.083 to 6.151 | 6.189 to 6.245 | 5.964 to 6.049 | extracted core |
+| gain_c1_hot | gain at 10 MHz, code 0001, at 1.98 V, 85 C (dB) | ≥ 5.42 and ≤ 6.62 | 6.003 | 6.087 | 5.906 | extracted core |
+| gain_c1_low_supply_hot | gain at 10 MHz, code 0001, at 1.62 V, 85 C (dB) | ≥ 5.42 and ≤ 6.62 | 5.355 | 5.594 | 5.005 | extracted core |
+| gain_c2_cold | gain at 10 MHz, code 0011, at 1.62 and 1.98 V, -40 C (dB) | ≥ 11.44 and ≤ 12.64 | 12.07 to 12.15 | 12.18 to 12.25 | 11.94 to 12.04 | extracted core |
+| gain_c2_hot | gain at 10 MHz, code 0011, at 1.98 V, 85 C (dB) | ≥ 11.44 and ≤ 12.64 | 11.97 | 12.07 | 11.85 | extracted core |
+| gain_c2_low_supply_hot | gain at 10 MHz, code 0011, at 1.62 V, 85 C (dB) | ≥ 11.44 and ≤ 12.64 | 11.18 | 11.47 | 10.74 | extracted core |
+| gain_c3_cold | gain at 10 MHz, code 0111, at 1.62 and 1.98 V, -40 C (dB) | ≥ 17.46 and ≤ 18.66 | 18.02 to 18.12 | 18.15 to 18.24 | 17.87 to 18 | extracted core |
+| gain_c3_hot | gain at 10 MHz, code 0111, at 1.98 V, 85 C (dB) | ≥ 17.46 and ≤ 18.66 | 17.93 | 18.05 | 17.78 | extracted core |
+| gain_c3_low_supply_hot | gain at 10 MHz, code 0111, at 1.62 V, 85 C (dB) | ≥ 17.46 and ≤ 18.66 | 17.01 | 17.36 | 16.49 | extracted core |
+| gain_c4_cold | gain at 10 MHz, code 1111, at 1.62 and 1.98 V, -40 C (dB) | ≥ 23.48 and ≤ 24.68 | 23.9 to 24.06 | 24.1 to 24.22 | 23.68 to 23.9 | extracted core |
+| gain_c4_hot | gain at 10 MHz, code 1111, at 1.98 V, 85 C (dB) | ≥ 23.48 and ≤ 24.68 | 23.97 | 24.12 | 23.81 | extracted core |
+| gain_c4_low_supply_hot | gain at 10 MHz, code 1111, at 1.62 V, 85 C (dB) | ≥ 23.48 and ≤ 24.68 | 23.28 | 23.63 | 22.75 | extracted core |
+| bw_c0_range | -3 dB bandwidth, code 0000, at 1.62 and 1.98 V, -40 and 85 C (MHz) | ≥ 100 | 125.3 to 140.3 | 109.4 to 122.3 | 147.8 to 165.6 | extracted core |
+| bw_c1_range | -3 dB bandwidth, code 0001, at 1.62 and 1.98 V, -40 and 85 C (MHz) | ≥ 100 | 123.9 to 139.7 | 108.4 to 121.9 | 146 to 164.7 | extracted core |
+| bw_c2_range | -3 dB bandwidth, code 0011, at 1.62 and 1.98 V, -40 and 85 C (MHz) | ≥ 100 | 120.9 to 138.8 | 106.2 to 121.3 | 141.8 to 163.1 | extracted core |
+| bw_c3_cold | -3 dB bandwidth, code 0111, at 1.62 and 1.98 V, -40 C (MHz) | ≥ 100 | 131.7 to 137 | 115.7 to 120.1 | 153.5 to 160.4 | extracted core |
+| bw_c3_hot | -3 dB bandwidth, code 0111, at 1.98 V, 85 C (MHz) | ≥ 100 | 123.7 | 109.2 | 142.7 | extracted core |
+| bw_c3_low_supply_hot | -3 dB bandwidth, code 0111, at 1.62 V, 85 C (MHz) | ≥ 100 | 112.2 | 99.99 | 129.3 | extracted core |
+| bw_c4_cold | -3 dB bandwidth, code 1111, at 1.62 and 1.98 V, -40 C (MHz) | ≥ 100 | 127.2 to 133.9 | 111.8 to 117.4 | 147.5 to 156.6 | extracted core |
+| bw_c4_hot | -3 dB bandwidth, code 1111, at 1.98 V, 85 C (MHz) | ≥ 100 | 115.2 | 102.8 | 129.3 | extracted core |
+| bw_c4_low_supply_hot | -3 dB bandwidth, code 1111, at 1.62 V, 85 C (MHz) | ≥ 100 | 89.46 | 82.53 | 97.86 | extracted core |
+| gain_c0_3sigma | gain at 10 MHz, code 0000, mean less and plus three sigma over 30 mismatch samples (dB) | ≥ -0.6 and ≤ 0.6 | -0.6635 to 0.6237 | -0.5587 to 0.945 | -0.5908 to 0.4486 | extracted core |
+| gain_c1_3sigma | gain at 10 MHz, code 0001, mean less and plus three sigma over 30 mismatch samples (dB) | ≥ 5.42 and ≤ 6.62 | 5.374 to 6.562 | 5.502 to 6.867 | 5.429 to 6.364 | extracted core |
 
 Rows with mismatch give the range over their samples, and preamp_offset gives its sigma over 30 samples.
 
@@ -106,57 +135,45 @@ Rows with mismatch give the range over their samples, and preamp_offset gives it
 
 ![layout of the core](gulsa_core.png)
 
-The THD curve comes from the model with the parameters fitted at tt (doc/model_records.rst, revision 751bf13). The layout is drawn by layout/gulsa_core.tcl.
+The THD curve comes from the model with the parameters fitted at tt (doc/model_records.rst, revision fa89e55). The layout is drawn by layout/gulsa_core.tcl.
 
 ## Crossings
 
-The short benches were also run at every combination of process, supply and temperature of the specification's ranges (doc/crossings.rst). 460 of 460 results were reported, and 72 of them missed. The gating rows that missed are:
+The short benches were also run at every combination of process, supply and temperature of the specification's ranges (doc/crossings.rst). 460 of 460 results were reported, and 52 of them missed. The gating rows that missed are:
 
 | Row | Corner | Supply (V) | Temperature (C) | Value | Unit |
 |---|---|---|---|---|---|
-| gain_c0 | tt | 1.62 | 85 | -0.917 | dB |
-| gain_c1 | tt | 1.62 | 85 | 4.954 | dB |
-| gain_c2 | tt | 1.62 | 85 | 10.74 | dB |
-| gain_c3 | tt | 1.62 | 85 | 16.54 | dB |
-| gain_c4 | tt | 1.62 | 85 | 22.97 | dB |
-| bw_c4 | tt | 1.62 | 85 | 82.56 | MHz |
-| gain_c1 | ss | 1.62 | 85 | 5.309 | dB |
-| gain_c2 | ss | 1.62 | 85 | 11.16 | dB |
-| gain_c3 | ss | 1.62 | 85 | 17.02 | dB |
-| gain_c4 | ss | 1.62 | 85 | 23.39 | dB |
-| bw_c2 | ss | 1.62 | 85 | 99.79 | MHz |
-| bw_c3 | ss | 1.62 | 85 | 94.31 | MHz |
-| bw_c4 | ss | 1.62 | 85 | 78.62 | MHz |
-| gain_c0 | ff | 1.62 | 85 | -1.38 | dB |
-| gain_c1 | ff | 1.62 | 85 | 4.43 | dB |
-| gain_c2 | ff | 1.62 | 85 | 10.12 | dB |
-| gain_c3 | ff | 1.62 | 85 | 15.81 | dB |
-| gain_c4 | ff | 1.62 | 85 | 22.32 | dB |
-| bw_c0 | ff | 1.62 | 85 | 97.81 | MHz |
-| bw_c4 | ff | 1.62 | 85 | 85.63 | MHz |
-| gain_c0 | ss_rc_low | 1.62 | 85 | -1.043 | dB |
-| gain_c1 | ss_rc_low | 1.62 | 85 | 4.777 | dB |
-| gain_c2 | ss_rc_low | 1.62 | 85 | 10.49 | dB |
-| gain_c3 | ss_rc_low | 1.62 | 85 | 16.21 | dB |
-| gain_c4 | ss_rc_low | 1.62 | 85 | 22.86 | dB |
-| bw_c0 | ss_rc_low | 1.62 | 85 | 96.53 | MHz |
-| bw_c4 | ss_rc_low | 1.62 | 85 | 88.11 | MHz |
-| thd_c0 | ss_rc_low | 1.62 | 85 | -37.8 | dBc |
-| thd_c0 | ff_rc_high | 1.62 | -40 | -37.38 | dBc |
-| gain_c0 | ff_rc_high | 1.62 | 85 | -0.8718 | dB |
-| gain_c1 | ff_rc_high | 1.62 | 85 | 5.032 | dB |
-| gain_c2 | ff_rc_high | 1.62 | 85 | 10.86 | dB |
-| gain_c3 | ff_rc_high | 1.62 | 85 | 16.7 | dB |
-| gain_c4 | ff_rc_high | 1.62 | 85 | 22.96 | dB |
-| bw_c2 | ff_rc_high | 1.62 | 85 | 98.49 | MHz |
-| bw_c3 | ff_rc_high | 1.62 | 85 | 91.55 | MHz |
-| bw_c4 | ff_rc_high | 1.62 | 85 | 75.21 | MHz |
-| thd_c0 | ff_rc_high | 1.98 | -40 | -37.81 | dBc |
+| gain_c1 | tt | 1.62 | 85 | 5.355 | dB |
+| gain_c2 | tt | 1.62 | 85 | 11.18 | dB |
+| gain_c3 | tt | 1.62 | 85 | 17.01 | dB |
+| gain_c4 | tt | 1.62 | 85 | 23.28 | dB |
+| bw_c4 | tt | 1.62 | 85 | 89.46 | MHz |
+| gain_c3 | ss | 1.62 | 85 | 17.36 | dB |
+| bw_c3 | ss | 1.62 | 85 | 99.99 | MHz |
+| bw_c4 | ss | 1.62 | 85 | 82.53 | MHz |
+| gain_c0 | ff | 1.62 | 85 | -0.8333 | dB |
+| gain_c1 | ff | 1.62 | 85 | 5.005 | dB |
+| gain_c2 | ff | 1.62 | 85 | 10.74 | dB |
+| gain_c3 | ff | 1.62 | 85 | 16.49 | dB |
+| gain_c4 | ff | 1.62 | 85 | 22.75 | dB |
+| bw_c4 | ff | 1.62 | 85 | 97.86 | MHz |
+| gain_c0 | ss_rc_low | 1.62 | 85 | -0.7112 | dB |
+| gain_c1 | ss_rc_low | 1.62 | 85 | 5.125 | dB |
+| gain_c2 | ss_rc_low | 1.62 | 85 | 10.87 | dB |
+| gain_c3 | ss_rc_low | 1.62 | 85 | 16.65 | dB |
+| gain_c4 | ss_rc_low | 1.62 | 85 | 23.29 | dB |
+| bw_c4 | ss_rc_low | 1.62 | 85 | 96.84 | MHz |
+| gain_c2 | ff_rc_high | 1.62 | 85 | 11.34 | dB |
+| gain_c3 | ff_rc_high | 1.62 | 85 | 17.2 | dB |
+| gain_c4 | ff_rc_high | 1.62 | 85 | 23.25 | dB |
+| bw_c3 | ff_rc_high | 1.62 | 85 | 99.26 | MHz |
+| bw_c4 | ff_rc_high | 1.62 | 85 | 82.79 | MHz |
 
 ## Open items
 
 | Item | Reason |
 |---|---|
-| low_supply_hot | make crossings misses the gain and bandwidth rows at 1.62 V and 85 C at every process (up to 2.2 dB low, code 1111 down to 75 MHz), and thd_c0 at ss_rc_low there (-37.8 dBc), because the seven devices from vss to vdd need about 1.6 V at the currents of 85 C; three attempts in doc/failures.rst |
-| thd_fast_cold_high_r | make crossings misses thd_c0 with fast transistors, high resistors and capacitors at -40 C (best -37.4 dBc at 1.62 V, -37.8 at 1.98 V), because the input pair keeps only 38 mV above vdsat there; three attempts in doc/failures.rst |
-| half_lsb_residual | the trim DAC's half-LSB cell is 0.513 of the mean trim step at tt (0.496 at ss, 0.528 at ff, model bench), so a calibration can leave up to 0.513 steps of residual against the half step of DR-8; the 63 logic cases 0.01 steps above a code boundary stand as listed misses in tests/cases/logic_misses.txt; no attempt made yet |
+| gulsa:spec:*_low_supply_hot | out of reach: the gain rows and the bandwidth at codes 0111 and 1111 at 1.62 V and 85 C each miss at one or more of tt, ss and ff (worst gain_c3 16.49 dB at ff, 0.97 dB below its row, gain_c0 -0.833 dB at ff, bw_c3 99.99 MHz and bw_c4 82.5 MHz at ss, make crossings on the extracted core), because the six devices of each side keep 14 to 58 mV of margin at the currents of 85 C; the bandwidth at codes 0000 to 0011 meets it and stands in bw_c0_range to bw_c2_range; three attempts in doc/attempts and doc/failures.rst |
+| gulsa:spec:gain_c*_mismatch | out of reach: at ss mismatch sample 6 gives 0.824 dB at code 0000 and 6.698 dB at code 0001, beyond the 0.6 dB window (ac bench, extracted core; sigma 0.31 dB at ss over 10 samples, of which the bias mirror and the constant-gm pair give about 0.16 dB each, doc/mismatch_groups.rst); three attempts in doc/attempts and doc/failures.rst |
+| gulsa:spec:gain_c*_3sigma | out of reach: mean and 3 sigma over 30 samples reach 0.945 dB at ss and -0.664 dB at tt at code 0000, and 6.867 and 5.374 dB at code 0001 (ac bench, extracted core); ff meets it (-0.591 and 5.429 dB); the spread comes from the bias mirror and the constant-gm pair (doc/mismatch_groups.rst); three attempts in doc/attempts and doc/failures.rst |
+| gain_centring | the gains stand more than 0.15 dB from nominal at ff (code 0111 -0.28, code 1111 -0.27 dB), at tt (code 1111 -0.21 dB) and at ss (code 0000 +0.19 dB), ac bench on the extracted core without mismatch, revision a6d69a3; the aim of L-20 in doc/design_review.rst |

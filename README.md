@@ -21,7 +21,7 @@ The input pair converts the input voltage into a current that the steering array
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision fa89e55, made by `.ci/run` in a clean clone in 1621 s of wall time (its table is build/signoff/gulsa/spec/table.md). doc/datasheet.md has every row of that run at each corner, with the source of each figure, the conditions of use and the plots. The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. Rows with mismatch give the range over their 10 samples. The run ends SIGNOFF OPEN: every row that failed stands in signoff/pending as out of reach, with its three attempts in doc/attempts.
+Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision fa89e55, made by `.ci/run` in a clean clone in 1621 s of wall time (its table is build/signoff/gulsa/spec/table.md). The clean-clone run on f395f5b, which carries these documents, gave the same figures in 1453 s. doc/datasheet.md has every row of that run at each corner, with the source of each figure, the conditions of use and the plots. The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. Rows with mismatch give the range over their 10 samples. The run ends SIGNOFF OPEN: every row that failed stands in signoff/pending as out of reach, with its three attempts in doc/attempts.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|

@@ -97,15 +97,19 @@ proc spec_rows {path benches} {
 }
 
 # signoff sim prints one line a row over all that a call sweeps, so each crossing is a call of its own;
-# tasks are {key arguments log}, and up to jobs of them run at once
+# tasks are {key arguments log ?program? ?folder?}, by default signoff sim from the project's root,
+# and up to jobs of them run at once
 proc signoff_runs {tasks jobs} {
     global running wake argv
     set running {}
     set finished {}
     if {"-reuse" in $argv} {
         foreach task $tasks {
-            lassign $task key arguments log
-            dict set running $key [dict create command [join [list signoff sim {*}$arguments]] log $log done 1 \
+            lassign $task key arguments log program
+            if {$program eq ""} {
+                set program "signoff sim"
+            }
+            dict set running $key [dict create command [join [list $program {*}$arguments]] log $log done 1 \
                 status [reused_status $log.time]]
         }
         return [collect_runs]
@@ -137,13 +141,16 @@ proc reused_status {times} {
     return 0
 }
 
-proc start_run {key arguments log} {
+proc start_run {key arguments log {program "signoff sim"} {folder ""}} {
     global root running
+    if {$folder eq ""} {
+        set folder $root
+    }
     set times $log.time
     file delete $times
     file mkdir [file dirname $log]
-    set command [join [list signoff sim {*}$arguments]]
-    set script "cd '$root' && exec /usr/bin/time -o '$times' -f '%e %U %S' $command >'$log' 2>&1"
+    set command [join [list $program {*}$arguments]]
+    set script "cd '$folder' && exec /usr/bin/time -o '$times' -f '%e %U %S' $command >'$log' 2>&1"
     set channel [open |[list sh -c $script] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list end_run $channel $key]

@@ -151,36 +151,11 @@ foreach sample $samples {
 }
 
 # at most jobs ngspice runs at once; with -reuse the logs of the last run are read again
-set running {}
-if {"-reuse" in $argv} {
-    set tasks_to_run {}
-} else {
-    set tasks_to_run $tasks
-}
-proc finished {channel folder} {
-    global running wake
-    read $channel
-    if {![eof $channel]} {
-        return
+set runs [signoff_runs [lmap folder $tasks {list $folder {-b groups.sp} [file join $folder groups.log] ngspice $folder}] $jobs]
+dict for {folder ngspice_run} $runs {
+    if {[dict get $ngspice_run status] != 0} {
+        fail "ngspice failed in $folder, see [file join $folder groups.log]"
     }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel}]} {
-        puts stderr "ngspice failed in $folder"
-    }
-    dict unset running $folder
-    set wake 1
-}
-foreach folder $tasks_to_run {
-    while {[dict size $running] >= $jobs} {
-        vwait wake
-    }
-    set channel [open |[list sh -c "cd '$folder' && timeout 1200 ngspice -b groups.sp >groups.log 2>&1"] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list finished $channel $folder]
-    dict set running $folder 1
-}
-while {[dict size $running]} {
-    vwait wake
 }
 
 # each group's shift of the gain from the same sample without mismatch; all is run first and last,

@@ -326,7 +326,7 @@ C {devices/lab_pin.sym} 20 1630 0 0 {name=l147 lab=copy}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l148 lab=vgp}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l150 lab=vdd}
-T {1/533 of a load source} 40 1640 0 0 0.2 0.2 {}
+T {1/533 of a load source by size, 4 uA at code 1111 and tt since its drain sits 1 V lower} 40 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MNM1 W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -362,7 +362,7 @@ C {devices/lab_pin.sym} 1620 1630 0 0 {name=l163 lab=vcp}
 C {devices/lab_pin.sym} 1580 1600 0 0 {name=l164 lab=vcp}
 C {devices/lab_pin.sym} 1620 1570 0 0 {name=l165 lab=vdd}
 C {devices/lab_pin.sym} 1620 1600 0 0 {name=l166 lab=vdd}
-T {narrow, 0.29 V across the load source at every code at tt} 1640 1640 0 0 0.2 0.2 {}
+T {narrow, 0.29 V across the load source at codes 0000 and 1111 at tt} 1640 1640 0 0 0.2 0.2 {}
 T {error amplifier, output current into the diode} -200 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MEB W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -35,11 +35,11 @@ pfet MPDC pfet_01v8_lvt "vgp vcp xd vdd" 80 0.5 8 "1/4 of a load cascode"
 # load cascode stays out of triode at the low codes when hot. The fixed part holds vcp while the
 # loads are still off at power-up.
 sch_row "load cascode gate"
-pfet MPM pfet_01v8 "copy vgp vdd vdd" 1.2 0.9 1 "1/533 of a load source"
+pfet MPM pfet_01v8 "copy vgp vdd vdd" 1.2 0.9 1 "1/533 of a load source by size, 4 uA at code 1111 and tt since its drain sits 1 V lower"
 nfet MNM1 nfet_01v8 "copy copy vss vss" 2 1 1 "mirror in"
 nfet MNM2 nfet_01v8 "vcp copy vss vss" 4 1 1 "twice the copy, 8.4 uA at code 1111 and tt"
 nfet MNV nfet_01v8 "vcp vtn vss vss" 1.5 1.5 1 "half a tail finger, 3.5 uA"
-pfet MPV pfet_01v8_lvt "vcp vcp vdd vdd" 0.5 0.5 1 "narrow, 0.29 V across the load source at every code at tt"
+pfet MPV pfet_01v8_lvt "vcp vcp vdd vdd" 0.5 0.5 1 "narrow, 0.29 V across the load source at codes 0000 and 1111 at tt"
 
 sch_row "error amplifier, output current into the diode"
 nfet MEB nfet_01v8 "ibias ibias vss vss" 2 1 1 "10 uA in"

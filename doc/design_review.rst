@@ -184,7 +184,7 @@ The headroom note (doc/headroom.rst, revision 7a7ccfb) was reviewed with only th
    * - AR-2
      - serious
      - The hot crossing is limited by the PMOS cascode's bias rather than the stack's height (729 mV for the PMOS half against 703 mV needed, 891 mV for the NMOS half against 838 mV). A cascode in triode adds about 0.67 pF to each output, which explains the lost bandwidth. vcp from vocm through an lvt PMOS replica was proposed.
-     - Built in another form. With an ideal vcp 0.85 V below vdd the bandwidth at codes 0000 to 0011 at that crossing rose from 96 to 104 MHz to 132 to 146 MHz, but code 1111 lost 1.5 dB, so vcp must differ with the code. The vcp diode now carries a copy of the load current taken from vgp, so the load source keeps about 0.29 V at every code and the cascode gets the rest. The bandwidth at codes 0000 to 0011 at 1.62 V and 85 C is now 105 MHz or more at tt, ss and ff, at code 0111 it is 99.99 MHz at ss, and at code 1111 it rose to 82.5 to 97.9 MHz, still short (make crossings, revision a6d69a3). The output resistance at code 0111 moved by less than 10 % with vcp, so the NMOS side sets the gain at codes 0001 to 0111, and the lost gain has three parts, none of them vcp (doc/headroom.rst, What remains).
+     - Built in another form. With an ideal vcp 0.85 V below vdd the bandwidth at codes 0000 to 0011 at that crossing rose from 96 to 104 MHz to 132 to 146 MHz, but code 1111 lost 1.5 dB, so vcp must differ with the code. The vcp diode now carries a copy of the load current taken from vgp, so the load source keeps about 0.29 V at every code and the cascode gets the rest. The bandwidth at codes 0000 to 0011 at 1.62 V and 85 C is now 105 MHz or more at tt, ss and ff, at code 0111 it is 99.99 MHz at ss, and at code 1111 it rose to 82.5 to 97.9 MHz, still short (make crossings, revision 98ff683). The output resistance at code 0111 moved by less than 10 % with vcp, so the NMOS side sets the gain at codes 0001 to 0111, and the lost gain has three parts, none of them vcp (doc/headroom.rst, What remains).
      - rows bw_c0_range to bw_c2_range; pending rows *_low_supply_hot
    * - AR-3
      - serious
@@ -229,12 +229,12 @@ The findings below came from the crossings of process, supply and temperature, t
    * - L-14
      - serious
      - At 1.62 V and 85 C every process missed the gain rows and the bandwidth at code 1111 (make crossings on revision 9967e6e). The worst gain was 15.81 dB at code 0111 at ff, 2.25 dB low, and the bandwidth at code 1111 was 75.2 MHz with fast transistors and high resistors and 78.6 to 88.1 MHz at the other processes.
-     - Steering units of 24/0.5, and a load cascode gate that follows the load current. The bandwidth at codes 0000 to 0011 now meets its rows at 1.62 V and 85 C at every process. The gain rows and the bandwidth at code 1111 still miss there (make crossings on revision a6d69a3: worst gain 16.49 dB at code 0111 at ff, 1.57 dB below nominal, and at code 1111 82.5 MHz at ss and 82.8 MHz with fast transistors and high resistors; code 0111 reaches 99.99 MHz at ss). The loss was split into Gm times RL, the load share and the output resistance, and ideal bias points over 36 combinations left the best gain 1.32 dB low, so the rows stand out of reach after the attempts in doc/failures.rst.
+     - Steering units of 24/0.5, and a load cascode gate that follows the load current. The bandwidth at codes 0000 to 0011 now meets its rows at 1.62 V and 85 C at every process. The gain rows and the bandwidth at code 1111 still miss there (make crossings on revision 98ff683: worst gain 16.49 dB at code 0111 at ff, 1.57 dB below nominal, and at code 1111 82.5 MHz at ss and 82.8 MHz with fast transistors and high resistors; code 0111 reaches 99.99 MHz at ss). The loss was split into Gm times RL, the load share and the output resistance, and ideal bias points over 36 combinations left the best gain 1.32 dB low, so the rows stand out of reach after the attempts in doc/failures.rst.
      - rows gain_c0_cold to gain_c4_hot, bw_c3_cold, bw_c3_hot, bw_c4_cold and bw_c4_hot at tt, ss and ff; bw_c0_range to bw_c2_range; rows *_low_supply_hot, out of reach and pending; make crossings (doc/crossings.rst); doc/headroom.rst
    * - L-15
      - serious
      - With fast transistors, high resistors and capacitors at -40 C, THD at code 0000 was -37.4 dBc at 1.62 V and -37.8 dBc at 1.98 V, because the steering-node reference left the input pair 38 mV above vdsat.
-     - Steering units of 24/0.5 instead of 12/0.5, with the vcas replica widened with them. THD at code 0000 at that corner is -38.73 dBc at 1.62 V and -39.06 dBc at 1.98 V, and every other crossing is at -40.07 dBc or better (make crossings on revision a6d69a3). The margin at that corner is 0.7 dB.
+     - Steering units of 24/0.5 instead of 12/0.5, with the vcas replica widened with them. THD at code 0000 at that corner is -38.73 dBc at 1.62 V and -39.06 dBc at 1.98 V, and every other crossing is at -40.07 dBc or better (make crossings on revision 98ff683). The margin at that corner is 0.7 dB.
      - rows thd_c0_range and thd_c4_range at tt, ss and ff; make crossings for the two skewed processes (doc/crossings.rst)
    * - L-16
      - serious

@@ -85,10 +85,10 @@ Gain and bandwidth still low at 1.62 V and 85 C with wider steering units
    With the steering units at 24/0.5 every process still missed the gain rows at 1.62 V and 85 C (down to 22.92 dB at code 1111 and -0.90 dB at code 0000 at ff) and the bandwidth at code 1111 (84 to 87 MHz), and the bandwidth at code 1111 missed at 1.75 V too (88 to 94 MHz), on the ac bench with the extracted core. The headroom bench shows the cause: at ff and 85 C the six devices of a side need 1.39 V of vdsat and 0.15 V of swing, so each keeps 14 to 58 mV, and near that edge the cascodes' gm/gds falls to 4 to 7 and a tail's output resistance to 830 Ohm. Three levers were tried on the schematic at the crossings, each described in doc/headroom.rst: a PMOS cascode of L = 0.35 um with a wider vcp diode, NMOS cascodes of L = 0.35 um, and a regular-threshold vcp diode. Each lost the output resistance or the bandwidth at another corner, and none was kept. No fix within six stacked devices was found, and the crossing stays in the pending list.
 
 Load cascode in triode at the low codes at 1.62 V and 85 C
-   vcp was set by a diode on a fixed current, so the load source's voltage grew as its current fell with the code. At ff, 1.62 V and 85 C the load source had 0.63 V across it at code 0000, the PMOS cascode only 0.10 V against 0.15 V of vdsat, and the bandwidth at codes 0000 to 0111 was 96 to 104 MHz, and at ss 94.5 MHz at code 0111 (ac bench on the extracted core, revision 4c13976). An ideal vcp 0.85 V below vdd in a copy of that run raised it to 132 to 146 MHz, so the cascode's bias set it. Fix: the vcp diode in gulsa_cmfb carries a copy of the load current from vgp (1/533 of a load source, mirrored twice) on top of 3.5 uA from vtn, so the load source keeps about 0.29 V at every code at tt. At 1.62 V and 85 C the bandwidth at codes 0000 to 0011 is now 105 MHz or more at tt, ss and ff and at code 0111 99.99 MHz at ss (make crossings, revision a6d69a3), and the lowest bandwidth at the sign-off corners rose to 120.4, 111.4 and 129.3 MHz. The gain at code 1111 fell by 0.10 dB at tt and ff, because the load source keeps less voltage there, and the supply rejection without mismatch fell by 0.01 to 0.05 dB, while its worst of 10 mismatch samples rose from 61.5, 59.8 and 61.5 dB to 62.7, 60.7 and 62.6 dB at tt, ss and ff (psrr bench). The bandwidth at code 1111 at 1.62 V and 85 C still misses (82.5 to 97.9 MHz).
+   vcp was set by a diode on a fixed current, so the load source's voltage grew as its current fell with the code. At ff, 1.62 V and 85 C the load source had 0.63 V across it at code 0000, the PMOS cascode only 0.10 V against 0.15 V of vdsat, and the bandwidth at codes 0000 to 0111 was 96 to 104 MHz, and at ss 94.5 MHz at code 0111 (ac bench on the extracted core, revision 4c13976). An ideal vcp 0.85 V below vdd in a copy of that run raised it to 132 to 146 MHz, so the cascode's bias set it. Fix: the vcp diode in gulsa_cmfb carries a copy of the load current from vgp (1/533 of a load source, mirrored twice) on top of 3.5 uA from vtn, so the load source keeps about 0.29 V at every code at tt. At 1.62 V and 85 C the bandwidth at codes 0000 to 0011 is now 105 MHz or more at tt, ss and ff and at code 0111 99.99 MHz at ss (make crossings, revision 98ff683), and the lowest bandwidth at the sign-off corners rose to 120.4, 111.4 and 129.3 MHz. The gain at code 1111 fell by 0.10 dB at tt and ff, because the load source keeps less voltage there, and the supply rejection without mismatch fell by 0.01 to 0.05 dB, while its worst of 10 mismatch samples rose from 61.5, 59.8 and 61.5 dB to 62.7, 60.7 and 62.6 dB at tt, ss and ff (psrr bench). The bandwidth at code 1111 at 1.62 V and 85 C still misses (82.5 to 97.9 MHz).
 
 Bandwidth at code 0111 at ss, 1.62 V and 85 C just short
-   With vcp following the load current and the trim DAC of revision 4ab11a9, make crossings gave 99.99 MHz at code 0111 at ss, 1.62 V and 85 C, and 99.26 MHz with fast transistors and high resistors there (doc/crossings.rst, revision a6d69a3). The fixed part of the vcp diode's current (1.5, 1.0 and 0.8 um of tail finger) and the diode's width (0.46, 0.50 and 0.54 um) were varied over nine settings in copies of the ac bench's runs at ss at that crossing and at tt, ss and ff. Every setting that gave 100.5 MHz or more there lowered the gain at code 1111 at tt by 0.06 dB or more, away from nominal. Fix: none. The row for code 0111 at 1.62 V and 85 C stands out of reach with the other rows there.
+   With vcp following the load current and the trim DAC of revision 4ab11a9, make crossings gave 99.99 MHz at code 0111 at ss, 1.62 V and 85 C, and 99.26 MHz with fast transistors and high resistors there (doc/crossings.rst, revision 98ff683). The fixed part of the vcp diode's current (1.5, 1.0 and 0.8 um of tail finger) and the diode's width (0.46, 0.50 and 0.54 um) were varied over nine settings in copies of the ac bench's runs at ss at that crossing and at tt, ss and ff. Every setting that gave 100.5 MHz or more there lowered the gain at code 1111 at tt by 0.06 dB or more, away from nominal. Fix: none. The row for code 0111 at 1.62 V and 85 C stands out of reach with the other rows there.
 
 No bias point meets the gain rows at 1.62 V and 85 C
    To see whether the misses at ff, 1.62 V and 85 C come from where the bias strings put the cascode gates or from the stack itself, vocm, vcp, vcl and vcas were each replaced by an ideal source in a copy of the ac bench's run at that crossing (extracted core, revision 4c13976), over 36 combinations: vocm 0.891, 0.92 and 0.95 V, vcp 0.85, 0.95 and 1.07 V below vdd, vcl 1.444 and 1.50 V, vcas 1.289 and 1.33 V. The best combination still left a gain 1.32 dB below nominal, against 1.67 dB with the bias as built. Of the 30 combinations that raised the gains at codes 0000 to 0011, 29 lost gain or bandwidth at code 1111, and the one that lost neither raised those gains by at most 0.06 dB. The same runs split the loss against tt, 1.8 V and 27 C into three parts. The degenerated pair's transconductance times the load resistance is 0.41 dB low at every code, and 0.45 dB higher at 1.98 V and 85 C, so the constant-gm bias does not hold gm R across the supply when the pair is near triode. The output resistance of each side falls to 64, 36, 21, 14.6 and 21.6 kOhm at codes 0000, 0001, 0011, 0111 and 1111 (against 519, 302, 177, 116 and 93 kOhm at tt), which costs up to 1.18 dB at code 0111, and a vcp that moves by 0.2 V changes it by less than 10 % at that code, so the NMOS side sets it. At code 0000 the load path's share of the signal current is 0.943 of its nominal 1/16 against 0.986 at tt, because the load cascodes drain into the output at 0.89 V and the dump cascodes into vdd. An ideal dump node at 0.891 V recovered 0.30 dB at code 0000 and 0.16 dB at code 0111. Two size changes were run in the same copies at ff, 1.62 V and 85 C and at tt, 1.8 V and 27 C. Input devices twice as wide (480/0.6), with seven or six degeneration units to bring the gain back, raised every gain by the same amount at both points, so the loss at the crossing stayed at 0.91 to 0.97 dB at code 0000: the source rose with the lower vgs, the steering node did not, and the margin went to the tail. Steering devices of 48/1.0 in place of 24/0.5 lost 0.1 to 0.3 dB more at codes 0000 to 0111 at the crossing, and the bandwidth at code 1111 fell from 118.3 to 109.7 MHz at tt and from 85.5 to 67.1 MHz at the crossing. Fix: none in this revision. The result shows that the crossing cannot be met by moving bias voltages within the present stack, and it stays in the pending list.

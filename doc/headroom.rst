@@ -31,7 +31,7 @@ Two side effects were estimated and not simulated. The area of a unit doubles to
 
 At the sign-off corners on the extracted core, every margin that the specification asks to hold holds or improves (ac, thd and noise benches at tt, ss and ff): the lowest bandwidth is 118.3, 111.2 and 122.3 MHz against 116.7, 111.2 and 116.4, THD at code 0000 is -44.3, -41.0 and -46.0 dBc against -43.2, -40.5 and -44.6, and the noise is 5.26, 4.82 and 5.37 nV/rtHz against 5.26, 4.83 and 5.39. THD at code 0000 with fast transistors, high resistors and -40 C is -38.7 dBc at 1.62 V.
 
-The load cascode's gate vcp was later made to follow the load current. Its diode in gulsa_cmfb carries a copy of the load current taken from vgp (1/533 of a load source, mirrored twice) and 3.5 uA from vtn, so the load source keeps about 0.29 V at every code at tt instead of up to 0.63 V (code 0000 at ff, 1.62 V and 85 C), and the cascode gets the rest. At 1.62 V and 85 C this brought the bandwidth at codes 0000 to 0011 above 105 MHz at tt, ss and ff, at code 0111 at ss from 94.5 to 99.99 MHz, and at code 1111 from 83.8, 80.4 and 85.5 MHz to 89.5, 82.5 and 97.9 MHz (make crossings on revision a6d69a3). At the sign-off corners the lowest bandwidth rose to 120.4, 111.4 and 129.3 MHz, THD at code 0000 is -44.4, -41.1 and -46.6 dBc, the noise 5.23, 4.82 and 5.33 nV/rtHz and the power at tt 6.022 mW against 6.033 mW (ac, thd, noise and power benches on the extracted core, without mismatch). The gain at code 1111 fell by 0.10 dB at tt and ff.
+The load cascode's gate vcp was later made to follow the load current. Its diode in gulsa_cmfb carries a copy of the load current taken from vgp (1/533 of a load source, mirrored twice) and 3.5 uA from vtn, so the load source keeps about 0.29 V at every code at tt instead of up to 0.63 V (code 0000 at ff, 1.62 V and 85 C), and the cascode gets the rest. At 1.62 V and 85 C this brought the bandwidth at codes 0000 to 0011 above 105 MHz at tt, ss and ff, at code 0111 at ss from 94.5 to 99.99 MHz, and at code 1111 from 83.8, 80.4 and 85.5 MHz to 89.5, 82.5 and 97.9 MHz (make crossings on revision 98ff683). At the sign-off corners the lowest bandwidth rose to 120.4, 111.4 and 129.3 MHz, THD at code 0000 is -44.4, -41.1 and -46.6 dBc, the noise 5.23, 4.82 and 5.33 nV/rtHz and the power at tt 6.022 mW against 6.033 mW (ac, thd, noise and power benches on the extracted core, without mismatch). The gain at code 1111 fell by 0.10 dB at tt and ff.
 
 Levers tried on the schematic
 -----------------------------

@@ -67,7 +67,7 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa
 
 The noise bench prints its breakdown by device group. The psrr bench finds its trim by an ideal search on DC operating points, with the half-LSB cell on and the logic's bit order, and not by the calibration logic itself. The gains at ff stand 0.28 and 0.27 dB below nominal at codes 0111 and 1111, and at ss 0.19 dB above at code 0000, which is more than the 0.15 dB aimed for (gain_centring in signoff/pending). The spread of the gain under mismatch comes mostly from the bias mirror and the constant-gm pair (doc/mismatch_groups.rst).
 
-The rows over the supply and temperature range run the ac and thd benches at 1.62 and 1.98 V and -40 and 85 C at tt, ss and ff in CI. At 1.62 V and 85 C the stack of six devices on each side keeps only 14 to 58 mV of margin at the currents of 85 C (doc/headroom.rst), and the gain rows and the bandwidth at codes 0111 and 1111 miss there. These rows stand out of reach after the attempts in doc/attempts. The two skewed processes stay in make crossings (doc/crossings.rst, revision a6d69a3), where the same crossing misses with slow transistors and low resistors and with fast transistors and high resistors, and every other crossing meets every gating row. THD at code 0000 with fast transistors and high resistors at -40 C is -38.73 dBc at 1.62 V and -39.06 dBc at 1.98 V. The start-up holds at every corner from -40 to 85 C in 5 C steps (doc/startup_temperatures.rst), and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff (doc/slow_ramp.rst), both on earlier revisions that they name.
+The rows over the supply and temperature range run the ac and thd benches at 1.62 and 1.98 V and -40 and 85 C at tt, ss and ff in CI. At 1.62 V and 85 C the stack of six devices on each side keeps only 14 to 58 mV of margin at the currents of 85 C (doc/headroom.rst), and the gain rows and the bandwidth at codes 0111 and 1111 miss there. These rows stand out of reach after the attempts in doc/attempts. The two skewed processes stay in make crossings (doc/crossings.rst, revision 98ff683), where the same crossing misses with slow transistors and low resistors and with fast transistors and high resistors, and every other crossing meets every gating row. THD at code 0000 with fast transistors and high resistors at -40 C is -38.73 dBc at 1.62 V and -39.06 dBc at 1.98 V. The start-up holds at every corner from -40 to 85 C in 5 C steps (doc/startup_temperatures.rst), and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff (doc/slow_ramp.rst), both on earlier revisions that they name.
 
 ### Real-number model
 

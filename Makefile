@@ -60,10 +60,12 @@ signoff: all
 
 check: all test signoff
 
-# from the last sign-off run, which it starts if there is none
+# from the last sign-off run, which it starts if there is none; .ci/run puts matplotlib in
+# build/venv where the system's python has none
+DATASHEET_PYTHON ?= $(if $(wildcard build/venv/bin/python3),build/venv/bin/python3,python3)
 datasheet:
 	@test -f build/signoff/gulsa/spec/values.csv || $(MAKE) signoff
-	python3 datasheet/datasheet.py build/signoff/gulsa/spec
+	$(DATASHEET_PYTHON) datasheet/datasheet.py build/signoff/gulsa/spec
 
 clean:
 	rm -rf build spec

@@ -45,22 +45,61 @@ Each was run on the ac and headroom benches at ff, tt and ss_rc_low at 1.62 V an
 
 Neither the load cascode's bias nor the steering-node string can be placed to suit both ends of the temperature range, because the lvt PMOS cascode's vdsat rises 2.0 times from -40 to 85 C while the load source's rises 1.7 times, and the string's drop follows i_b R rather than the input device's vdsat.
 
-What remains
-------------
+Bleed into the steering nodes
+-----------------------------
 
-At 1.62 V and 85 C the gain rows and the bandwidth at code 1111 still miss at one or more of tt, ss and ff (worst gain 1.58 dB below nominal at code 0111 at ff, bandwidth at code 1111 82.7 MHz at ss, ac bench on the extracted core with vcp following the load current).
+The stack's headroom is now shared differently. A PMOS current source (MBLp, MBLn, pfet_01v8_lvt, 192/3 in 64 fingers of 3 um) feeds about two thirds of the tail current into each steering node (snp, snn). The input device still carries the whole tail current and its whole signal current, because the bleed is a high-impedance source, but the steering array, the NMOS cascodes and the loads carry only the remaining third. Their vdsat falls with that current, so the stack above the steering node needs less of the supply, and the load sources and cascodes can be half as wide for the same density, which halves the capacitance that the PMOS cascodes put on the outputs.
 
-The ac bench's run at ff, 1.62 V and 85 C on the extracted core of revision 4c13976 was taken apart against tt, 1.8 V and 27 C by measuring, in copies of its deck with zero-volt sources in the core, at 10 MHz the input device's signal current, the load path's share of it and the output resistance. The table gives the three parts of the loss.
+The bleed's gate vbl comes from gulsa_bias. A 3/64 copy of a tail (M30, same 3 um fingers and length) with its drain held at the tails' own drain voltage by M31 feeds a 4-finger lvt diode (M32), and each bleed is 16 of those diodes. Every copy of vtn shares the tails' length. The common-mode loop's replica in gulsa_cmfb gets a bleed copy of its own, one finger of the same 3/3 device from vbl per replica unit, so the replica takes out exactly the share that never reaches the loads, whatever the bleed's ratio does over process and temperature. The loop's diode keeps its ratio of a quarter of one side's load.
 
-=============================== ============ ============ ====================================
-Part                            ff, 85 C     tt, 27 C     Loss at ff, 85 C
-=============================== ============ ============ ====================================
-Gm times RL (each side)         7.75         8.13         0.41 dB at every code
-Load share at code 0000         0.943/16     0.986/16     0.39 dB at code 0000
-Output resistance, code 0111    14.6 kOhm    116 kOhm     1.18 dB (0.18 dB at tt)
-Output resistance, code 1111    21.6 kOhm    93 kOhm      0.81 dB (0.22 dB at tt)
-=============================== ============ ============ ====================================
+The other changes that the freed headroom allows:
 
-Gm times RL is 0.45 dB higher at 1.98 V and 85 C, so the constant-gm bias holds gm R only while the input device has room. The load share falls because the load cascodes drain into the output at 0.89 V and the dump cascodes into vdd. The output resistance at codes 0001 to 0111 is set by the NMOS side, since moving vcp by 0.2 V changes it by less than 10 %.
+* The tails are 576/1.0 instead of 576/1.5 (and so are every copy of vtn), which lowers their vdsat by about 30 mV at the current of ff and 85 C.
+* The NMOS cascodes are 8.5 um a finger instead of 10, for less capacitance on the outputs, and vcl sits about 40 mV lower (shift string units 26 um long instead of 33).
+* The vcas replica M17 is twice as wide, so the steering node sits where the pair and the steering devices share the margin.
+* The load sources are 320/0.9 and the load cascodes 160/0.5, and the common-mode diode is a quarter of them.
 
-Ideal sources in place of vocm, vcp, vcl and vcas, over 36 combinations in a copy of that run, left the best gain 1.32 dB below nominal (doc/failures.rst). The crossing cannot be met by where the bias strings place the gates. It needs less vdsat in the stack at that current, or a stack that shares the supply differently, for example a folded load or a dump path that drains into a node at the output common mode. Neither is built.
+The table gives current, vdsat and margin (vds less vdsat) of each device of side p at code 1111, without signal, before the change (revision 42e9ee1) and after it, at the two crossings. The figures come from the headroom bench's operating point on copies of its run on the extracted core of 42e9ee1, with the devices changed in the netlist (a trial before the circuit was built), so the drawn figures follow in the sign-off run.
+
+=========================== =================== =================== =================== ===================
+Device                      ff, 1.62 V, 85 C,   ff, 1.62 V, 85 C,   ff_rc_high, 1.62 V, ff_rc_high, 1.62 V,
+                            before              after               -40 C, before       -40 C, after
+                            uA / vdsat / margin uA / vdsat / margin uA / vdsat / margin uA / vdsat / margin
+=========================== =================== =================== =================== ===================
+tail MT                     1723 / 204 / 30     1736 / 173 / 63     934 / 107 / 132     941 / 92 / 147
+input device MI             1723 / 194 / 58     1736 / 193 / 100    934 / 103 / 47      941 / 103 / 56
+steering unit MSA           108 / 152 / 31      34 / 100 / 71       59 / 79 / 112       18 / 54 / 105
+NMOS cascode MCA            108 / 213 / 14      34 / 145 / 53       59 / 108 / 215      18 / 75 / 271
+PMOS cascode MPC            1767 / 349 / 44     596 / 294 / 99      970 / 182 / 322     332 / 153 / 357
+PMOS source MP              1767 / 272 / 53     596 / 227 / 98      970 / 164 / 46      332 / 138 / 65
+bleed MBL                   none                1184 / 750 / 337    none                644 / 445 / 774
+=========================== =================== =================== =================== ===================
+
+The trial (MCD dump cascodes left at 10 um a finger, vcl moved by an ideal source) gave, on the ac bench at every combination of tt, ss and ff with 1.62 and 1.98 V and -40 and 85 C, gains within 0.42 dB of nominal at every code, the worst -0.419 dB at code 0000 at ff, 1.62 V and 85 C, and a lowest bandwidth of 101 MHz (code 1111, ss, 1.62 V, 85 C). At tt, 1.8 V and 27 C the bandwidth at code 1111 rose from 120.6 to 142 MHz and the noise bench gave 5.13 against 5.23 nV/rtHz, the bleeds adding 1.17 nV/rtHz and the loads falling from 2.70 to about 1.9.
+
+The bandwidth at code 1111 at low supply
+----------------------------------------
+
+The pole that moves between 1.98 and 1.62 V at 85 C is the output node's own. Its resistance hardly changes, but its capacitance grows by 145 to 236 fF, most of it in the NMOS load cascodes and the rest in the PMOS cascode. vcl is referred to ground (vcas plus the shift string) while the output sits at 0.55 vdd, so from 1.98 to 1.62 V at tt the output falls 197 mV and vcl only 86 mV, and the load cascodes reach the edge of triode (margin 150 to 31 mV at tt, 111 to 14 mV at ff). Their gm/gds falls from 25 to 8.5 at tt, their own gate-drain capacitance grows from 4.5 to 24.7 fF for 80 um, and the output then sees the capacitance of the cascode sources and the steering node through them. The bias lines themselves do not matter: an ideal vcl of the same value left the bandwidth unchanged.
+
+These figures come from copies of the ac bench's runs on the extracted core of revision 42e9ee1 at tt, ss and ff, 85 C, 1.62 and 1.98 V, with zero-volt sources on every branch at outp to split the output admittance at 100 MHz, and with one device group at a time made ideal:
+
+=========================================== =============== ===============
+Copy, tt, 85 C, code 1111                   1.62 V (MHz)    1.98 V (MHz)
+=========================================== =============== ===============
+as built                                    89.5            115.2
+NMOS load cascodes ideal                    134.0           145.1
+PMOS load branch removed at AC              110.1           145.6
+both                                        199.1           200.7
+=========================================== =============== ===============
+
+=============================== =============== =============== ===============
+Output node at 100 MHz, 85 C    tt              ss              ff
+=============================== =============== =============== ===============
+NMOS cascodes, 1.98 to 1.62 V   123 to 254 fF   118 to 223 fF   139 to 297 fF
+PMOS cascode, 1.98 to 1.62 V    134 to 185 fF   132 to 172 fF   142 to 220 fF
+total, 1.98 to 1.62 V           573 to 756 fF   566 to 711 fF   597 to 834 fF
+=============================== =============== =============== ===============
+
+A bleed alone does not mend this, because it does not move vcl and the cascodes' gm falls with their current (87.4, 82.0 and 94.0 MHz at tt, ss and ff). Lowering vcl without a bleed only moves the little margin from the cascode to the steering device, and the gain at code 0000 then falls by 0.5 to 0.9 dB. The change built above does both: the bleed frees about 100 mV of the NMOS stack at that crossing, vcl moves down into it, and the cascodes are narrower and the PMOS devices half as wide, so the output carries less capacitance to begin with.
+

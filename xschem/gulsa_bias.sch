@@ -43,48 +43,38 @@ C {devices/lab_pin.sym} 1460 30 0 1 {name=l13 lab=cas_gate}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l14 lab=vgpb}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M5 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {i_b/8 through the shift string
-into the vcas diode} 2050 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1940 30 0 1 {name=l17 lab=vcd}
-C {devices/lab_pin.sym} 1900 0 0 0 {name=l18 lab=vgpb}
-C {devices/lab_pin.sym} 1940 -30 0 1 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 1940 0 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2880 0 0 0 {name=M7 W=6.4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {10 uA out} 3010 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2900 30 0 1 {name=l21 lab=ib_cm}
-C {devices/lab_pin.sym} 2860 0 0 0 {name=l22 lab=vgpb}
-C {devices/lab_pin.sym} 2900 -30 0 1 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 2900 0 0 1 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 2900 30 0 1 {name=l17 lab=ib_cm}
+C {devices/lab_pin.sym} 2860 0 0 0 {name=l18 lab=vgpb}
+C {devices/lab_pin.sym} 2900 -30 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 2900 0 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3360 0 0 0 {name=M8 W=12.8 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {20 uA out} 3490 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3380 30 0 1 {name=l25 lab=ib_pre}
-C {devices/lab_pin.sym} 3340 0 0 0 {name=l26 lab=vgpb}
-C {devices/lab_pin.sym} 3380 -30 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 3380 0 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 3380 30 0 1 {name=l21 lab=ib_pre}
+C {devices/lab_pin.sym} 3340 0 0 0 {name=l22 lab=vgpb}
+C {devices/lab_pin.sym} 3380 -30 0 1 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 3380 0 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3840 0 0 0 {name=M9 W=9 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {0.28 i_b against M20,
 sets the bias_ok threshold} 3970 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3860 30 0 1 {name=l29 lab=sense}
-C {devices/lab_pin.sym} 3820 0 0 0 {name=l30 lab=vgpb}
-C {devices/lab_pin.sym} 3860 -30 0 1 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 3860 0 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 3860 30 0 1 {name=l25 lab=sense}
+C {devices/lab_pin.sym} 3820 0 0 0 {name=l26 lab=vgpb}
+C {devices/lab_pin.sym} 3860 -30 0 1 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 3860 0 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 0 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=6 spiceprefix=X}
 T {dominant pole of the bias loop, 7.6 pF} 4450 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4320 -30 0 1 {name=l33 lab=zero}
-C {devices/lab_pin.sym} 4320 30 0 1 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 4320 -30 0 1 {name=l29 lab=zero}
+C {devices/lab_pin.sym} 4320 30 0 1 {name=l30 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 960 260 0 0 {name=M10 W=10.125 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -92,20 +82,20 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {input device replica (input pair density,
 body at source), puts tail_drain
 at cas_gate - vgs_in} 1090 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 230 0 1 {name=l35 lab=vtn}
-C {devices/lab_pin.sym} 940 260 0 0 {name=l36 lab=cas_gate}
-C {devices/lab_pin.sym} 980 290 0 1 {name=l37 lab=tail_drain}
-C {devices/lab_pin.sym} 980 260 0 1 {name=l38 lab=tail_drain}
-C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=M11 W=27 L=1.5 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 980 230 0 1 {name=l31 lab=vtn}
+C {devices/lab_pin.sym} 940 260 0 0 {name=l32 lab=cas_gate}
+C {devices/lab_pin.sym} 980 290 0 1 {name=l33 lab=tail_drain}
+C {devices/lab_pin.sym} 980 260 0 1 {name=l34 lab=tail_drain}
+C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=M11 W=27 L=1 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {tail reference, 3 um fingers as the tails,
 9/192 of a tail at 5/4 i_b, drain near 0.23 V} 1090 770 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 750 0 1 {name=l39 lab=tail_drain}
-C {devices/lab_pin.sym} 940 780 0 0 {name=l40 lab=vtn}
-C {devices/lab_pin.sym} 980 810 0 1 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 980 780 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 980 750 0 1 {name=l35 lab=tail_drain}
+C {devices/lab_pin.sym} 940 780 0 0 {name=l36 lab=vtn}
+C {devices/lab_pin.sym} 980 810 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 980 780 0 1 {name=l38 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 780 0 0 {name=M12 W=3 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -113,345 +103,419 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {mb1 at a quarter, so cas_gate is
 vgs_in + i_b r and tail_drain
 follows 1 V - vgs_in} 1570 770 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1460 750 0 1 {name=l43 lab=cas_diode}
-C {devices/lab_pin.sym} 1420 780 0 0 {name=l44 lab=cas_diode}
-C {devices/lab_pin.sym} 1460 810 0 1 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 1460 780 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 1460 750 0 1 {name=l39 lab=cas_diode}
+C {devices/lab_pin.sym} 1420 780 0 0 {name=l40 lab=cas_diode}
+C {devices/lab_pin.sym} 1460 810 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 1460 780 0 1 {name=l42 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5280 260 0 0 {name=M13 W=1.2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {cascode, keeps the drain
 of M14 near tail_drain} 5410 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 5300 230 0 1 {name=l47 lab=ib_ota}
-C {devices/lab_pin.sym} 5260 260 0 0 {name=l48 lab=cas_gate}
-C {devices/lab_pin.sym} 5300 290 0 1 {name=l49 lab=ota_bias_drain}
-C {devices/lab_pin.sym} 5300 260 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5280 520 0 0 {name=M14 W=4.5 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 5300 230 0 1 {name=l43 lab=ib_ota}
+C {devices/lab_pin.sym} 5260 260 0 0 {name=l44 lab=cas_gate}
+C {devices/lab_pin.sym} 5300 290 0 1 {name=l45 lab=ota_bias_drain}
+C {devices/lab_pin.sym} 5300 260 0 1 {name=l46 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5280 520 0 0 {name=M14 W=4.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {10 uA, the narrow-width
 effect included} 5410 510 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 5300 490 0 1 {name=l51 lab=ota_bias_drain}
-C {devices/lab_pin.sym} 5260 520 0 0 {name=l52 lab=vtn}
-C {devices/lab_pin.sym} 5300 550 0 1 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 5300 520 0 1 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 5300 490 0 1 {name=l47 lab=ota_bias_drain}
+C {devices/lab_pin.sym} 5260 520 0 0 {name=l48 lab=vtn}
+C {devices/lab_pin.sym} 5300 550 0 1 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 5300 520 0 1 {name=l50 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5760 260 0 0 {name=M15 W=1.2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5780 230 0 1 {name=l55 lab=ib_ota_ref}
-C {devices/lab_pin.sym} 5740 260 0 0 {name=l56 lab=cas_gate}
-C {devices/lab_pin.sym} 5780 290 0 1 {name=l57 lab=ref_bias_drain}
-C {devices/lab_pin.sym} 5780 260 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5760 520 0 0 {name=M16 W=4.5 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 5780 230 0 1 {name=l51 lab=ib_ota_ref}
+C {devices/lab_pin.sym} 5740 260 0 0 {name=l52 lab=cas_gate}
+C {devices/lab_pin.sym} 5780 290 0 1 {name=l53 lab=ref_bias_drain}
+C {devices/lab_pin.sym} 5780 260 0 1 {name=l54 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5760 520 0 0 {name=M16 W=4.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5780 490 0 1 {name=l59 lab=ref_bias_drain}
-C {devices/lab_pin.sym} 5740 520 0 0 {name=l60 lab=vtn}
-C {devices/lab_pin.sym} 5780 550 0 1 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 5780 520 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 260 0 0 {name=M17 W=2.52 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 5780 490 0 1 {name=l55 lab=ref_bias_drain}
+C {devices/lab_pin.sym} 5740 520 0 0 {name=l56 lab=vtn}
+C {devices/lab_pin.sym} 5780 550 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 5780 520 0 1 {name=l58 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M28 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {steering unit replica, w=12 l=0.5
-at 75 uA scaled to i_b/8} 2050 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1940 230 0 1 {name=l63 lab=vcas}
-C {devices/lab_pin.sym} 1900 260 0 0 {name=l64 lab=vcas}
-C {devices/lab_pin.sym} 1940 290 0 1 {name=l65 lab=steer}
-C {devices/lab_pin.sym} 1940 260 0 1 {name=l66 lab=vss}
+T {i_b/8} 2050 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1940 30 0 1 {name=l59 lab=string_ref}
+C {devices/lab_pin.sym} 1900 0 0 0 {name=l60 lab=vgpb}
+C {devices/lab_pin.sym} 1940 -30 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 1940 0 0 1 {name=l62 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 520 0 0 {name=M29 W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {long for matching} 2050 510 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1940 490 0 1 {name=l63 lab=string_ref}
+C {devices/lab_pin.sym} 1900 520 0 0 {name=l64 lab=string_ref}
+C {devices/lab_pin.sym} 1940 550 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1940 520 0 1 {name=l66 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 520 0 0 {name=M18 W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {as M29} 2530 510 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 490 0 1 {name=l67 lab=string_bias}
+C {devices/lab_pin.sym} 2380 520 0 0 {name=l68 lab=string_ref}
+C {devices/lab_pin.sym} 2420 550 0 1 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 2420 520 0 1 {name=l70 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M6 W=20 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {lvt, near weak inversion for a small vdsat} 2530 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l71 lab=string_bias}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l72 lab=string_bias}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l74 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 260 0 0 {name=M5 W=20 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {as M6} 2530 250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 290 0 1 {name=l75 lab=vcd}
+C {devices/lab_pin.sym} 2380 260 0 0 {name=l76 lab=string_bias}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 2420 260 0 1 {name=l78 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 260 0 0 {name=M17 W=5.04 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {steering unit replica, w=24 l=0.5
+at 75 uA scaled to i_b/8, twice the
+density of a unit behind the bleed} 2050 250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1940 230 0 1 {name=l79 lab=vcas}
+C {devices/lab_pin.sym} 1900 260 0 0 {name=l80 lab=vcas}
+C {devices/lab_pin.sym} 1940 290 0 1 {name=l81 lab=steer}
+C {devices/lab_pin.sym} 1940 260 0 1 {name=l82 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6240 780 0 0 {name=M30 W=18 L=1 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {1/32 of a tail, same fingers} 6370 770 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6260 750 0 1 {name=l83 lab=bleed_drain}
+C {devices/lab_pin.sym} 6220 780 0 0 {name=l84 lab=vtn}
+C {devices/lab_pin.sym} 6260 810 0 1 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 6260 780 0 1 {name=l86 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6240 520 0 0 {name=M31 W=6.4 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {input device density, body at source as M10,
+holds the copy's drain at the tails' own} 6370 510 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6260 490 0 1 {name=l87 lab=vbl}
+C {devices/lab_pin.sym} 6220 520 0 0 {name=l88 lab=cas_gate}
+C {devices/lab_pin.sym} 6260 550 0 1 {name=l89 lab=bleed_drain}
+C {devices/lab_pin.sym} 6260 520 0 1 {name=l90 lab=bleed_drain}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 260 0 0 {name=M32 W=12 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {1/16 of a bleed, same 3 um fingers} 6370 250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6260 290 0 1 {name=l91 lab=vbl}
+C {devices/lab_pin.sym} 6220 260 0 0 {name=l92 lab=vbl}
+C {devices/lab_pin.sym} 6260 230 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 6260 260 0 1 {name=l94 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=M19 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {about 0.3 uA} 4930 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4820 30 0 1 {name=l67 lab=startup}
-C {devices/lab_pin.sym} 4780 0 0 0 {name=l68 lab=vss}
-C {devices/lab_pin.sym} 4820 -30 0 1 {name=l69 lab=vdd}
-C {devices/lab_pin.sym} 4820 0 0 1 {name=l70 lab=vdd}
+C {devices/lab_pin.sym} 4820 30 0 1 {name=l95 lab=startup}
+C {devices/lab_pin.sym} 4780 0 0 0 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 4820 -30 0 1 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 4820 0 0 1 {name=l98 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 260 0 0 {name=M21 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {startup falls once mb1 conducts} 4930 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4820 230 0 1 {name=l71 lab=startup}
-C {devices/lab_pin.sym} 4780 260 0 0 {name=l72 lab=nb1}
-C {devices/lab_pin.sym} 4820 290 0 1 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 4820 260 0 1 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 4820 230 0 1 {name=l99 lab=startup}
+C {devices/lab_pin.sym} 4780 260 0 0 {name=l100 lab=nb1}
+C {devices/lab_pin.sym} 4820 290 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 4820 260 0 1 {name=l102 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4320 260 0 0 {name=M23 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {holds sense low at zero current} 4450 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4340 230 0 1 {name=l75 lab=sense}
-C {devices/lab_pin.sym} 4300 260 0 0 {name=l76 lab=startup}
-C {devices/lab_pin.sym} 4340 290 0 1 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 4340 260 0 1 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 4340 230 0 1 {name=l103 lab=sense}
+C {devices/lab_pin.sym} 4300 260 0 0 {name=l104 lab=startup}
+C {devices/lab_pin.sym} 4340 290 0 1 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 4340 260 0 1 {name=l106 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3840 260 0 0 {name=M20 W=12 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {one finger of mb2 with rb x 4, below
 the final i_b it sinks more than M9 gives} 3970 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3860 230 0 1 {name=l79 lab=sense}
-C {devices/lab_pin.sym} 3820 260 0 0 {name=l80 lab=nb1}
-C {devices/lab_pin.sym} 3860 290 0 1 {name=l81 lab=replica_source}
-C {devices/lab_pin.sym} 3860 260 0 1 {name=l82 lab=replica_source}
+C {devices/lab_pin.sym} 3860 230 0 1 {name=l107 lab=sense}
+C {devices/lab_pin.sym} 3820 260 0 0 {name=l108 lab=nb1}
+C {devices/lab_pin.sym} 3860 290 0 1 {name=l109 lab=replica_source}
+C {devices/lab_pin.sym} 3860 260 0 1 {name=l110 lab=replica_source}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 520 0 0 {name=M24 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {lvt, so that ok_n follows vdd early in
 the ramp and bias_ok stays low} 4450 510 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4340 550 0 1 {name=l83 lab=ok_n}
-C {devices/lab_pin.sym} 4300 520 0 0 {name=l84 lab=sense}
-C {devices/lab_pin.sym} 4340 490 0 1 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 4340 520 0 1 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 4340 550 0 1 {name=l111 lab=ok_n}
+C {devices/lab_pin.sym} 4300 520 0 0 {name=l112 lab=sense}
+C {devices/lab_pin.sym} 4340 490 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 4340 520 0 1 {name=l114 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4320 780 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4340 750 0 1 {name=l87 lab=ok_n}
-C {devices/lab_pin.sym} 4300 780 0 0 {name=l88 lab=sense}
-C {devices/lab_pin.sym} 4340 810 0 1 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 4340 780 0 1 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 4340 750 0 1 {name=l115 lab=ok_n}
+C {devices/lab_pin.sym} 4300 780 0 0 {name=l116 lab=sense}
+C {devices/lab_pin.sym} 4340 810 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 4340 780 0 1 {name=l118 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 520 0 0 {name=M26 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4820 550 0 1 {name=l91 lab=bias_ok}
-C {devices/lab_pin.sym} 4780 520 0 0 {name=l92 lab=ok_n}
-C {devices/lab_pin.sym} 4820 490 0 1 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 4820 520 0 1 {name=l94 lab=vdd}
+C {devices/lab_pin.sym} 4820 550 0 1 {name=l119 lab=bias_ok}
+C {devices/lab_pin.sym} 4780 520 0 0 {name=l120 lab=ok_n}
+C {devices/lab_pin.sym} 4820 490 0 1 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 4820 520 0 1 {name=l122 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 780 0 0 {name=M27 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4820 750 0 1 {name=l95 lab=bias_ok}
-C {devices/lab_pin.sym} 4780 780 0 0 {name=l96 lab=ok_n}
-C {devices/lab_pin.sym} 4820 810 0 1 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 4820 780 0 1 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 4820 750 0 1 {name=l123 lab=bias_ok}
+C {devices/lab_pin.sym} 4780 780 0 0 {name=l124 lab=ok_n}
+C {devices/lab_pin.sym} 4820 810 0 1 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 4820 780 0 1 {name=l126 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 260 0 0 {name=M22 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {pulls vgpb down with about 20 uA until
 bias_ok, the slow ota closes the last 20 %} 3490 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3380 230 0 1 {name=l99 lab=vgpb}
-C {devices/lab_pin.sym} 3340 260 0 0 {name=l100 lab=ok_n}
-C {devices/lab_pin.sym} 3380 290 0 1 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 3380 260 0 1 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 3380 230 0 1 {name=l127 lab=vgpb}
+C {devices/lab_pin.sym} 3340 260 0 0 {name=l128 lab=ok_n}
+C {devices/lab_pin.sym} 3380 290 0 1 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 3380 260 0 1 {name=l130 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 1160 0 0 {name=R1 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1130 0 1 {name=l103 lab=cas_gate}
-C {devices/lab_pin.sym} 0 1190 0 1 {name=l104 lab=shift_1}
-C {devices/lab_pin.sym} -20 1160 0 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 0 1130 0 1 {name=l131 lab=cas_gate}
+C {devices/lab_pin.sym} 0 1190 0 1 {name=l132 lab=shift_1}
+C {devices/lab_pin.sym} -20 1160 0 0 {name=l133 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 140 1160 0 0 {name=R2 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 1130 0 1 {name=l106 lab=shift_1}
-C {devices/lab_pin.sym} 140 1190 0 1 {name=l107 lab=shift_2}
-C {devices/lab_pin.sym} 120 1160 0 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 140 1130 0 1 {name=l134 lab=shift_1}
+C {devices/lab_pin.sym} 140 1190 0 1 {name=l135 lab=shift_2}
+C {devices/lab_pin.sym} 120 1160 0 0 {name=l136 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 280 1160 0 0 {name=R3 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 1130 0 1 {name=l109 lab=shift_2}
-C {devices/lab_pin.sym} 280 1190 0 1 {name=l110 lab=shift_3}
-C {devices/lab_pin.sym} 260 1160 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 280 1130 0 1 {name=l137 lab=shift_2}
+C {devices/lab_pin.sym} 280 1190 0 1 {name=l138 lab=shift_3}
+C {devices/lab_pin.sym} 260 1160 0 0 {name=l139 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 420 1160 0 0 {name=R4 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 1130 0 1 {name=l112 lab=shift_3}
-C {devices/lab_pin.sym} 420 1190 0 1 {name=l113 lab=shift_4}
-C {devices/lab_pin.sym} 400 1160 0 0 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=l140 lab=shift_3}
+C {devices/lab_pin.sym} 420 1190 0 1 {name=l141 lab=shift_4}
+C {devices/lab_pin.sym} 400 1160 0 0 {name=l142 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 560 1160 0 0 {name=R5 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 1130 0 1 {name=l115 lab=shift_4}
-C {devices/lab_pin.sym} 560 1190 0 1 {name=l116 lab=shift_5}
-C {devices/lab_pin.sym} 540 1160 0 0 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 560 1130 0 1 {name=l143 lab=shift_4}
+C {devices/lab_pin.sym} 560 1190 0 1 {name=l144 lab=shift_5}
+C {devices/lab_pin.sym} 540 1160 0 0 {name=l145 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 700 1160 0 0 {name=R6 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 1130 0 1 {name=l118 lab=shift_5}
-C {devices/lab_pin.sym} 700 1190 0 1 {name=l119 lab=shift_6}
-C {devices/lab_pin.sym} 680 1160 0 0 {name=l120 lab=vss}
+C {devices/lab_pin.sym} 700 1130 0 1 {name=l146 lab=shift_5}
+C {devices/lab_pin.sym} 700 1190 0 1 {name=l147 lab=shift_6}
+C {devices/lab_pin.sym} 680 1160 0 0 {name=l148 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 840 1160 0 0 {name=R7 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 1130 0 1 {name=l121 lab=shift_6}
-C {devices/lab_pin.sym} 840 1190 0 1 {name=l122 lab=shift_7}
-C {devices/lab_pin.sym} 820 1160 0 0 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 840 1130 0 1 {name=l149 lab=shift_6}
+C {devices/lab_pin.sym} 840 1190 0 1 {name=l150 lab=shift_7}
+C {devices/lab_pin.sym} 820 1160 0 0 {name=l151 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 980 1160 0 0 {name=R8 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 1130 0 1 {name=l124 lab=shift_7}
-C {devices/lab_pin.sym} 980 1190 0 1 {name=l125 lab=shift_8}
-C {devices/lab_pin.sym} 960 1160 0 0 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 980 1130 0 1 {name=l152 lab=shift_7}
+C {devices/lab_pin.sym} 980 1190 0 1 {name=l153 lab=shift_8}
+C {devices/lab_pin.sym} 960 1160 0 0 {name=l154 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1120 1160 0 0 {name=R9 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 1130 0 1 {name=l127 lab=shift_8}
-C {devices/lab_pin.sym} 1120 1190 0 1 {name=l128 lab=shift_9}
-C {devices/lab_pin.sym} 1100 1160 0 0 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 1120 1130 0 1 {name=l155 lab=shift_8}
+C {devices/lab_pin.sym} 1120 1190 0 1 {name=l156 lab=shift_9}
+C {devices/lab_pin.sym} 1100 1160 0 0 {name=l157 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1260 1160 0 0 {name=R10 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 1130 0 1 {name=l130 lab=shift_9}
-C {devices/lab_pin.sym} 1260 1190 0 1 {name=l131 lab=shift_10}
-C {devices/lab_pin.sym} 1240 1160 0 0 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 1260 1130 0 1 {name=l158 lab=shift_9}
+C {devices/lab_pin.sym} 1260 1190 0 1 {name=l159 lab=shift_10}
+C {devices/lab_pin.sym} 1240 1160 0 0 {name=l160 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1400 1160 0 0 {name=R11 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1130 0 1 {name=l133 lab=shift_10}
-C {devices/lab_pin.sym} 1400 1190 0 1 {name=l134 lab=shift_11}
-C {devices/lab_pin.sym} 1380 1160 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1400 1130 0 1 {name=l161 lab=shift_10}
+C {devices/lab_pin.sym} 1400 1190 0 1 {name=l162 lab=shift_11}
+C {devices/lab_pin.sym} 1380 1160 0 0 {name=l163 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1540 1160 0 0 {name=R12 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1540 1130 0 1 {name=l136 lab=shift_11}
-C {devices/lab_pin.sym} 1540 1190 0 1 {name=l137 lab=shift_12}
-C {devices/lab_pin.sym} 1520 1160 0 0 {name=l138 lab=vss}
+C {devices/lab_pin.sym} 1540 1130 0 1 {name=l164 lab=shift_11}
+C {devices/lab_pin.sym} 1540 1190 0 1 {name=l165 lab=shift_12}
+C {devices/lab_pin.sym} 1520 1160 0 0 {name=l166 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1680 1160 0 0 {name=R13 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1680 1130 0 1 {name=l139 lab=shift_12}
-C {devices/lab_pin.sym} 1680 1190 0 1 {name=l140 lab=shift_13}
-C {devices/lab_pin.sym} 1660 1160 0 0 {name=l141 lab=vss}
+C {devices/lab_pin.sym} 1680 1130 0 1 {name=l167 lab=shift_12}
+C {devices/lab_pin.sym} 1680 1190 0 1 {name=l168 lab=shift_13}
+C {devices/lab_pin.sym} 1660 1160 0 0 {name=l169 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1820 1160 0 0 {name=R14 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1820 1130 0 1 {name=l142 lab=shift_13}
-C {devices/lab_pin.sym} 1820 1190 0 1 {name=l143 lab=shift_14}
-C {devices/lab_pin.sym} 1800 1160 0 0 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 1820 1130 0 1 {name=l170 lab=shift_13}
+C {devices/lab_pin.sym} 1820 1190 0 1 {name=l171 lab=shift_14}
+C {devices/lab_pin.sym} 1800 1160 0 0 {name=l172 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1960 1160 0 0 {name=R15 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1960 1130 0 1 {name=l145 lab=shift_14}
-C {devices/lab_pin.sym} 1960 1190 0 1 {name=l146 lab=cas_diode}
-C {devices/lab_pin.sym} 1940 1160 0 0 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1960 1130 0 1 {name=l173 lab=shift_14}
+C {devices/lab_pin.sym} 1960 1190 0 1 {name=l174 lab=cas_diode}
+C {devices/lab_pin.sym} 1940 1160 0 0 {name=l175 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 1470 0 0 {name=R16 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1440 0 1 {name=l148 lab=steer}
-C {devices/lab_pin.sym} 0 1500 0 1 {name=l149 lab=steer_1}
-C {devices/lab_pin.sym} -20 1470 0 0 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 0 1440 0 1 {name=l176 lab=steer}
+C {devices/lab_pin.sym} 0 1500 0 1 {name=l177 lab=steer_1}
+C {devices/lab_pin.sym} -20 1470 0 0 {name=l178 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 140 1470 0 0 {name=R17 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 1440 0 1 {name=l151 lab=steer_1}
-C {devices/lab_pin.sym} 140 1500 0 1 {name=l152 lab=steer_2}
-C {devices/lab_pin.sym} 120 1470 0 0 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 140 1440 0 1 {name=l179 lab=steer_1}
+C {devices/lab_pin.sym} 140 1500 0 1 {name=l180 lab=steer_2}
+C {devices/lab_pin.sym} 120 1470 0 0 {name=l181 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 280 1470 0 0 {name=R18 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 1440 0 1 {name=l154 lab=steer_2}
-C {devices/lab_pin.sym} 280 1500 0 1 {name=l155 lab=steer_3}
-C {devices/lab_pin.sym} 260 1470 0 0 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 280 1440 0 1 {name=l182 lab=steer_2}
+C {devices/lab_pin.sym} 280 1500 0 1 {name=l183 lab=steer_3}
+C {devices/lab_pin.sym} 260 1470 0 0 {name=l184 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 420 1470 0 0 {name=R19 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 1440 0 1 {name=l157 lab=steer_3}
-C {devices/lab_pin.sym} 420 1500 0 1 {name=l158 lab=steer_4}
-C {devices/lab_pin.sym} 400 1470 0 0 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 420 1440 0 1 {name=l185 lab=steer_3}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=l186 lab=steer_4}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=l187 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 560 1470 0 0 {name=R20 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 1440 0 1 {name=l160 lab=steer_4}
-C {devices/lab_pin.sym} 560 1500 0 1 {name=l161 lab=steer_5}
-C {devices/lab_pin.sym} 540 1470 0 0 {name=l162 lab=vss}
+C {devices/lab_pin.sym} 560 1440 0 1 {name=l188 lab=steer_4}
+C {devices/lab_pin.sym} 560 1500 0 1 {name=l189 lab=steer_5}
+C {devices/lab_pin.sym} 540 1470 0 0 {name=l190 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 700 1470 0 0 {name=R21 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 1440 0 1 {name=l163 lab=steer_5}
-C {devices/lab_pin.sym} 700 1500 0 1 {name=l164 lab=tail_drain}
-C {devices/lab_pin.sym} 680 1470 0 0 {name=l165 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 1780 0 0 {name=R70 L=33 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1750 0 1 {name=l166 lab=vcd}
-C {devices/lab_pin.sym} 0 1810 0 1 {name=l167 lab=cascode_shift_1}
-C {devices/lab_pin.sym} -20 1780 0 0 {name=l168 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 140 1780 0 0 {name=R71 L=33 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 1750 0 1 {name=l169 lab=cascode_shift_1}
-C {devices/lab_pin.sym} 140 1810 0 1 {name=l170 lab=cascode_shift_2}
-C {devices/lab_pin.sym} 120 1780 0 0 {name=l171 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 280 1780 0 0 {name=R72 L=33 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 1750 0 1 {name=l172 lab=cascode_shift_2}
-C {devices/lab_pin.sym} 280 1810 0 1 {name=l173 lab=vcas}
-C {devices/lab_pin.sym} 260 1780 0 0 {name=l174 lab=vss}
+C {devices/lab_pin.sym} 700 1440 0 1 {name=l191 lab=steer_5}
+C {devices/lab_pin.sym} 700 1500 0 1 {name=l192 lab=tail_drain}
+C {devices/lab_pin.sym} 680 1470 0 0 {name=l193 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1780 0 0 {name=R70 L=22 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1750 0 1 {name=l194 lab=vcd}
+C {devices/lab_pin.sym} 0 1810 0 1 {name=l195 lab=cascode_shift_1}
+C {devices/lab_pin.sym} -20 1780 0 0 {name=l196 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 1780 0 0 {name=R71 L=22 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 140 1750 0 1 {name=l197 lab=cascode_shift_1}
+C {devices/lab_pin.sym} 140 1810 0 1 {name=l198 lab=cascode_shift_2}
+C {devices/lab_pin.sym} 120 1780 0 0 {name=l199 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 1780 0 0 {name=R72 L=22 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 1750 0 1 {name=l200 lab=cascode_shift_2}
+C {devices/lab_pin.sym} 280 1810 0 1 {name=l201 lab=vcas}
+C {devices/lab_pin.sym} 260 1780 0 0 {name=l202 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 2090 0 0 {name=R34 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2060 0 1 {name=l175 lab=vdd}
-C {devices/lab_pin.sym} 0 2120 0 1 {name=l176 lab=vocm_hi_1}
-C {devices/lab_pin.sym} -20 2090 0 0 {name=l177 lab=vss}
+C {devices/lab_pin.sym} 0 2060 0 1 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 0 2120 0 1 {name=l204 lab=vocm_hi_1}
+C {devices/lab_pin.sym} -20 2090 0 0 {name=l205 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 140 2090 0 0 {name=R35 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2060 0 1 {name=l178 lab=vocm_hi_1}
-C {devices/lab_pin.sym} 140 2120 0 1 {name=l179 lab=vocm_hi_2}
-C {devices/lab_pin.sym} 120 2090 0 0 {name=l180 lab=vss}
+C {devices/lab_pin.sym} 140 2060 0 1 {name=l206 lab=vocm_hi_1}
+C {devices/lab_pin.sym} 140 2120 0 1 {name=l207 lab=vocm_hi_2}
+C {devices/lab_pin.sym} 120 2090 0 0 {name=l208 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 280 2090 0 0 {name=R36 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2060 0 1 {name=l181 lab=vocm_hi_2}
-C {devices/lab_pin.sym} 280 2120 0 1 {name=l182 lab=vocm_hi_3}
-C {devices/lab_pin.sym} 260 2090 0 0 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 280 2060 0 1 {name=l209 lab=vocm_hi_2}
+C {devices/lab_pin.sym} 280 2120 0 1 {name=l210 lab=vocm_hi_3}
+C {devices/lab_pin.sym} 260 2090 0 0 {name=l211 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 420 2090 0 0 {name=R37 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2060 0 1 {name=l184 lab=vocm_hi_3}
-C {devices/lab_pin.sym} 420 2120 0 1 {name=l185 lab=vocm_hi_4}
-C {devices/lab_pin.sym} 400 2090 0 0 {name=l186 lab=vss}
+C {devices/lab_pin.sym} 420 2060 0 1 {name=l212 lab=vocm_hi_3}
+C {devices/lab_pin.sym} 420 2120 0 1 {name=l213 lab=vocm_hi_4}
+C {devices/lab_pin.sym} 400 2090 0 0 {name=l214 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 560 2090 0 0 {name=R38 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2060 0 1 {name=l187 lab=vocm_hi_4}
-C {devices/lab_pin.sym} 560 2120 0 1 {name=l188 lab=vocm_hi_5}
-C {devices/lab_pin.sym} 540 2090 0 0 {name=l189 lab=vss}
+C {devices/lab_pin.sym} 560 2060 0 1 {name=l215 lab=vocm_hi_4}
+C {devices/lab_pin.sym} 560 2120 0 1 {name=l216 lab=vocm_hi_5}
+C {devices/lab_pin.sym} 540 2090 0 0 {name=l217 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 700 2090 0 0 {name=R39 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2060 0 1 {name=l190 lab=vocm_hi_5}
-C {devices/lab_pin.sym} 700 2120 0 1 {name=l191 lab=vocm_hi_6}
-C {devices/lab_pin.sym} 680 2090 0 0 {name=l192 lab=vss}
+C {devices/lab_pin.sym} 700 2060 0 1 {name=l218 lab=vocm_hi_5}
+C {devices/lab_pin.sym} 700 2120 0 1 {name=l219 lab=vocm_hi_6}
+C {devices/lab_pin.sym} 680 2090 0 0 {name=l220 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 840 2090 0 0 {name=R40 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 2060 0 1 {name=l193 lab=vocm_hi_6}
-C {devices/lab_pin.sym} 840 2120 0 1 {name=l194 lab=vocm_hi_7}
-C {devices/lab_pin.sym} 820 2090 0 0 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 840 2060 0 1 {name=l221 lab=vocm_hi_6}
+C {devices/lab_pin.sym} 840 2120 0 1 {name=l222 lab=vocm_hi_7}
+C {devices/lab_pin.sym} 820 2090 0 0 {name=l223 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 980 2090 0 0 {name=R41 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 2060 0 1 {name=l196 lab=vocm_hi_7}
-C {devices/lab_pin.sym} 980 2120 0 1 {name=l197 lab=vocm_hi_8}
-C {devices/lab_pin.sym} 960 2090 0 0 {name=l198 lab=vss}
+C {devices/lab_pin.sym} 980 2060 0 1 {name=l224 lab=vocm_hi_7}
+C {devices/lab_pin.sym} 980 2120 0 1 {name=l225 lab=vocm_hi_8}
+C {devices/lab_pin.sym} 960 2090 0 0 {name=l226 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1120 2090 0 0 {name=R42 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 2060 0 1 {name=l199 lab=vocm_hi_8}
-C {devices/lab_pin.sym} 1120 2120 0 1 {name=l200 lab=vocm}
-C {devices/lab_pin.sym} 1100 2090 0 0 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 1120 2060 0 1 {name=l227 lab=vocm_hi_8}
+C {devices/lab_pin.sym} 1120 2120 0 1 {name=l228 lab=vocm}
+C {devices/lab_pin.sym} 1100 2090 0 0 {name=l229 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 2400 0 0 {name=R43 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2370 0 1 {name=l202 lab=vocm}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=l203 lab=vocm_lo_1}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l230 lab=vocm}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l231 lab=vocm_lo_1}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l232 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 140 2400 0 0 {name=R44 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2370 0 1 {name=l205 lab=vocm_lo_1}
-C {devices/lab_pin.sym} 140 2430 0 1 {name=l206 lab=vocm_lo_2}
-C {devices/lab_pin.sym} 120 2400 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 140 2370 0 1 {name=l233 lab=vocm_lo_1}
+C {devices/lab_pin.sym} 140 2430 0 1 {name=l234 lab=vocm_lo_2}
+C {devices/lab_pin.sym} 120 2400 0 0 {name=l235 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 280 2400 0 0 {name=R45 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2370 0 1 {name=l208 lab=vocm_lo_2}
-C {devices/lab_pin.sym} 280 2430 0 1 {name=l209 lab=vocm_lo_3}
-C {devices/lab_pin.sym} 260 2400 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 280 2370 0 1 {name=l236 lab=vocm_lo_2}
+C {devices/lab_pin.sym} 280 2430 0 1 {name=l237 lab=vocm_lo_3}
+C {devices/lab_pin.sym} 260 2400 0 0 {name=l238 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 420 2400 0 0 {name=R46 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2370 0 1 {name=l211 lab=vocm_lo_3}
-C {devices/lab_pin.sym} 420 2430 0 1 {name=l212 lab=vocm_lo_4}
-C {devices/lab_pin.sym} 400 2400 0 0 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 420 2370 0 1 {name=l239 lab=vocm_lo_3}
+C {devices/lab_pin.sym} 420 2430 0 1 {name=l240 lab=vocm_lo_4}
+C {devices/lab_pin.sym} 400 2400 0 0 {name=l241 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 560 2400 0 0 {name=R47 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2370 0 1 {name=l214 lab=vocm_lo_4}
-C {devices/lab_pin.sym} 560 2430 0 1 {name=l215 lab=vocm_lo_5}
-C {devices/lab_pin.sym} 540 2400 0 0 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 560 2370 0 1 {name=l242 lab=vocm_lo_4}
+C {devices/lab_pin.sym} 560 2430 0 1 {name=l243 lab=vocm_lo_5}
+C {devices/lab_pin.sym} 540 2400 0 0 {name=l244 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 700 2400 0 0 {name=R48 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2370 0 1 {name=l217 lab=vocm_lo_5}
-C {devices/lab_pin.sym} 700 2430 0 1 {name=l218 lab=vocm_lo_6}
-C {devices/lab_pin.sym} 680 2400 0 0 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 700 2370 0 1 {name=l245 lab=vocm_lo_5}
+C {devices/lab_pin.sym} 700 2430 0 1 {name=l246 lab=vocm_lo_6}
+C {devices/lab_pin.sym} 680 2400 0 0 {name=l247 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 840 2400 0 0 {name=R49 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 2370 0 1 {name=l220 lab=vocm_lo_6}
-C {devices/lab_pin.sym} 840 2430 0 1 {name=l221 lab=vocm_lo_7}
-C {devices/lab_pin.sym} 820 2400 0 0 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 840 2370 0 1 {name=l248 lab=vocm_lo_6}
+C {devices/lab_pin.sym} 840 2430 0 1 {name=l249 lab=vocm_lo_7}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l250 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 980 2400 0 0 {name=R50 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 2370 0 1 {name=l223 lab=vocm_lo_7}
-C {devices/lab_pin.sym} 980 2430 0 1 {name=l224 lab=vocm_lo_8}
-C {devices/lab_pin.sym} 960 2400 0 0 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 980 2370 0 1 {name=l251 lab=vocm_lo_7}
+C {devices/lab_pin.sym} 980 2430 0 1 {name=l252 lab=vocm_lo_8}
+C {devices/lab_pin.sym} 960 2400 0 0 {name=l253 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1120 2400 0 0 {name=R51 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 2370 0 1 {name=l226 lab=vocm_lo_8}
-C {devices/lab_pin.sym} 1120 2430 0 1 {name=l227 lab=vocm_lo_9}
-C {devices/lab_pin.sym} 1100 2400 0 0 {name=l228 lab=vss}
+C {devices/lab_pin.sym} 1120 2370 0 1 {name=l254 lab=vocm_lo_8}
+C {devices/lab_pin.sym} 1120 2430 0 1 {name=l255 lab=vocm_lo_9}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=l256 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1260 2400 0 0 {name=R52 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 2370 0 1 {name=l229 lab=vocm_lo_9}
-C {devices/lab_pin.sym} 1260 2430 0 1 {name=l230 lab=vocm_lo_10}
-C {devices/lab_pin.sym} 1240 2400 0 0 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 1260 2370 0 1 {name=l257 lab=vocm_lo_9}
+C {devices/lab_pin.sym} 1260 2430 0 1 {name=l258 lab=vocm_lo_10}
+C {devices/lab_pin.sym} 1240 2400 0 0 {name=l259 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1400 2400 0 0 {name=R53 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 2370 0 1 {name=l232 lab=vocm_lo_10}
-C {devices/lab_pin.sym} 1400 2430 0 1 {name=l233 lab=vss}
-C {devices/lab_pin.sym} 1380 2400 0 0 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 1400 2370 0 1 {name=l260 lab=vocm_lo_10}
+C {devices/lab_pin.sym} 1400 2430 0 1 {name=l261 lab=vss}
+C {devices/lab_pin.sym} 1380 2400 0 0 {name=l262 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 2710 0 0 {name=R54 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2680 0 1 {name=l235 lab=replica_source}
-C {devices/lab_pin.sym} 0 2740 0 1 {name=l236 lab=replica_1}
-C {devices/lab_pin.sym} -20 2710 0 0 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 0 2680 0 1 {name=l263 lab=replica_source}
+C {devices/lab_pin.sym} 0 2740 0 1 {name=l264 lab=replica_1}
+C {devices/lab_pin.sym} -20 2710 0 0 {name=l265 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 140 2710 0 0 {name=R55 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2680 0 1 {name=l238 lab=replica_1}
-C {devices/lab_pin.sym} 140 2740 0 1 {name=l239 lab=replica_2}
-C {devices/lab_pin.sym} 120 2710 0 0 {name=l240 lab=vss}
+C {devices/lab_pin.sym} 140 2680 0 1 {name=l266 lab=replica_1}
+C {devices/lab_pin.sym} 140 2740 0 1 {name=l267 lab=replica_2}
+C {devices/lab_pin.sym} 120 2710 0 0 {name=l268 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 280 2710 0 0 {name=R56 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2680 0 1 {name=l241 lab=replica_2}
-C {devices/lab_pin.sym} 280 2740 0 1 {name=l242 lab=replica_3}
-C {devices/lab_pin.sym} 260 2710 0 0 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 280 2680 0 1 {name=l269 lab=replica_2}
+C {devices/lab_pin.sym} 280 2740 0 1 {name=l270 lab=replica_3}
+C {devices/lab_pin.sym} 260 2710 0 0 {name=l271 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 420 2710 0 0 {name=R57 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2680 0 1 {name=l244 lab=replica_3}
-C {devices/lab_pin.sym} 420 2740 0 1 {name=l245 lab=replica_4}
-C {devices/lab_pin.sym} 400 2710 0 0 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 420 2680 0 1 {name=l272 lab=replica_3}
+C {devices/lab_pin.sym} 420 2740 0 1 {name=l273 lab=replica_4}
+C {devices/lab_pin.sym} 400 2710 0 0 {name=l274 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 560 2710 0 0 {name=R58 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2680 0 1 {name=l247 lab=replica_4}
-C {devices/lab_pin.sym} 560 2740 0 1 {name=l248 lab=replica_5}
-C {devices/lab_pin.sym} 540 2710 0 0 {name=l249 lab=vss}
+C {devices/lab_pin.sym} 560 2680 0 1 {name=l275 lab=replica_4}
+C {devices/lab_pin.sym} 560 2740 0 1 {name=l276 lab=replica_5}
+C {devices/lab_pin.sym} 540 2710 0 0 {name=l277 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 700 2710 0 0 {name=R59 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2680 0 1 {name=l250 lab=replica_5}
-C {devices/lab_pin.sym} 700 2740 0 1 {name=l251 lab=vss}
-C {devices/lab_pin.sym} 680 2710 0 0 {name=l252 lab=vss}
+C {devices/lab_pin.sym} 700 2680 0 1 {name=l278 lab=replica_5}
+C {devices/lab_pin.sym} 700 2740 0 1 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 680 2710 0 0 {name=l280 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 3020 0 0 {name=RZ1 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2990 0 1 {name=l253 lab=vgpb}
-C {devices/lab_pin.sym} 0 3050 0 1 {name=l254 lab=zero_1}
-C {devices/lab_pin.sym} -20 3020 0 0 {name=l255 lab=vss}
+C {devices/lab_pin.sym} 0 2990 0 1 {name=l281 lab=vgpb}
+C {devices/lab_pin.sym} 0 3050 0 1 {name=l282 lab=zero_1}
+C {devices/lab_pin.sym} -20 3020 0 0 {name=l283 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 140 3020 0 0 {name=RZ2 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2990 0 1 {name=l256 lab=zero_1}
-C {devices/lab_pin.sym} 140 3050 0 1 {name=l257 lab=zero}
-C {devices/lab_pin.sym} 120 3020 0 0 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 140 2990 0 1 {name=l284 lab=zero_1}
+C {devices/lab_pin.sym} 140 3050 0 1 {name=l285 lab=zero}
+C {devices/lab_pin.sym} 120 3020 0 0 {name=l286 lab=vss}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=nb1}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=nb2}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vgpb}
@@ -464,8 +528,9 @@ C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=ib_ota}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=ib_cm}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=ib_pre}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=ib_ota_ref}
-C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
-C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vss}
+C {devices/opin.sym} -400 480 0 0 {name=p13 lab=vbl}
+C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vdd}
+C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=vss}
 T {level shift, i_b/4 x 15 units} -20 1070 0 0 0.25 0.25 {}
 T {i_b/8 through this string holds the steering node about 0.25 V
 above the pair sources, whatever their vgs} -20 1380 0 0 0.25 0.25 {}

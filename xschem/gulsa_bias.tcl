@@ -1,14 +1,14 @@
 # writes gulsa_bias.sch: tclsh xschem/gulsa_bias.tcl
 source [file join [file dirname [info script]] sch.tcl]
 set ports {nb1 inout nb2 inout vgpb inout vtn out vcas out vcd out vocm out bias_ok out ib_ota inout
-    ib_cm inout ib_pre inout ib_ota_ref inout vdd inout vss inout}
+    ib_cm inout ib_pre inout ib_ota_ref inout vbl out vdd inout vss inout}
 grid_open [file join [file dirname [info script]] gulsa_bias.sch] $ports
 
 # the sizing table: the mirror unit (model, W, L, fingers), the bias_ok detector's fraction of
 # it, the loop capacitor's multiplier, the vcas replica's width and the strings' unit lengths and
 # counts; the ota's entries are in gulsa_ota.tcl
-array set MIR [list model pfet_01v8 w 32 l 1 nf 4 det [expr {2.25 / 8}] cc_mf 6 rz 2 cas_w 2.52 \
-    steer_l 30 steer_units 6 shift_l 33 shift_units 3]
+array set MIR [list model pfet_01v8 w 32 l 1 nf 4 det [expr {2.25 / 8}] cc_mf 6 rz 2 cas_w 5.04 \
+    steer_l 30 steer_units 6 shift_l 22 shift_units 3]
 
 # mirror row: fraction of the unit's width, on vgpb from vdd
 proc mirror {name drain fraction nf col note} {
@@ -19,7 +19,6 @@ mirror M1 nb1 1 $MIR(nf) 0 "i_b into mb1, high threshold keeps vgpb\nwithin the 
 mirror M2 nb2 1 $MIR(nf) 1 "i_b into mb2"
 mirror M3 vtn [expr {9 / 8.0}] 4 2 "9/8 i_b into the tail reference, which also\ntakes the i_b/8 of the steering string, so the\ntails run 11 % above 24 i_b for THD"
 mirror M4 cas_gate [expr {1 / 4.0}] 1 3 "i_b/4"
-mirror M5 vcd [expr {1 / 8.0}] 1 4 "i_b/8 through the shift string\ninto the vcas diode"
 mirror M7 ib_cm [expr {1 / 5.0}] 1 6 "10 uA out"
 mirror M8 ib_pre [expr {2 / 5.0}] 2 7 "20 uA out"
 mirror M9 sense $MIR(det) 1 8 "0.28 i_b against M20,\nsets the bias_ok threshold"
@@ -27,17 +26,31 @@ mim_at C1 "zero vdd" 25 25 $MIR(cc_mf) 9 0 "dominant pole of the bias loop, 7.6 
 
 # tail reference
 fet_at M10 nfet_01v8 "vtn cas_gate tail_drain tail_drain" 10.125 0.6 1 2 1 "input device replica (input pair density,\nbody at source), puts tail_drain\nat cas_gate - vgs_in"
-fet_at M11 nfet_01v8 "tail_drain vtn vss vss" 27 1.5 9 2 3 "tail reference, 3 um fingers as the tails,\n9/192 of a tail at 5/4 i_b, drain near 0.23 V"
+fet_at M11 nfet_01v8 "tail_drain vtn vss vss" 27 1 9 2 3 "tail reference, 3 um fingers as the tails,\n9/192 of a tail at 5/4 i_b, drain near 0.23 V"
 fet_at M12 nfet_01v8 "cas_diode cas_diode vss vss" 3 0.6 1 3 3 "mb1 at a quarter, so cas_gate is\nvgs_in + i_b r and tail_drain\nfollows 1 V - vgs_in"
 
 # ota bias outputs
 fet_at M13 nfet_01v8 "ib_ota cas_gate ota_bias_drain vss" 1.2 0.3 1 11 1 "cascode, keeps the drain\nof M14 near tail_drain"
-fet_at M14 nfet_01v8 "ota_bias_drain vtn vss vss" 4.5 1.5 1 11 2 "10 uA, the narrow-width\neffect included"
+fet_at M14 nfet_01v8 "ota_bias_drain vtn vss vss" 4.5 1 1 11 2 "10 uA, the narrow-width\neffect included"
 fet_at M15 nfet_01v8 "ib_ota_ref cas_gate ref_bias_drain vss" 1.2 0.3 1 12 1 ""
-fet_at M16 nfet_01v8 "ref_bias_drain vtn vss vss" 4.5 1.5 1 12 2 ""
+fet_at M16 nfet_01v8 "ref_bias_drain vtn vss vss" 4.5 1 1 12 2 ""
 
-# vcas and vcd
-fet_at M17 nfet_01v8 "vcas vcas steer vss" $MIR(cas_w) 0.5 1 4 1 "steering unit replica, w=12 l=0.5\nat 75 uA scaled to i_b/8"
+# vcd source
+# vcd sits only 0.2 V below vdd at 1.62 V and 85 C, less than the vdsat of a source on vgpb, so
+# the string takes i_b/8 through an nfet mirror into a wide lvt pair of its own
+mirror M28 string_ref [expr {1 / 8.0}] 1 4 "i_b/8"
+fet_at M29 nfet_01v8 "string_ref string_ref vss vss" 3 6 1 4 2 "long for matching"
+fet_at M18 nfet_01v8 "string_bias string_ref vss vss" 3 6 1 5 2 "as M29"
+fet_at M6 pfet_01v8_lvt "string_bias string_bias vdd vdd" 20 1 2 5 0 "lvt, near weak inversion for a small vdsat"
+fet_at M5 pfet_01v8_lvt "vcd string_bias vdd vdd" 20 1 2 5 1 "as M6"
+
+# vcas
+fet_at M17 nfet_01v8 "vcas vcas steer vss" $MIR(cas_w) 0.5 1 4 1 "steering unit replica, w=24 l=0.5\nat 75 uA scaled to i_b/8, twice the\ndensity of a unit behind the bleed"
+
+# bleed gate, half of the tail current into each steering node
+fet_at M30 nfet_01v8 "bleed_drain vtn vss vss" 18 1 6 13 3 "1/32 of a tail, same fingers"
+fet_at M31 nfet_01v8 "vbl cas_gate bleed_drain bleed_drain" 6.4 0.6 1 13 2 "input device density, body at source as M10,\nholds the copy's drain at the tails' own"
+fet_at M32 pfet_01v8_lvt "vbl vbl vdd vdd" 12 3 4 13 1 "1/16 of a bleed, same 3 um fingers"
 
 # start-up and bias_ok
 fet_at M19 pfet_01v8 "startup vss vdd vdd" 0.42 20 1 10 0 "about 0.3 uA"

@@ -1,7 +1,7 @@
 # writes gulsa_core.sch: tclsh xschem/gulsa_core.tcl
 source [file join [file dirname [info script]] sch.tcl]
 sch_open [file join [file dirname [info script]] gulsa_core.sch]
-sch_ports ipin {inp inn vgp vcp vcl vtn vcas gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0 gc3 gc2 gc1 gc0}
+sch_ports ipin {inp inn vgp vcp vcl vtn vcas vbl gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0 gc3 gc2 gc1 gc0}
 sch_ports opin {outp outn cm}
 sch_ports iopin {srcp srcn rb nb1 nb2 vdd vss}
 sch_text "written by gulsa_core.tcl" -600 -500
@@ -11,16 +11,22 @@ sch_text "written by gulsa_core.tcl" -600 -500
 foreach side {p n} {
     sch_row "input pair and tail, side $side"
     nfet MI$side nfet_01v8 "sn$side in$side src$side src$side" 240 0.6 64 "L 0.6 for flicker at 10 MHz, W sets the gain with the tail current"
-    nfet MT$side nfet_01v8 "src$side vtn vss vss" 576 1.5 192 "3 um fingers as the replica, long for flicker"
+    nfet MT$side nfet_01v8 "src$side vtn vss vss" 576 1.0 192 "3 um fingers as every vtn copy, L 1 keeps 50 mV above vdsat at ff, 1.62 V and 85 C"
+
+    # The bleed carries half of the tail current into the steering node, so the
+    # steering array, its cascodes and the loads carry the other half and need less headroom. The
+    # signal current still passes whole, since the bleed is a current source.
+    sch_row "bleed, side $side"
+    pfet MBL$side pfet_01v8_lvt "sn$side vbl vdd vdd" 192 3 64 "16 x the bleed diode, L 3 for low gm against its noise"
 
     # lvt cascodes, so that vcl sits lower for the same drain voltage of the steering devices
     sch_row "steering, side $side"
     nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 24 0.5 1 "always-on unit, 75 uA, 24 um wide for headroom at 1.62 V and 12 um2 for matching"
-    nfet MCA$side nfet_01v8_lvt "out$side vcl la$side vss" 10 0.5 1 "load cascode, L 0.5 for the load and dump split"
+    nfet MCA$side nfet_01v8_lvt "out$side vcl la$side vss" 8.5 0.5 1 "load cascode, L 0.5 for the load and dump split, 8.5 um for less output capacitance"
     foreach bit {0 1 2 3} {
         set weight [expr {1 << $bit}]
         set w [expr {24 * $weight}]
-        set wc [expr {10 * $weight}]
+        set wc [expr {8.5 * $weight}]
         nfet ML$bit$side nfet_01v8 "l$bit$side gl$bit sn$side vss" $w 0.5 $weight "load, weight $weight"
         nfet MCL$bit$side nfet_01v8_lvt "out$side gc$bit l$bit$side vss" $wc 0.5 $weight "load cascode, off with its segment"
         nfet MD$bit$side nfet_01v8 "d$bit$side gd$bit sn$side vss" $w 0.5 $weight "dump, weight $weight"
@@ -28,8 +34,8 @@ foreach side {p n} {
     }
 
     sch_row "load, side $side"
-    pfet MP$side pfet_01v8 "x$side vgp vdd vdd" 640 0.9 32 "4 x cmfb diode, long for Rout and noise"
-    pfet MPC$side pfet_01v8_lvt "out$side vcp x$side vdd" 320 0.5 32 "lvt so vcp fits at 1.62 V"
+    pfet MP$side pfet_01v8 "x$side vgp vdd vdd" 480 0.9 24 "4 x cmfb diode, long for Rout and noise"
+    pfet MPC$side pfet_01v8_lvt "out$side vcp x$side vdd" 160 0.5 16 "lvt so vcp fits at 1.62 V, half the drain capacitance of a full-current cascode"
 }
 
 sch_row "load resistors, with the common-mode tap"
@@ -52,4 +58,4 @@ unit_resistor RB1 "rb rbm vss" "RB, one unit"
 unit_resistor RB2 "rbm vss vss" "RB, two units in parallel"
 unit_resistor RB3 "vss rbm vss" "RB, two units in parallel"
 sch_close
-sch_symbol [file join [file dirname [info script]] gulsa_core.sym] {inp in inn in vgp in vcp in vcl in vtn in vcas in gl3 in gl2 in gl1 in gl0 in gd3 in gd2 in gd1 in gd0 in gc3 in gc2 in gc1 in gc0 in outp out outn out cm out srcp inout srcn inout rb inout nb1 inout nb2 inout vdd inout vss inout}
+sch_symbol [file join [file dirname [info script]] gulsa_core.sym] {inp in inn in vgp in vcp in vcl in vtn in vcas in vbl in gl3 in gl2 in gl1 in gl0 in gd3 in gd2 in gd1 in gd0 in gc3 in gc2 in gc1 in gc0 in outp out outn out cm out srcp inout srcn inout rb inout nb1 inout nb2 inout vdd inout vss inout}

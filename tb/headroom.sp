@@ -75,7 +75,16 @@ set devices = (
 + xdut.xopen.xcore.xmpn.msky130_fd_pr__pfet_01v8
 + xdut.xopen.xbias.xm3.msky130_fd_pr__pfet_01v8
 + xdut.xopen.xbias.xm4.msky130_fd_pr__pfet_01v8
-+ xdut.xopen.xbias.xm5.msky130_fd_pr__pfet_01v8
++ xdut.xopen.xcore.xmblp.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xopen.xcore.xmbln.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xopen.xbias.xm5.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xopen.xbias.xm6.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xopen.xbias.xm18.msky130_fd_pr__nfet_01v8
++ xdut.xopen.xbias.xm28.msky130_fd_pr__pfet_01v8
++ xdut.xopen.xbias.xm29.msky130_fd_pr__nfet_01v8
++ xdut.xopen.xbias.xm30.msky130_fd_pr__nfet_01v8
++ xdut.xopen.xbias.xm31.msky130_fd_pr__nfet_01v8
++ xdut.xopen.xbias.xm32.msky130_fd_pr__pfet_01v8_lvt
 + xdut.xopen.xbias.xm10.msky130_fd_pr__nfet_01v8
 + xdut.xopen.xbias.xm11.msky130_fd_pr__nfet_01v8
 + xdut.xopen.xbias.xm12.msky130_fd_pr__nfet_01v8

@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 980 230 0 1 {name=l31 lab=vtn}
 C {devices/lab_pin.sym} 940 260 0 0 {name=l32 lab=cas_gate}
 C {devices/lab_pin.sym} 980 290 0 1 {name=l33 lab=tail_drain}
 C {devices/lab_pin.sym} 980 260 0 1 {name=l34 lab=tail_drain}
-C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=M11 W=27 L=1 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=M11 W=27 L=1.1 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 5300 230 0 1 {name=l43 lab=ib_ota}
 C {devices/lab_pin.sym} 5260 260 0 0 {name=l44 lab=cas_gate}
 C {devices/lab_pin.sym} 5300 290 0 1 {name=l45 lab=ota_bias_drain}
 C {devices/lab_pin.sym} 5300 260 0 1 {name=l46 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5280 520 0 0 {name=M14 W=4.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5280 520 0 0 {name=M14 W=4.5 L=1.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 5780 230 0 1 {name=l51 lab=ib_ota_ref}
 C {devices/lab_pin.sym} 5740 260 0 0 {name=l52 lab=cas_gate}
 C {devices/lab_pin.sym} 5780 290 0 1 {name=l53 lab=ref_bias_drain}
 C {devices/lab_pin.sym} 5780 260 0 1 {name=l54 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5760 520 0 0 {name=M16 W=4.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5760 520 0 0 {name=M16 W=4.5 L=1.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 1940 230 0 1 {name=l79 lab=vcas}
 C {devices/lab_pin.sym} 1900 260 0 0 {name=l80 lab=vcas}
 C {devices/lab_pin.sym} 1940 290 0 1 {name=l81 lab=steer}
 C {devices/lab_pin.sym} 1940 260 0 1 {name=l82 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6240 780 0 0 {name=M30 W=18 L=1 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 6240 780 0 0 {name=M30 W=21 L=1.1 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 6260 750 0 1 {name=l83 lab=bleed_drain}
 C {devices/lab_pin.sym} 6220 780 0 0 {name=l84 lab=vtn}
 C {devices/lab_pin.sym} 6260 810 0 1 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 6260 780 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6240 520 0 0 {name=M31 W=6.4 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 6240 520 0 0 {name=M31 W=10.5 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 6260 490 0 1 {name=l87 lab=vbl}
 C {devices/lab_pin.sym} 6220 520 0 0 {name=l88 lab=cas_gate}
 C {devices/lab_pin.sym} 6260 550 0 1 {name=l89 lab=bleed_drain}
 C {devices/lab_pin.sym} 6260 520 0 1 {name=l90 lab=bleed_drain}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 260 0 0 {name=M32 W=12 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 260 0 0 {name=M32 W=15 L=4 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -404,118 +404,198 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 280 1780 0 0 {name=R72 L=22 model=res_high
 C {devices/lab_pin.sym} 280 1750 0 1 {name=l200 lab=cascode_shift_2}
 C {devices/lab_pin.sym} 280 1810 0 1 {name=l201 lab=vcas}
 C {devices/lab_pin.sym} 260 1780 0 0 {name=l202 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 2090 0 0 {name=R34 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 2090 0 0 {name=R80 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2060 0 1 {name=l203 lab=vdd}
 C {devices/lab_pin.sym} 0 2120 0 1 {name=l204 lab=vocm_hi_1}
 C {devices/lab_pin.sym} -20 2090 0 0 {name=l205 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 140 2090 0 0 {name=R35 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 2090 0 0 {name=R81 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 140 2060 0 1 {name=l206 lab=vocm_hi_1}
 C {devices/lab_pin.sym} 140 2120 0 1 {name=l207 lab=vocm_hi_2}
 C {devices/lab_pin.sym} 120 2090 0 0 {name=l208 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 280 2090 0 0 {name=R36 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 2090 0 0 {name=R82 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 2060 0 1 {name=l209 lab=vocm_hi_2}
 C {devices/lab_pin.sym} 280 2120 0 1 {name=l210 lab=vocm_hi_3}
 C {devices/lab_pin.sym} 260 2090 0 0 {name=l211 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 2090 0 0 {name=R37 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 2090 0 0 {name=R83 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2060 0 1 {name=l212 lab=vocm_hi_3}
 C {devices/lab_pin.sym} 420 2120 0 1 {name=l213 lab=vocm_hi_4}
 C {devices/lab_pin.sym} 400 2090 0 0 {name=l214 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 2090 0 0 {name=R38 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 2090 0 0 {name=R84 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 2060 0 1 {name=l215 lab=vocm_hi_4}
 C {devices/lab_pin.sym} 560 2120 0 1 {name=l216 lab=vocm_hi_5}
 C {devices/lab_pin.sym} 540 2090 0 0 {name=l217 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 2090 0 0 {name=R39 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 2090 0 0 {name=R85 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 2060 0 1 {name=l218 lab=vocm_hi_5}
 C {devices/lab_pin.sym} 700 2120 0 1 {name=l219 lab=vocm_hi_6}
 C {devices/lab_pin.sym} 680 2090 0 0 {name=l220 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 840 2090 0 0 {name=R40 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 2090 0 0 {name=R86 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 2060 0 1 {name=l221 lab=vocm_hi_6}
 C {devices/lab_pin.sym} 840 2120 0 1 {name=l222 lab=vocm_hi_7}
 C {devices/lab_pin.sym} 820 2090 0 0 {name=l223 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 980 2090 0 0 {name=R41 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 980 2090 0 0 {name=R87 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 2060 0 1 {name=l224 lab=vocm_hi_7}
 C {devices/lab_pin.sym} 980 2120 0 1 {name=l225 lab=vocm_hi_8}
 C {devices/lab_pin.sym} 960 2090 0 0 {name=l226 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1120 2090 0 0 {name=R42 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1120 2090 0 0 {name=R88 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 2060 0 1 {name=l227 lab=vocm_hi_8}
-C {devices/lab_pin.sym} 1120 2120 0 1 {name=l228 lab=vocm}
+C {devices/lab_pin.sym} 1120 2120 0 1 {name=l228 lab=vocm_hi_9}
 C {devices/lab_pin.sym} 1100 2090 0 0 {name=l229 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 2400 0 0 {name=R43 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2370 0 1 {name=l230 lab=vocm}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=l231 lab=vocm_lo_1}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l232 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 140 2400 0 0 {name=R44 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2370 0 1 {name=l233 lab=vocm_lo_1}
-C {devices/lab_pin.sym} 140 2430 0 1 {name=l234 lab=vocm_lo_2}
-C {devices/lab_pin.sym} 120 2400 0 0 {name=l235 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 280 2400 0 0 {name=R45 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2370 0 1 {name=l236 lab=vocm_lo_2}
-C {devices/lab_pin.sym} 280 2430 0 1 {name=l237 lab=vocm_lo_3}
-C {devices/lab_pin.sym} 260 2400 0 0 {name=l238 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 2400 0 0 {name=R46 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2370 0 1 {name=l239 lab=vocm_lo_3}
-C {devices/lab_pin.sym} 420 2430 0 1 {name=l240 lab=vocm_lo_4}
-C {devices/lab_pin.sym} 400 2400 0 0 {name=l241 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 2400 0 0 {name=R47 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2370 0 1 {name=l242 lab=vocm_lo_4}
-C {devices/lab_pin.sym} 560 2430 0 1 {name=l243 lab=vocm_lo_5}
-C {devices/lab_pin.sym} 540 2400 0 0 {name=l244 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 2400 0 0 {name=R48 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2370 0 1 {name=l245 lab=vocm_lo_5}
-C {devices/lab_pin.sym} 700 2430 0 1 {name=l246 lab=vocm_lo_6}
-C {devices/lab_pin.sym} 680 2400 0 0 {name=l247 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 840 2400 0 0 {name=R49 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 2370 0 1 {name=l248 lab=vocm_lo_6}
-C {devices/lab_pin.sym} 840 2430 0 1 {name=l249 lab=vocm_lo_7}
-C {devices/lab_pin.sym} 820 2400 0 0 {name=l250 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 980 2400 0 0 {name=R50 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 980 2370 0 1 {name=l251 lab=vocm_lo_7}
-C {devices/lab_pin.sym} 980 2430 0 1 {name=l252 lab=vocm_lo_8}
-C {devices/lab_pin.sym} 960 2400 0 0 {name=l253 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1120 2400 0 0 {name=R51 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 2370 0 1 {name=l254 lab=vocm_lo_8}
-C {devices/lab_pin.sym} 1120 2430 0 1 {name=l255 lab=vocm_lo_9}
-C {devices/lab_pin.sym} 1100 2400 0 0 {name=l256 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1260 2400 0 0 {name=R52 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 2370 0 1 {name=l257 lab=vocm_lo_9}
-C {devices/lab_pin.sym} 1260 2430 0 1 {name=l258 lab=vocm_lo_10}
-C {devices/lab_pin.sym} 1240 2400 0 0 {name=l259 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1400 2400 0 0 {name=R53 L=60 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 2370 0 1 {name=l260 lab=vocm_lo_10}
-C {devices/lab_pin.sym} 1400 2430 0 1 {name=l261 lab=vss}
-C {devices/lab_pin.sym} 1380 2400 0 0 {name=l262 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 2710 0 0 {name=R54 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2680 0 1 {name=l263 lab=replica_source}
-C {devices/lab_pin.sym} 0 2740 0 1 {name=l264 lab=replica_1}
-C {devices/lab_pin.sym} -20 2710 0 0 {name=l265 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 140 2710 0 0 {name=R55 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2680 0 1 {name=l266 lab=replica_1}
-C {devices/lab_pin.sym} 140 2740 0 1 {name=l267 lab=replica_2}
-C {devices/lab_pin.sym} 120 2710 0 0 {name=l268 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 280 2710 0 0 {name=R56 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 2680 0 1 {name=l269 lab=replica_2}
-C {devices/lab_pin.sym} 280 2740 0 1 {name=l270 lab=replica_3}
-C {devices/lab_pin.sym} 260 2710 0 0 {name=l271 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 2710 0 0 {name=R57 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2680 0 1 {name=l272 lab=replica_3}
-C {devices/lab_pin.sym} 420 2740 0 1 {name=l273 lab=replica_4}
-C {devices/lab_pin.sym} 400 2710 0 0 {name=l274 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 2710 0 0 {name=R58 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 2680 0 1 {name=l275 lab=replica_4}
-C {devices/lab_pin.sym} 560 2740 0 1 {name=l276 lab=replica_5}
-C {devices/lab_pin.sym} 540 2710 0 0 {name=l277 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 2710 0 0 {name=R59 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2680 0 1 {name=l278 lab=replica_5}
-C {devices/lab_pin.sym} 700 2740 0 1 {name=l279 lab=vss}
-C {devices/lab_pin.sym} 680 2710 0 0 {name=l280 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 3020 0 0 {name=RZ1 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2990 0 1 {name=l281 lab=vgpb}
-C {devices/lab_pin.sym} 0 3050 0 1 {name=l282 lab=zero_1}
-C {devices/lab_pin.sym} -20 3020 0 0 {name=l283 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 140 3020 0 0 {name=RZ2 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 140 2990 0 1 {name=l284 lab=zero_1}
-C {devices/lab_pin.sym} 140 3050 0 1 {name=l285 lab=zero}
-C {devices/lab_pin.sym} 120 3020 0 0 {name=l286 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 2090 0 0 {name=R89 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 2060 0 1 {name=l230 lab=vocm_hi_9}
+C {devices/lab_pin.sym} 1260 2120 0 1 {name=l231 lab=vocm_hi_10}
+C {devices/lab_pin.sym} 1240 2090 0 0 {name=l232 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 2090 0 0 {name=R90 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 2060 0 1 {name=l233 lab=vocm_hi_10}
+C {devices/lab_pin.sym} 1400 2120 0 1 {name=l234 lab=vocm_hi_11}
+C {devices/lab_pin.sym} 1380 2090 0 0 {name=l235 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1540 2090 0 0 {name=R91 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1540 2060 0 1 {name=l236 lab=vocm_hi_11}
+C {devices/lab_pin.sym} 1540 2120 0 1 {name=l237 lab=vocm_hi_12}
+C {devices/lab_pin.sym} 1520 2090 0 0 {name=l238 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 2090 0 0 {name=R92 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 2060 0 1 {name=l239 lab=vocm_hi_12}
+C {devices/lab_pin.sym} 1680 2120 0 1 {name=l240 lab=vocm_hi_13}
+C {devices/lab_pin.sym} 1660 2090 0 0 {name=l241 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1820 2090 0 0 {name=R93 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 2060 0 1 {name=l242 lab=vocm_hi_13}
+C {devices/lab_pin.sym} 1820 2120 0 1 {name=l243 lab=vocm_hi_14}
+C {devices/lab_pin.sym} 1800 2090 0 0 {name=l244 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1960 2090 0 0 {name=R94 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1960 2060 0 1 {name=l245 lab=vocm_hi_14}
+C {devices/lab_pin.sym} 1960 2120 0 1 {name=l246 lab=vocm_hi_15}
+C {devices/lab_pin.sym} 1940 2090 0 0 {name=l247 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 2090 0 0 {name=R95 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 2060 0 1 {name=l248 lab=vocm_hi_15}
+C {devices/lab_pin.sym} 2100 2120 0 1 {name=l249 lab=vocm_hi_16}
+C {devices/lab_pin.sym} 2080 2090 0 0 {name=l250 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 2240 0 0 {name=R96 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2210 0 1 {name=l251 lab=vocm_hi_16}
+C {devices/lab_pin.sym} 0 2270 0 1 {name=l252 lab=vocm}
+C {devices/lab_pin.sym} -20 2240 0 0 {name=l253 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 2550 0 0 {name=R97 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2520 0 1 {name=l254 lab=vocm}
+C {devices/lab_pin.sym} 0 2580 0 1 {name=l255 lab=vocm_lo_1}
+C {devices/lab_pin.sym} -20 2550 0 0 {name=l256 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 2550 0 0 {name=R98 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 140 2520 0 1 {name=l257 lab=vocm_lo_1}
+C {devices/lab_pin.sym} 140 2580 0 1 {name=l258 lab=vocm_lo_2}
+C {devices/lab_pin.sym} 120 2550 0 0 {name=l259 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 2550 0 0 {name=R99 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 2520 0 1 {name=l260 lab=vocm_lo_2}
+C {devices/lab_pin.sym} 280 2580 0 1 {name=l261 lab=vocm_lo_3}
+C {devices/lab_pin.sym} 260 2550 0 0 {name=l262 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 2550 0 0 {name=R100 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 2520 0 1 {name=l263 lab=vocm_lo_3}
+C {devices/lab_pin.sym} 420 2580 0 1 {name=l264 lab=vocm_lo_4}
+C {devices/lab_pin.sym} 400 2550 0 0 {name=l265 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 2550 0 0 {name=R101 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 2520 0 1 {name=l266 lab=vocm_lo_4}
+C {devices/lab_pin.sym} 560 2580 0 1 {name=l267 lab=vocm_lo_5}
+C {devices/lab_pin.sym} 540 2550 0 0 {name=l268 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 2550 0 0 {name=R102 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 2520 0 1 {name=l269 lab=vocm_lo_5}
+C {devices/lab_pin.sym} 700 2580 0 1 {name=l270 lab=vocm_lo_6}
+C {devices/lab_pin.sym} 680 2550 0 0 {name=l271 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 2550 0 0 {name=R103 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 2520 0 1 {name=l272 lab=vocm_lo_6}
+C {devices/lab_pin.sym} 840 2580 0 1 {name=l273 lab=vocm_lo_7}
+C {devices/lab_pin.sym} 820 2550 0 0 {name=l274 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 980 2550 0 0 {name=R104 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 980 2520 0 1 {name=l275 lab=vocm_lo_7}
+C {devices/lab_pin.sym} 980 2580 0 1 {name=l276 lab=vocm_lo_8}
+C {devices/lab_pin.sym} 960 2550 0 0 {name=l277 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1120 2550 0 0 {name=R105 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 2520 0 1 {name=l278 lab=vocm_lo_8}
+C {devices/lab_pin.sym} 1120 2580 0 1 {name=l279 lab=vocm_lo_9}
+C {devices/lab_pin.sym} 1100 2550 0 0 {name=l280 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 2550 0 0 {name=R106 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 2520 0 1 {name=l281 lab=vocm_lo_9}
+C {devices/lab_pin.sym} 1260 2580 0 1 {name=l282 lab=vocm_lo_10}
+C {devices/lab_pin.sym} 1240 2550 0 0 {name=l283 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 2550 0 0 {name=R107 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 2520 0 1 {name=l284 lab=vocm_lo_10}
+C {devices/lab_pin.sym} 1400 2580 0 1 {name=l285 lab=vocm_lo_11}
+C {devices/lab_pin.sym} 1380 2550 0 0 {name=l286 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1540 2550 0 0 {name=R108 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1540 2520 0 1 {name=l287 lab=vocm_lo_11}
+C {devices/lab_pin.sym} 1540 2580 0 1 {name=l288 lab=vocm_lo_12}
+C {devices/lab_pin.sym} 1520 2550 0 0 {name=l289 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 2550 0 0 {name=R109 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 2520 0 1 {name=l290 lab=vocm_lo_12}
+C {devices/lab_pin.sym} 1680 2580 0 1 {name=l291 lab=vocm_lo_13}
+C {devices/lab_pin.sym} 1660 2550 0 0 {name=l292 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1820 2550 0 0 {name=R110 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 2520 0 1 {name=l293 lab=vocm_lo_13}
+C {devices/lab_pin.sym} 1820 2580 0 1 {name=l294 lab=vocm_lo_14}
+C {devices/lab_pin.sym} 1800 2550 0 0 {name=l295 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1960 2550 0 0 {name=R111 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1960 2520 0 1 {name=l296 lab=vocm_lo_14}
+C {devices/lab_pin.sym} 1960 2580 0 1 {name=l297 lab=vocm_lo_15}
+C {devices/lab_pin.sym} 1940 2550 0 0 {name=l298 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 2550 0 0 {name=R112 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 2520 0 1 {name=l299 lab=vocm_lo_15}
+C {devices/lab_pin.sym} 2100 2580 0 1 {name=l300 lab=vocm_lo_16}
+C {devices/lab_pin.sym} 2080 2550 0 0 {name=l301 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 2700 0 0 {name=R113 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2670 0 1 {name=l302 lab=vocm_lo_16}
+C {devices/lab_pin.sym} 0 2730 0 1 {name=l303 lab=vocm_lo_17}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l304 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 2700 0 0 {name=R114 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 140 2670 0 1 {name=l305 lab=vocm_lo_17}
+C {devices/lab_pin.sym} 140 2730 0 1 {name=l306 lab=vocm_lo_18}
+C {devices/lab_pin.sym} 120 2700 0 0 {name=l307 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 2700 0 0 {name=R115 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 2670 0 1 {name=l308 lab=vocm_lo_18}
+C {devices/lab_pin.sym} 280 2730 0 1 {name=l309 lab=vocm_lo_19}
+C {devices/lab_pin.sym} 260 2700 0 0 {name=l310 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 2700 0 0 {name=R116 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 2670 0 1 {name=l311 lab=vocm_lo_19}
+C {devices/lab_pin.sym} 420 2730 0 1 {name=l312 lab=vocm_lo_20}
+C {devices/lab_pin.sym} 400 2700 0 0 {name=l313 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 2700 0 0 {name=R117 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 2670 0 1 {name=l314 lab=vocm_lo_20}
+C {devices/lab_pin.sym} 560 2730 0 1 {name=l315 lab=vocm_lo_21}
+C {devices/lab_pin.sym} 540 2700 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 2700 0 0 {name=R118 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 2670 0 1 {name=l317 lab=vocm_lo_21}
+C {devices/lab_pin.sym} 700 2730 0 1 {name=l318 lab=vocm_lo_22}
+C {devices/lab_pin.sym} 680 2700 0 0 {name=l319 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 2700 0 0 {name=R119 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 2670 0 1 {name=l320 lab=vocm_lo_22}
+C {devices/lab_pin.sym} 840 2730 0 1 {name=l321 lab=vss}
+C {devices/lab_pin.sym} 820 2700 0 0 {name=l322 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 3010 0 0 {name=R54 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2980 0 1 {name=l323 lab=replica_source}
+C {devices/lab_pin.sym} 0 3040 0 1 {name=l324 lab=replica_1}
+C {devices/lab_pin.sym} -20 3010 0 0 {name=l325 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 3010 0 0 {name=R55 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 140 2980 0 1 {name=l326 lab=replica_1}
+C {devices/lab_pin.sym} 140 3040 0 1 {name=l327 lab=replica_2}
+C {devices/lab_pin.sym} 120 3010 0 0 {name=l328 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 3010 0 0 {name=R56 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 2980 0 1 {name=l329 lab=replica_2}
+C {devices/lab_pin.sym} 280 3040 0 1 {name=l330 lab=replica_3}
+C {devices/lab_pin.sym} 260 3010 0 0 {name=l331 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 3010 0 0 {name=R57 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 2980 0 1 {name=l332 lab=replica_3}
+C {devices/lab_pin.sym} 420 3040 0 1 {name=l333 lab=replica_4}
+C {devices/lab_pin.sym} 400 3010 0 0 {name=l334 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 3010 0 0 {name=R58 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 2980 0 1 {name=l335 lab=replica_4}
+C {devices/lab_pin.sym} 560 3040 0 1 {name=l336 lab=replica_5}
+C {devices/lab_pin.sym} 540 3010 0 0 {name=l337 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 3010 0 0 {name=R59 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 2980 0 1 {name=l338 lab=replica_5}
+C {devices/lab_pin.sym} 700 3040 0 1 {name=l339 lab=vss}
+C {devices/lab_pin.sym} 680 3010 0 0 {name=l340 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 3320 0 0 {name=RZ1 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 3290 0 1 {name=l341 lab=vgpb}
+C {devices/lab_pin.sym} 0 3350 0 1 {name=l342 lab=zero_1}
+C {devices/lab_pin.sym} -20 3320 0 0 {name=l343 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 3320 0 0 {name=RZ2 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 140 3290 0 1 {name=l344 lab=zero_1}
+C {devices/lab_pin.sym} 140 3350 0 1 {name=l345 lab=zero}
+C {devices/lab_pin.sym} 120 3320 0 0 {name=l346 lab=vss}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=nb1}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=nb2}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vgpb}
@@ -536,6 +616,6 @@ T {i_b/8 through this string holds the steering node about 0.25 V
 above the pair sources, whatever their vgs} -20 1380 0 0 0.25 0.25 {}
 T {vcd sits i_b/8 x 3 units above vcas, so the
 steering devices keep about 0.2 V across them} -20 1690 0 0 0.25 0.25 {}
-T {vocm = 11/20 vdd, about 6 uA} -20 2000 0 0 0.25 0.25 {}
-T {4 x rb in units, for the bias_ok replica} -20 2620 0 0 0.25 0.25 {}
-T {zero of the bias loop near the nb2 pole} -20 2930 0 0 0.25 0.25 {}
+T {vocm = 23/40 vdd, about 6 uA} -20 2000 0 0 0.25 0.25 {}
+T {4 x rb in units, for the bias_ok replica} -20 2920 0 0 0.25 0.25 {}
+T {zero of the bias loop near the nb2 pole} -20 3230 0 0 0.25 0.25 {}

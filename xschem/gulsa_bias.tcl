@@ -26,14 +26,14 @@ mim_at C1 "zero vdd" 25 25 $MIR(cc_mf) 9 0 "dominant pole of the bias loop, 7.6 
 
 # tail reference
 fet_at M10 nfet_01v8 "vtn cas_gate tail_drain tail_drain" 10.125 0.6 1 2 1 "input device replica (input pair density,\nbody at source), puts tail_drain\nat cas_gate - vgs_in"
-fet_at M11 nfet_01v8 "tail_drain vtn vss vss" 27 1 9 2 3 "tail reference, 3 um fingers as the tails,\n9/192 of a tail at 5/4 i_b, drain near 0.23 V"
+fet_at M11 nfet_01v8 "tail_drain vtn vss vss" 27 1.1 9 2 3 "tail reference, 3 um fingers as the tails,\n9/192 of a tail at 5/4 i_b, drain near 0.23 V"
 fet_at M12 nfet_01v8 "cas_diode cas_diode vss vss" 3 0.6 1 3 3 "mb1 at a quarter, so cas_gate is\nvgs_in + i_b r and tail_drain\nfollows 1 V - vgs_in"
 
 # ota bias outputs
 fet_at M13 nfet_01v8 "ib_ota cas_gate ota_bias_drain vss" 1.2 0.3 1 11 1 "cascode, keeps the drain\nof M14 near tail_drain"
-fet_at M14 nfet_01v8 "ota_bias_drain vtn vss vss" 4.5 1 1 11 2 "10 uA, the narrow-width\neffect included"
+fet_at M14 nfet_01v8 "ota_bias_drain vtn vss vss" 4.5 1.1 1 11 2 "10 uA, the narrow-width\neffect included"
 fet_at M15 nfet_01v8 "ib_ota_ref cas_gate ref_bias_drain vss" 1.2 0.3 1 12 1 ""
-fet_at M16 nfet_01v8 "ref_bias_drain vtn vss vss" 4.5 1 1 12 2 ""
+fet_at M16 nfet_01v8 "ref_bias_drain vtn vss vss" 4.5 1.1 1 12 2 ""
 
 # vcd source
 # vcd sits only 0.2 V below vdd at 1.62 V and 85 C, less than the vdsat of a source on vgpb, so
@@ -48,9 +48,9 @@ fet_at M5 pfet_01v8_lvt "vcd string_bias vdd vdd" 20 1 2 5 1 "as M6"
 fet_at M17 nfet_01v8 "vcas vcas steer vss" $MIR(cas_w) 0.5 1 4 1 "steering unit replica, w=24 l=0.5\nat 75 uA scaled to i_b/8, twice the\ndensity of a unit behind the bleed"
 
 # bleed gate, half of the tail current into each steering node
-fet_at M30 nfet_01v8 "bleed_drain vtn vss vss" 18 1 6 13 3 "1/32 of a tail, same fingers"
-fet_at M31 nfet_01v8 "vbl cas_gate bleed_drain bleed_drain" 6.4 0.6 1 13 2 "input device density, body at source as M10,\nholds the copy's drain at the tails' own"
-fet_at M32 pfet_01v8_lvt "vbl vbl vdd vdd" 12 3 4 13 1 "1/16 of a bleed, same 3 um fingers"
+fet_at M30 nfet_01v8 "bleed_drain vtn vss vss" 21 1.1 7 13 3 "1/32 of a tail, same fingers"
+fet_at M31 nfet_01v8 "vbl cas_gate bleed_drain bleed_drain" 10.5 0.6 1 13 2 "input device density, body at source as M10,\nholds the copy's drain at the tails' own"
+fet_at M32 pfet_01v8_lvt "vbl vbl vdd vdd" 15 4 5 13 1 "1/16 of a bleed, same 3 um fingers"
 
 # start-up and bias_ok
 fet_at M19 pfet_01v8 "startup vss vdd vdd" 0.42 20 1 10 0 "about 0.3 uA"
@@ -70,8 +70,8 @@ set y [resistor_string R steer tail_drain $MIR(steer_units) $y steer -l $MIR(ste
     -note "i_b/8 through this string holds the steering node about 0.25 V\nabove the pair sources, whatever their vgs"]
 set y [resistor_string R vcd vcas $MIR(shift_units) $y cascode_shift -l $MIR(shift_l) -start 70 \
     -note "vcd sits i_b/8 x 3 units above vcas, so the\nsteering devices keep about 0.2 V across them"]
-set y [resistor_string R vdd vocm 9 $y vocm_hi -l 60 -start 34 -note "vocm = 11/20 vdd, about 6 uA"]
-set y [resistor_string R vocm vss 11 $y vocm_lo -l 60 -start 43]
+set y [resistor_string R vdd vocm 17 $y vocm_hi -l 30 -start 80 -note "vocm = 23/40 vdd, about 6 uA"]
+set y [resistor_string R vocm vss 23 $y vocm_lo -l 30 -start 97]
 set y [resistor_string R replica_source vss 6 $y replica -start 54 -note "4 x rb in units, for the bias_ok replica"]
 set y [resistor_string RZ vgpb zero $MIR(rz) $y zero -note "zero of the bias loop near the nb2 pole"]
 grid_close

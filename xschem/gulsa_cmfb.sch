@@ -21,7 +21,7 @@ C {devices/iopin.sym} -350 -400 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} -350 -380 0 0 {name=p15 lab=vss}
 T {written by gulsa_cmfb.tcl} -600 -500 0 0 0.2 0.2 {}
 T {replica, weight 1} -200 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MRTa W=9 L=1 nf=3 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MRTa W=9 L=1.1 nf=3 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l17 lab=vtn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l19 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MRBa W=3 L=3 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MRBa W=3 L=4 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1620 230 0 0 {name=l32 lab=rca}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l33 lab=vss}
 T {always on, matches the switches} 1640 240 0 0 0.2 0.2 {}
 T {replica, weight 1} -200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MRT0 W=9 L=1 nf=3 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MRT0 W=9 L=1.1 nf=3 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l35 lab=vtn}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l37 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MRB0 W=3 L=3 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MRB0 W=3 L=4 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 2820 430 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 2820 400 0 0 {name=l63 lab=vss}
 T {inverter} 2840 440 0 0 0.2 0.2 {}
 T {replica, weight 2} -200 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MRT1 W=18 L=1 nf=6 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MRT1 W=18 L=1.1 nf=6 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l65 lab=vtn}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l67 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MRB1 W=6 L=3 nf=2 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MRB1 W=6 L=4 nf=2 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 2820 630 0 0 {name=l92 lab=vss}
 C {devices/lab_pin.sym} 2820 600 0 0 {name=l93 lab=vss}
 T {inverter} 2840 640 0 0 0.2 0.2 {}
 T {replica, weight 4} -200 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MRT2 W=36 L=1 nf=12 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MRT2 W=36 L=1.1 nf=12 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l95 lab=vtn}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l97 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MRB2 W=12 L=3 nf=4 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MRB2 W=12 L=4 nf=4 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 2820 830 0 0 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 2820 800 0 0 {name=l123 lab=vss}
 T {inverter} 2840 840 0 0 0.2 0.2 {}
 T {replica, weight 8} -200 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MRT3 W=72 L=1 nf=24 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MRT3 W=72 L=1.1 nf=24 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l125 lab=vtn}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l127 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MRB3 W=24 L=3 nf=8 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MRB3 W=24 L=4 nf=8 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 400 1230 0 0 {name=l158 lab=icm}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l159 lab=vss}
 T {46 kOhm} 440 1240 0 0 0.2 0.2 {}
 T {cascoded diode, a quarter of one side's load} -200 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPD W=120 L=0.9 nf=6 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPD W=120 L=1.08 nf=6 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l161 lab=vgp}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l162 lab=vdd}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l163 lab=vdd}
 T {1/4 of a load source} 40 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MPDC W=40 L=0.5 nf=4 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MPDC W=60 L=0.5 nf=6 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -364,7 +364,7 @@ C {devices/lab_pin.sym} 420 1370 0 0 {name=l166 lab=xd}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l167 lab=vdd}
 T {1/4 of a load cascode} 440 1440 0 0 0.2 0.2 {}
 T {load cascode gate} -200 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPM W=1.8 L=0.9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPM W=1.44 L=1.08 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -391,7 +391,7 @@ C {devices/lab_pin.sym} 780 1600 0 0 {name=l177 lab=copy}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 820 1600 0 0 {name=l179 lab=vss}
 T {twice the copy, 8.4 uA at code 1111 and tt} 840 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MNV W=1.5 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MNV W=1.5 L=1.1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l32 lab=inp}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l33 lab=srcp}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l34 lab=srcp}
 T {L 0.6 for flicker at 10 MHz, W sets the gain with the tail current} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MTp W=576 L=1.0 nf=192 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MTp W=576 L=1.1 nf=192 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l38 lab=vss}
 T {3 um fingers as every vtn copy, L 1 keeps 50 mV above vdsat at ff, 1.62 V and 85 C} 440 240 0 0 0.2 0.2 {}
 T {bleed, side p} -200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MBLp W=192 L=3 nf=64 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MBLp W=192 L=4 nf=64 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l44 lab=vcas}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l45 lab=snp}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l46 lab=vss}
 T {always-on unit, 75 uA, 24 um wide for headroom at 1.62 V and 12 um2 for matching} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MCAp W=8.5 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MCAp W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l52 lab=gl0}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l53 lab=snp}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l54 lab=vss}
 T {load, weight 1} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MCL0p W=8.5 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MCL0p W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l60 lab=gd0}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l61 lab=snp}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l62 lab=vss}
 T {dump, weight 1} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MCD0p W=8.5 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MCD0p W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l68 lab=gl1}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l69 lab=snp}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l70 lab=vss}
 T {load, weight 2} 2440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 600 0 0 {name=MCL1p W=17.0 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 600 0 0 {name=MCL1p W=20 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 3180 600 0 0 {name=l76 lab=gd1}
 C {devices/lab_pin.sym} 3220 630 0 0 {name=l77 lab=snp}
 C {devices/lab_pin.sym} 3220 600 0 0 {name=l78 lab=vss}
 T {dump, weight 2} 3240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 600 0 0 {name=MCD1p W=17.0 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 600 0 0 {name=MCD1p W=20 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 3980 600 0 0 {name=l84 lab=gl2}
 C {devices/lab_pin.sym} 4020 630 0 0 {name=l85 lab=snp}
 C {devices/lab_pin.sym} 4020 600 0 0 {name=l86 lab=vss}
 T {load, weight 4} 4040 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 600 0 0 {name=MCL2p W=34.0 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 600 0 0 {name=MCL2p W=40 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 4780 600 0 0 {name=l92 lab=gd2}
 C {devices/lab_pin.sym} 4820 630 0 0 {name=l93 lab=snp}
 C {devices/lab_pin.sym} 4820 600 0 0 {name=l94 lab=vss}
 T {dump, weight 4} 4840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5200 600 0 0 {name=MCD2p W=34.0 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5200 600 0 0 {name=MCD2p W=40 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 5580 600 0 0 {name=l100 lab=gl3}
 C {devices/lab_pin.sym} 5620 630 0 0 {name=l101 lab=snp}
 C {devices/lab_pin.sym} 5620 600 0 0 {name=l102 lab=vss}
 T {load, weight 8} 5640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 600 0 0 {name=MCL3p W=68.0 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 600 0 0 {name=MCL3p W=80 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 6380 600 0 0 {name=l108 lab=gd3}
 C {devices/lab_pin.sym} 6420 630 0 0 {name=l109 lab=snp}
 C {devices/lab_pin.sym} 6420 600 0 0 {name=l110 lab=vss}
 T {dump, weight 8} 6440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6800 600 0 0 {name=MCD3p W=68.0 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6800 600 0 0 {name=MCD3p W=80 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 6820 630 0 0 {name=l113 lab=d3p}
 C {devices/lab_pin.sym} 6820 600 0 0 {name=l114 lab=vss}
 T {dump cascode, same density as the load one} 6840 640 0 0 0.2 0.2 {}
 T {load, side p} -200 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPp W=480 L=0.9 nf=24 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPp W=480 L=1.08 nf=24 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l116 lab=vgp}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l118 lab=vdd}
 T {4 x cmfb diode, long for Rout and noise} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MPCp W=160 L=0.5 nf=16 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MPCp W=240 L=0.5 nf=24 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l124 lab=inn}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l125 lab=srcn}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l126 lab=srcn}
 T {L 0.6 for flicker at 10 MHz, W sets the gain with the tail current} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MTn W=576 L=1.0 nf=192 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MTn W=576 L=1.1 nf=192 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 420 1030 0 0 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l130 lab=vss}
 T {3 um fingers as every vtn copy, L 1 keeps 50 mV above vdsat at ff, 1.62 V and 85 C} 440 1040 0 0 0.2 0.2 {}
 T {bleed, side n} -200 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MBLn W=192 L=3 nf=64 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MBLn W=192 L=4 nf=64 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -285,7 +285,7 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l136 lab=vcas}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l137 lab=snn}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l138 lab=vss}
 T {always-on unit, 75 uA, 24 um wide for headroom at 1.62 V and 12 um2 for matching} 40 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1400 0 0 {name=MCAn W=8.5 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1400 0 0 {name=MCAn W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} 780 1400 0 0 {name=l144 lab=gl0}
 C {devices/lab_pin.sym} 820 1430 0 0 {name=l145 lab=snn}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l146 lab=vss}
 T {load, weight 1} 840 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=MCL0n W=8.5 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=MCL0n W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -321,7 +321,7 @@ C {devices/lab_pin.sym} 1580 1400 0 0 {name=l152 lab=gd0}
 C {devices/lab_pin.sym} 1620 1430 0 0 {name=l153 lab=snn}
 C {devices/lab_pin.sym} 1620 1400 0 0 {name=l154 lab=vss}
 T {dump, weight 1} 1640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1400 0 0 {name=MCD0n W=8.5 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1400 0 0 {name=MCD0n W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -339,7 +339,7 @@ C {devices/lab_pin.sym} 2380 1400 0 0 {name=l160 lab=gl1}
 C {devices/lab_pin.sym} 2420 1430 0 0 {name=l161 lab=snn}
 C {devices/lab_pin.sym} 2420 1400 0 0 {name=l162 lab=vss}
 T {load, weight 2} 2440 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1400 0 0 {name=MCL1n W=17.0 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1400 0 0 {name=MCL1n W=20 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -357,7 +357,7 @@ C {devices/lab_pin.sym} 3180 1400 0 0 {name=l168 lab=gd1}
 C {devices/lab_pin.sym} 3220 1430 0 0 {name=l169 lab=snn}
 C {devices/lab_pin.sym} 3220 1400 0 0 {name=l170 lab=vss}
 T {dump, weight 2} 3240 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 1400 0 0 {name=MCD1n W=17.0 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 1400 0 0 {name=MCD1n W=20 L=0.5 nf=2 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -375,7 +375,7 @@ C {devices/lab_pin.sym} 3980 1400 0 0 {name=l176 lab=gl2}
 C {devices/lab_pin.sym} 4020 1430 0 0 {name=l177 lab=snn}
 C {devices/lab_pin.sym} 4020 1400 0 0 {name=l178 lab=vss}
 T {load, weight 4} 4040 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 1400 0 0 {name=MCL2n W=34.0 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 1400 0 0 {name=MCL2n W=40 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -393,7 +393,7 @@ C {devices/lab_pin.sym} 4780 1400 0 0 {name=l184 lab=gd2}
 C {devices/lab_pin.sym} 4820 1430 0 0 {name=l185 lab=snn}
 C {devices/lab_pin.sym} 4820 1400 0 0 {name=l186 lab=vss}
 T {dump, weight 4} 4840 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5200 1400 0 0 {name=MCD2n W=34.0 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5200 1400 0 0 {name=MCD2n W=40 L=0.5 nf=4 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -411,7 +411,7 @@ C {devices/lab_pin.sym} 5580 1400 0 0 {name=l192 lab=gl3}
 C {devices/lab_pin.sym} 5620 1430 0 0 {name=l193 lab=snn}
 C {devices/lab_pin.sym} 5620 1400 0 0 {name=l194 lab=vss}
 T {load, weight 8} 5640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 1400 0 0 {name=MCL3n W=68.0 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 1400 0 0 {name=MCL3n W=80 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -429,7 +429,7 @@ C {devices/lab_pin.sym} 6380 1400 0 0 {name=l200 lab=gd3}
 C {devices/lab_pin.sym} 6420 1430 0 0 {name=l201 lab=snn}
 C {devices/lab_pin.sym} 6420 1400 0 0 {name=l202 lab=vss}
 T {dump, weight 8} 6440 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6800 1400 0 0 {name=MCD3n W=68.0 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6800 1400 0 0 {name=MCD3n W=80 L=0.5 nf=8 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -439,7 +439,7 @@ C {devices/lab_pin.sym} 6820 1430 0 0 {name=l205 lab=d3n}
 C {devices/lab_pin.sym} 6820 1400 0 0 {name=l206 lab=vss}
 T {dump cascode, same density as the load one} 6840 1440 0 0 0.2 0.2 {}
 T {load, side n} -200 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPn W=480 L=0.9 nf=24 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPn W=480 L=1.08 nf=24 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -448,7 +448,7 @@ C {devices/lab_pin.sym} -20 1600 0 0 {name=l208 lab=vgp}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l210 lab=vdd}
 T {4 x cmfb diode, long for Rout and noise} 40 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=MPCn W=160 L=0.5 nf=16 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=MPCn W=240 L=0.5 nf=24 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -8,7 +8,7 @@ The core (gulsa_core) is drawn by layout/gulsa_core.tcl in Magic from the kit's 
 Floorplan
 ---------
 
-The cell is 155.2 um wide and 194.5 um high (30189 um2, figure gulsa_core.area_um2 of ``signoff run signoff/core.toml`` on revision 639bce3). From the bottom up it contains:
+The cell is 155.2 um wide and 225.8 um high (35033 um2, figure gulsa_core.area_um2 of ``signoff run signoff/core.toml`` on revision 46a9bd4). From the bottom up it contains:
 
 .. list-table::
    :header-rows: 1
@@ -17,28 +17,32 @@ The cell is 155.2 um wide and 194.5 um high (30189 um2, figure gulsa_core.area_u
    * - Block
      - Contents
    * - Tails
-     - MTp and MTn in eight rows of eight units of 6 fingers, each with its own guard ring on vss. The order p n n p p n n p turns over from row to row.
+     - MTp and MTn in eight rows of eight units of 6 fingers (L 1.0 um), each with its own guard ring on vss. The order p n n p p n n p turns over from row to row.
    * - Lower source straps
-     - srcp and srcn on metal 3, fed by the tail drains on metal 4. They join the upper straps on metal 4 beyond both ends of the tails, and carry only the tail current.
+     - srcp and srcn on metal 3, fed by the tail drains on metal 4. They join the upper straps on metal 4 near both ends of the straps, clear of rb, and carry only the tail current.
    * - Resistor array
      - One res_high_po_1p41 array of 17 units: a dummy, RL1 to RL4, RD0 to RD7, RB1 to RB3, a dummy. The dummies have both ends on vss.
    * - Upper source straps
      - srcn next to the array and srcp above it, both 2.5 um of metal 3 under the whole pair row.
    * - Input pair
      - MIp and MIn in one row of eight units of 16 fingers in one deep n-well, with a two-finger dummy at each end.
+   * - Bleeds
+     - MBLp and MBLn in four rows of four units of 8 fingers (3 um by 3 um) in one n-well on vdd, which keeps 4.6 um from the pair's deep n-well. Each unit has its own guard ring, tied to its sources and to a metal 1 vdd line under its row. The gates take vbl on metal 1 over each row, and these lines are joined on metal 2 at the left end of the rows, where the port vbl is placed.
    * - Steering
      - The gate buses of the switches on metal 2, the switch row, the cascode row above it and the cascode gate buses (vcl, gc0 to gc3).
    * - Loads
-     - MPCp and MPCn right above the cascode gate buses, then MPp and MPn, each as four units in one n-well. MB1 and MB2 sit right of the loads in their own deep n-well.
+     - MPCp and MPCn right above the cascode gate buses, then MPp and MPn, each as four units of 8 fingers in one n-well. MB1 and MB2 sit right of the loads in their own deep n-well.
 
-vdd runs on a metal 4 trunk on the left edge and vss on one on the right edge. rb leaves RB1 on metal 4, turns right under the pair and rises beside the steering array to MB2.
+vdd runs on a metal 4 trunk on the left edge and vss on one on the right edge. rb leaves RB1 on metal 4, turns right under the pair, rises beside the bleed rows and the steering array and turns back left to MB2.
+
+The drain bar of each bleed unit rises on its own 0.8 um column of metal 3 to the snp or snn track over the switches, beside the risers of the pair. The four units of one column rise 6 um apart, so each column passes over the units above its own without a contact. No bleed riser crosses an output net.
 
 The steering array has one column for each single-finger device and one double column for each pair of fingers. A pair shares its drain diffusion in the switch and in the cascode, so the junction areas on outp, outn and the switch drains are those that the schematic assumes. The load columns (MSA, ML0 to ML3 and their cascodes) fill the middle 46 um, and the dump columns take both ends.
 
 Output wiring
 -------------
 
-outp and outn each have one 0.5 um metal 2 track over the load cascodes and nowhere else. outn runs near the bottom of the cascode diffusion and outp near its top, 7 um apart, with the vdd track of the dump cascodes between them. Each MPC unit has its own drain bar on metal 2 along the bottom of its diffusion, and drops to its track on metal 3. RL1 and RL4 reach the tracks on 0.5 um of metal 4. Apart from the vdd track, 3 um away, no wire runs along these nets.
+outp and outn each have one 0.5 um metal 2 track over the load cascodes and nowhere else. outn runs near the bottom of the cascode diffusion and outp near its top, 5.5 um apart, with the vdd track of the dump cascodes between them. Each MPC unit has its own drain bar on metal 2 along the bottom of its diffusion, and drops to its track on metal 3. RL1 and RL4 reach the tracks on 0.5 um of metal 4. Apart from the vdd track, 2.35 um away, no wire runs along these nets.
 
 Metal 1 covers a drain or source contact only where a track takes it off. This holds for the cascode drains, the switch and cascode sources, the drains of MPC and MP and the sources of MPC (a 3 um patch in the middle of the finger). The full contact stays on local interconnect, and the sources of MP, the pair and the tails keep metal 1 over their whole length. The resistance that this adds sits at the drains and sources of cascodes (the switches are cascodes of the pair too) and at the drains of the loads, where it changes no current ratio.
 
@@ -52,6 +56,8 @@ The input pair is common-centroid and interdigitated in the order p n n p n p p 
 The steering groups are placed from the middle out, the p and n groups of one finger pair on mirrored columns, and the side on the left alternates from group to group.
 
 MPp and MPn, and MPCp and MPCn, are common-centroid in the order p n n p. MB2 is drawn as two halves of two fingers on either side of MB1.
+
+MBLp and MBLn are common-centroid in two dimensions. The outer rows have the order p n n p and the inner rows n p p n, so both sides have the same centroid in x and in y. Like the loads, the bleed rows have no dummies.
 
 Every unit of the resistor array has the orientation that the schematic gives it. Magic names the top end of a drawn unit as its first pin, so each unit is wired with the schematic's first pin at its top. The degeneration units alternate (RD0 has srcn at its top, RD1 has srcp), and the extracted netlist keeps that order.
 
@@ -129,7 +135,7 @@ Extraction gives capacitance only, so the resistance between the pair's sources 
      - 0.6 to 1.0 a unit
      - 0.10
 
-The pair, the straps and the resistor array lie below the steering row, so they did not move when that row grew with the 24 um steering units. The sum is about 1.1 ohm in series with the 150 ohm of Rdeg (eight units of 1199 ohm in parallel at tt). At about 0.03 dB for each ohm this lowers the gain by 0.03 dB at every code. The metal 4 from RL1 and RL4 to the output tracks (73.5 and 66.0 um, 0.5 um wide, longer by the 12 um that the steering row grew with its 24 um units) adds 6.9 and 6.2 ohm to the 2398 ohm of RL on each side, which raises the gain by 0.025 dB. These are hand estimates from the layout, and no run contains them.
+The pair, the straps and the resistor array lie below the bleed rows and the steering row, so they did not move when the bleed rows were added. The sum is about 1.1 ohm in series with the 150 ohm of Rdeg (eight units of 1199 ohm in parallel at tt). At about 0.03 dB for each ohm this lowers the gain by 0.03 dB at every code. The metal 4 from RL1 and RL4 to the output tracks (104.5 and 98.5 um, 0.5 um wide, which pass the bleed rows) adds 9.8 and 9.3 ohm to the 2398 ohm of RL on each side, which raises the gain by 0.035 dB. These are hand estimates from the layout, and no run contains them.
 
 Verification
 ------------

@@ -2,7 +2,7 @@
 
 # device sizes as in the schematic: total width (um), length (um), fingers
 set size(MI)   {240 0.6 64}
-set size(MT)   {576 1.5 192}
+set size(MT)   {576 1.1 192}
 set size(MSA)  {24 0.5 1}
 set size(MCA)  {10 0.5 1}
 set size(ML0)  {24 0.5 1}
@@ -21,8 +21,9 @@ set size(MCD0) {10 0.5 1}
 set size(MCD1) {20 0.5 2}
 set size(MCD2) {40 0.5 4}
 set size(MCD3) {80 0.5 8}
-set size(MP)   {640 0.9 32}
-set size(MPC)  {320 0.5 32}
+set size(MP)   {440 1.08 24}
+set size(MPC)  {240 0.5 24}
+set size(MBL)  {192 3 64}
 set size(MB1)  {12 0.6 1}
 set size(MB2)  {48 0.6 4}
 # res_high_po_1p41 units: length (um) and how many units RD has
@@ -197,6 +198,7 @@ lassign [finger MP] wp lp nfp
 lassign [finger MPC] wpc lpc nfpc
 lassign [finger MB1] wb1 lb1 nfb1
 lassign [finger MB2] wb2 lb2 nfb2
+lassign [finger MBL] wbl lbl nfbl
 
 # unit geometry
 set upair [unit $nfet $wi $li [expr {$nfi / 4}]]
@@ -205,6 +207,7 @@ set uload [unit $pfet $wp $lp [expr {$nfp / 2}]]
 set ucasc [unit $pfet_lvt $wpc $lpc [expr {$nfpc / 2}]]
 set umb1 [unit $nfet $wb1 $lb1 $nfb1]
 set umb2 [unit $nfet $wb2 $lb2 [expr {$nfb2 / 2}]]
+set ubleed [unit $pfet_lvt $wbl $lbl [expr {$nfbl / 8}]]
 
 # floorplan widths
 # islands of p-well, each on its own source: a dummy at each end of the row
@@ -258,6 +261,8 @@ for {set row 0} {$row < $tail_rows} {incr row} {
         sources_to_ring $utail $x $ytail
         rect m1 [expr {$x - [dict get $utail rx] + 0.11}] [expr {$yvss + 0.5}] [expr {$x + [dict get $utail rx] - 0.11}] [expr {$ytail - [dict get $utail ry] + 0.2}]
         drains_to_bar $utail $x $ytail -1.1 0.8
+        # the bar runs out to the risers of all eight rows, which the short units no longer span
+        rect m2 [expr {$x - 3.75}] [expr {$ytail - 1.1}] [expr {$x + 3.75}] [expr {$ytail + 0.8}]
         set top [gate_bar $utail $x $ytail]
         rect m1 [expr {$x - 3.5}] [expr {$top - 0.2}] [expr {$x - 2.5}] [expr {$yvtn + 0.4}]
         set dx [expr {$x + ($row - ($tail_rows - 1) / 2.0) * 1.0}]
@@ -342,10 +347,11 @@ foreach index [lsearch -all $runits RD*] {
     }
 }
 
-# lower straps to the upper ones beyond the tails' ends, on metal 4; only the tail current flows there
+# lower straps to the upper ones near the straps' ends, on metal 4, clear of rb on its way right;
+# only the tail current flows there
 foreach end {-1 1} {
-    foreach side {p n} offset {2.5 4.0} {
-        set x [expr {$end * ($tail_half + $offset)}]
+    foreach side {p n} offset {2.5 1.0} {
+        set x [expr {$end * ($strap_half - $offset)}]
         rect m4 [expr {$x - 0.5}] [lindex $low($side) 0] [expr {$x + 0.5}] [lindex $up($side) 1]
         vias 3 [expr {$x - 0.5}] [lindex $low($side) 0] [expr {$x + 0.5}] [lindex $low($side) 1]
         vias 3 [expr {$x - 0.5}] [lindex $up($side) 0] [expr {$x + 0.5}] [lindex $up($side) 1]
@@ -484,10 +490,61 @@ foreach island $islands width $widths {
 }
 set pair_half [expr {$total / 2}]
 
+# bleeds
+# four rows of four units in one n-well, the order p n n p mirrored about the middle rows. The
+# n-well keeps 4.5 um from the pair's deep n-well
+set bpitch [expr {2 * [dict get $ubleed rx] + 0.6}]
+set bleed_half [expr {2 * $bpitch}]
+set ynwb [expr {$dnw_top + 4.6}]
+set yrow [expr {$ynwb + 0.6}]
+set vbl_x [expr {-$bleed_half - 1.5}]
+set vbl_lines {}
+set bleed_vdd {}
+set bleed_risers {}
+set taken {}
+foreach rowsides {{p n n p} {n p p n} {n p p n} {p n n p}} row {0 1 2 3} {
+    rect m1 [expr {$xvdd - 1}] $yrow [expr {$bleed_half + 1}] [expr {$yrow + 0.7}]
+    lappend bleed_vdd [expr {$yrow + 0.35}]
+    set ybl [expr {$yrow + 0.7 + 0.3 + [dict get $ubleed ry]}]
+    set yvbl [expr {$ybl + [dict get $ubleed ry] + 0.4}]
+    rect m1 [expr {$vbl_x - 0.4}] $yvbl [expr {$bleed_half + 1}] [expr {$yvbl + 0.6}]
+    via 1 $vbl_x [expr {$yvbl + 0.3}]
+    lappend vbl_lines [expr {$yvbl + 0.3}]
+    foreach side $rowsides index {0 1 2 3} {
+        set x [expr {($index - 1.5) * $bpitch}]
+        place_unit MBL$side$row$index $ubleed $x $ybl
+        sources_to_ring $ubleed $x $ybl
+        rect m1 [expr {$x - [dict get $ubleed rx] + 0.11}] $yrow [expr {$x + [dict get $ubleed rx] - 0.11}] [expr {$ybl - [dict get $ubleed ry] + 0.2}]
+        drains_to_bar $ubleed $x $ybl -0.555 0.245
+        set top [gate_bar $ubleed $x $ybl]
+        rect m1 [expr {$x - 0.5}] [expr {$top - 0.2}] [expr {$x + 0.5}] [expr {$yvbl + 0.3}]
+        # each row of a column rises at its own x, so the risers pass the units above; the first
+        # step from the nominal place that clears the pair's risers and the bleed risers below is taken
+        set xr {}
+        foreach step {0 1.5 -1.5 3 -3 4.5 -4.5} {
+            set candidate [expr {$x + ($row - 1.5) * 6.0 + $step}]
+            set clear 1
+            foreach xp [concat $pairx(p) $pairx(n) $taken] {
+                if {abs($candidate - $xp) < 1.3} {set clear 0}
+            }
+            if {$clear} {set xr $candidate; break}
+        }
+        if {$xr eq ""} {error "no clear place for the bleed riser of MBL$side$row$index"}
+        lappend taken $xr
+        vias 2 [expr {$xr - 0.4}] [expr {$ybl - 0.555}] [expr {$xr + 0.4}] [expr {$ybl + 0.245}]
+        lappend bleed_risers [list $side $xr [expr {$ybl - 0.555}]]
+    }
+    set yrow [expr {$yvbl + 0.6 + 1.5}]
+}
+set ynwb_top [expr {$yvbl + 1.0}]
+rect nwell [expr {-$bleed_half - 0.5}] $ynwb [expr {$bleed_half + 0.5}] $ynwb_top
+rect m2 [expr {$vbl_x - 0.4}] [lindex $vbl_lines 0] [expr {$vbl_x + 0.4}] [lindex $vbl_lines end]
+port vbl m2 $vbl_x [lindex $vbl_lines 0]
+
 # steering
 # one or two fingers a column: each switch with its cascode above it. The load columns fill the middle
 # and the dump columns the ends, so the output tracks span only the load columns
-set ybus [expr {$yinn + 0.8 + 1.0}]
+set ybus [expr {$ynwb_top + 1.0}]
 set buses {gd3 gd2 gd1 gd0 gl3 gl2 gl1 gl0 vcas}
 foreach bus $buses index {0 1 2 3 4 5 6 7 8} {
     set busy($bus) [expr {$ybus + $index * 1.0}]
@@ -547,11 +604,12 @@ tap_strip ptap [expr {-$steer_half - 1}] [expr {$topmax + 0.3}] [expr {$steer_ha
 set ycas [expr {$topmax + 1.0}]
 
 # tracks: pair drains low over the switches, outputs and vdd over the cascodes
+set wcas [lindex [finger MCA] 0]
 set track(snp) [list [expr {$ysw + 0.3}] [expr {$ysw + 1.0}]]
 set track(snn) [list [expr {$ysw + 2.2}] [expr {$ysw + 2.9}]]
 set track(outn) [list [expr {$ycas + 1.0}] [expr {$ycas + 1.5}]]
-set track(vdd) [list [expr {$ycas + 4.6}] [expr {$ycas + 5.4}]]
-set track(outp) [list [expr {$ycas + 8.5}] [expr {$ycas + 9.0}]]
+set track(vdd) [list [expr {$ycas + $wcas / 2 - 0.4}] [expr {$ycas + $wcas / 2 + 0.4}]]
+set track(outp) [list [expr {$ycas + $wcas - 1.5}] [expr {$ycas + $wcas - 1.0}]]
 set track_left [expr {min(-$steer_half, -$pair_half) - 1}]
 set track_right [expr {max($steer_half, $pair_half) + 1}]
 foreach name {snp snn} {
@@ -665,6 +723,14 @@ foreach side {p n} {
         rect m3 [expr {$cx - 0.5}] [expr {$ypair - 0.355}] [expr {$cx + 0.5}] $y2
         vias 2 [expr {$cx - 0.5}] $y1 [expr {$cx + 0.5}] $y2
     }
+}
+
+# bleed drains up to the same tracks
+foreach riser $bleed_risers {
+    lassign $riser side xr y
+    lassign $track(sn$side) y1 y2
+    rect m3 [expr {$xr - 0.4}] $y [expr {$xr + 0.4}] $y2
+    vias 2 [expr {$xr - 0.4}] $y1 [expr {$xr + 0.4}] $y2
 }
 
 # PMOS loads and cascodes
@@ -830,7 +896,7 @@ rect m4 [expr {$xvss - 1}] 0 [expr {$xvss + 1}] $ytop
 port vdd m4 $xvdd [expr {$ytop - 1}]
 port vss m4 $xvss [expr {$ytop - 1}]
 
-foreach y [list [expr {$yvddc + 0.35}] [expr {$yvddl + 0.35}]] {
+foreach y [list [expr {$yvddc + 0.35}] [expr {$yvddl + 0.35}] {*}$bleed_vdd] {
     rect m1 [expr {$xvdd - 1}] [expr {$y - 0.35}] [expr {$xvdd + 1}] [expr {$y + 0.35}]
     stack 1 4 $xvdd $y
 }

@@ -7,7 +7,7 @@
 + half cal_en cmp_clk cmp bias_ok vgpb_o vgpb rg_o rg vgp_o vgp vdd vss
 
 * bias
-xbias nb1 nb2 vgpb vtn vcas vcl vocm bias_ok ib_ota ib_cm ib_pre ib_ota_ref vbl vdd vss gulsa_bias
+xbias nb1 nb2 vgpb vtn vcas vcl vocm bias_ok ib_ota ib_cm ib_pre ib_ota_ref vbl rg vdd vss gulsa_bias
 xota nb2 nb1 vgpb_o ib_ota vdd vss gulsa_ota
 xiref iref ra rb rg rib vdd vss gulsa_iref
 xota_ref rb ra rg_o rib vdd vss gulsa_ota

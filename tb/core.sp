@@ -1,24 +1,29 @@
-* gulsa_core alone: differential transconductance at 10 MHz, code 1111, outputs held at 0.55 vdd
+* gulsa_core alone: differential transconductance at 10 MHz, code 1111, outputs held at vocm
 
 * bias voltages as the bias cells give them at tt; at code 1111 gulsa_steer drives every gl to vcas,
 * every gc to vcl and every gd low
 vdd vdd 0 {vdd}
-vgp vgp 0 0.558
-vcp vcp 0 0.717
-vcl vcl 0 1.498
-vtn vtn 0 0.737
-vcas vcas 0 1.343
+vgp vgp 0 0.567
+vcp vcp 0 0.801
+vcl vcl 0 1.351
+vtn vtn 0 0.722
+vcas vcas 0 1.243
 vnb1 nb1 0 0.733
 vnb2 nb2 0 0.732
+
+* the bleed gate from its own diode and tail copy, as in gulsa_bias, so that each bleed carries 7/15
+* of its tail current at every corner
+xbleed_copy vbl vtn 0 0 sky130_fd_pr__nfet_01v8 L=1.1 W=21 nf=7
+xbleed_diode vbl vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=15 nf=5
 
 * 1 V differential at a 1.0 V input common mode
 vinp inp 0 dc 1.0 ac 0.5
 vinn inn 0 dc 1.0 ac -0.5
 
-voutp outp 0 {0.55*vdd}
-voutn outn 0 {0.55*vdd}
+voutp outp 0 {0.575*vdd}
+voutn outn 0 {0.575*vdd}
 
-xcore inp inn vgp vcp vcl vtn vcas vcas vcas vcas vcas 0 0 0 0 vcl vcl vcl vcl outp outn cm srcp srcn rb
+xcore inp inn vgp vcp vcl vtn vcas vbl vcas vcas vcas vcas 0 0 0 0 vcl vcl vcl vcl outp outn cm srcp srcn rb
 + nb1 nb2 vdd 0 gulsa_core
 
 .control

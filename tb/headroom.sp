@@ -85,6 +85,7 @@ set devices = (
 + xdut.xopen.xbias.xm30.msky130_fd_pr__nfet_01v8
 + xdut.xopen.xbias.xm31.msky130_fd_pr__nfet_01v8
 + xdut.xopen.xbias.xm32.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xopen.xbias.xm33.msky130_fd_pr__pfet_01v8
 + xdut.xopen.xbias.xm10.msky130_fd_pr__nfet_01v8
 + xdut.xopen.xbias.xm11.msky130_fd_pr__nfet_01v8
 + xdut.xopen.xbias.xm12.msky130_fd_pr__nfet_01v8

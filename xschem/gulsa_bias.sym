@@ -45,6 +45,9 @@ T {ib_ota_ref} 125 76 0 1 0.2 0.2 {}
 B 5 147.5 97.5 152.5 102.5 {name=vbl dir=out}
 L 4 130 100 150 100 {}
 T {vbl} 125 96 0 1 0.2 0.2 {}
+B 5 -152.5 -142.5 -147.5 -137.5 {name=rg dir=in}
+L 4 -150 -140 -130 -140 {}
+T {rg} -125 -144 0 0 0.2 0.2 {}
 B 5 147.5 117.5 152.5 122.5 {name=vdd dir=inout}
 L 7 130 120 150 120 {}
 T {vdd} 125 116 0 1 0.2 0.2 {}

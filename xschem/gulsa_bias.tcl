@@ -1,14 +1,14 @@
 # writes gulsa_bias.sch: tclsh xschem/gulsa_bias.tcl
 source [file join [file dirname [info script]] sch.tcl]
 set ports {nb1 inout nb2 inout vgpb inout vtn out vcas out vcd out vocm out bias_ok out ib_ota inout
-    ib_cm inout ib_pre inout ib_ota_ref inout vbl out vdd inout vss inout}
+    ib_cm inout ib_pre inout ib_ota_ref inout vbl out rg in vdd inout vss inout}
 grid_open [file join [file dirname [info script]] gulsa_bias.sch] $ports
 
 # the sizing table: the mirror unit (model, W, L, fingers), the bias_ok detector's fraction of
 # it, the loop capacitor's multiplier, the vcas replica's width and the strings' unit lengths and
 # counts; the ota's entries are in gulsa_ota.tcl
 array set MIR [list model pfet_01v8 w 32 l 1 nf 4 det [expr {2.25 / 8}] cc_mf 6 rz 2 cas_w 5.04 \
-    steer_l 30 steer_units 6 shift_l 22 shift_units 3]
+    steer_l 30 steer_units 6 shift_l 22.5 shift_units 3]
 
 # mirror row: fraction of the unit's width, on vgpb from vdd
 proc mirror {name drain fraction nf col note} {
@@ -47,10 +47,14 @@ fet_at M5 pfet_01v8_lvt "vcd string_bias vdd vdd" 20 1 2 5 1 "as M6"
 # vcas
 fet_at M17 nfet_01v8 "vcas vcas steer vss" $MIR(cas_w) 0.5 1 4 1 "steering unit replica, w=24 l=0.5\nat 75 uA scaled to i_b/8, twice the\ndensity of a unit behind the bleed"
 
-# bleed gate, half of the tail current into each steering node
-fet_at M30 nfet_01v8 "bleed_drain vtn vss vss" 21 1.1 7 13 3 "1/32 of a tail, same fingers"
-fet_at M31 nfet_01v8 "vbl cas_gate bleed_drain bleed_drain" 10.5 0.6 1 13 2 "input device density, body at source as M10,\nholds the copy's drain at the tails' own"
-fet_at M32 pfet_01v8_lvt "vbl vbl vdd vdd" 15 4 5 13 1 "1/16 of a bleed, same 3 um fingers"
+# bleed gate
+# The diode takes the tail copy less a copy of the trim reference, so the bleed is 46 % of the tail
+# at ss and -40 C, where a larger share starves the steering array on the signal's troughs, and
+# 51 to 53 % when hot, where the stack needs the room
+fet_at M30 nfet_01v8 "bleed_drain vtn vss vss" 30 1.1 10 13 3 "10/192 of a tail, same fingers"
+fet_at M31 nfet_01v8 "vbl cas_gate bleed_drain bleed_drain" 13.5 0.6 1 13 2 "input device density, body at source as M10,\nholds the copy's drain at the tails' own"
+fet_at M32 pfet_01v8_lvt "vbl vbl vdd vdd" 15 3 5 13 1 "5 of a bleed's 64 fingers"
+fet_at M33 pfet_01v8 "vbl rg vdd vdd" 14 2 4 14 1 "1.75 x the reference's own source"
 
 # start-up and bias_ok
 fet_at M19 pfet_01v8 "startup vss vdd vdd" 0.42 20 1 10 0 "about 0.3 uA"

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l17 lab=vtn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l19 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MRBa W=3 L=4 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MRBa W=3 L=3 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l35 lab=vtn}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l37 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MRB0 W=3 L=4 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MRB0 W=3 L=3 nf=1 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l65 lab=vtn}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l67 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MRB1 W=6 L=4 nf=2 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MRB1 W=6 L=3 nf=2 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l95 lab=vtn}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l97 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MRB2 W=12 L=4 nf=4 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MRB2 W=12 L=3 nf=4 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l125 lab=vtn}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l127 lab=vss}
 T {1/64 of a tail, same 3 um fingers} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MRB3 W=24 L=4 nf=8 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MRB3 W=24 L=3 nf=8 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 400 1230 0 0 {name=l158 lab=icm}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l159 lab=vss}
 T {46 kOhm} 440 1240 0 0 0.2 0.2 {}
 T {cascoded diode, a quarter of one side's load} -200 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPD W=120 L=1.08 nf=6 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPD W=110 L=1.08 nf=6 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -364,7 +364,7 @@ C {devices/lab_pin.sym} 420 1370 0 0 {name=l166 lab=xd}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l167 lab=vdd}
 T {1/4 of a load cascode} 440 1440 0 0 0.2 0.2 {}
 T {load cascode gate} -200 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPM W=1.44 L=1.08 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPM W=1.14 L=1.08 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 20 1630 0 0 {name=l168 lab=copy}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l169 lab=vgp}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l170 lab=vdd}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l171 lab=vdd}
-T {1/267 of a load source by size} 40 1640 0 0 0.2 0.2 {}
+T {1/386 of a load source by size} 40 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MNM1 W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -12,7 +12,7 @@ sch_text "written by gulsa_cmfb.tcl" -600 -500
 foreach {group weight bit} {a 1 {} 0 1 b0 1 2 b1 2 4 b2 3 8 b3} {
     sch_row "replica, weight $weight"
     nfet MRT$group nfet_01v8 "rs$group vtn vss vss" [expr {9 * $weight}] 1.1 [expr {3 * $weight}] "1/64 of a tail, same 3 um fingers"
-    pfet MRB$group pfet_01v8_lvt "rc$group vbl vdd vdd" [expr {3 * $weight}] 4 $weight "1/64 of a bleed, same 3 um fingers"
+    pfet MRB$group pfet_01v8_lvt "rc$group vbl vdd vdd" [expr {3 * $weight}] 3 $weight "1/64 of a bleed, same 3 um fingers"
     nfet MRC$group nfet_01v8 "rc$group icm rs$group rs$group" [expr {3.75 * $weight}] 0.6 $weight "input device finger at its density, holds the tail drain"
     well_diode DW$group "rs$group vdd" [expr {8 + 4 * $weight}] [expr {12 + 3 * $weight}] "own p-well in the deep n-well"
     if {$bit eq ""} {
@@ -30,14 +30,14 @@ sch_device res sky130_fd_pr/res_high_po_1p41.sym "name=RCP L=200 model=res_high_
 sch_device res sky130_fd_pr/res_high_po_1p41.sym "name=RCN L=200 model=res_high_po_1p41 spiceprefix=X mult=1" "inn icm vss" "46 kOhm"
 
 sch_row "cascoded diode, a quarter of one side's load"
-pfet MPD pfet_01v8 "xd vgp vdd vdd" 120 1.08 6 "1/4 of a load source"
+pfet MPD pfet_01v8 "xd vgp vdd vdd" 110 1.08 6 "1/4 of a load source"
 pfet MPDC pfet_01v8_lvt "vgp vcp xd vdd" 60 0.5 6 "1/4 of a load cascode"
 
 # vcp follows the load current, so the load source keeps a small margin at every code and the
 # load cascode stays out of triode at the low codes when hot. The fixed part holds vcp while the
 # loads are still off at power-up.
 sch_row "load cascode gate"
-pfet MPM pfet_01v8 "copy vgp vdd vdd" 1.44 1.08 1 "1/267 of a load source by size"
+pfet MPM pfet_01v8 "copy vgp vdd vdd" 1.14 1.08 1 "1/386 of a load source by size"
 nfet MNM1 nfet_01v8 "copy copy vss vss" 2 1 1 "mirror in"
 nfet MNM2 nfet_01v8 "vcp copy vss vss" 4 1 1 "twice the copy, 8.4 uA at code 1111 and tt"
 nfet MNV nfet_01v8 "vcp vtn vss vss" 1.5 1.1 1 "half a tail finger"

@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l38 lab=vss}
 T {3 um fingers as every vtn copy, L 1 keeps 50 mV above vdsat at ff, 1.62 V and 85 C} 440 240 0 0 0.2 0.2 {}
 T {bleed, side p} -200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MBLp W=192 L=4 nf=64 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MBLp W=192 L=3 nf=64 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=l39 lab=snp}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l40 lab=vbl}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l42 lab=vdd}
-T {16 x the bleed diode, L 3 for low gm against its noise} 40 440 0 0 0.2 0.2 {}
+T {12.8 x the bleed diode, L 3 for low gm against its noise} 40 440 0 0 0.2 0.2 {}
 T {steering, side p} -200 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSAp W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 6820 630 0 0 {name=l113 lab=d3p}
 C {devices/lab_pin.sym} 6820 600 0 0 {name=l114 lab=vss}
 T {dump cascode, same density as the load one} 6840 640 0 0 0.2 0.2 {}
 T {load, side p} -200 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPp W=480 L=1.08 nf=24 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPp W=440 L=1.08 nf=24 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 420 1030 0 0 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l130 lab=vss}
 T {3 um fingers as every vtn copy, L 1 keeps 50 mV above vdsat at ff, 1.62 V and 85 C} 440 1040 0 0 0.2 0.2 {}
 T {bleed, side n} -200 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MBLn W=192 L=4 nf=64 model=pfet_01v8_lvt mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MBLn W=192 L=3 nf=64 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l131 lab=snn}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l132 lab=vbl}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l134 lab=vdd}
-T {16 x the bleed diode, L 3 for low gm against its noise} 40 1240 0 0 0.2 0.2 {}
+T {12.8 x the bleed diode, L 3 for low gm against its noise} 40 1240 0 0 0.2 0.2 {}
 T {steering, side n} -200 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MSAn W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -439,7 +439,7 @@ C {devices/lab_pin.sym} 6820 1430 0 0 {name=l205 lab=d3n}
 C {devices/lab_pin.sym} 6820 1400 0 0 {name=l206 lab=vss}
 T {dump cascode, same density as the load one} 6840 1440 0 0 0.2 0.2 {}
 T {load, side n} -200 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPn W=480 L=1.08 nf=24 model=pfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPn W=440 L=1.08 nf=24 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -13,11 +13,11 @@ foreach side {p n} {
     nfet MI$side nfet_01v8 "sn$side in$side src$side src$side" 240 0.6 64 "L 0.6 for flicker at 10 MHz, W sets the gain with the tail current"
     nfet MT$side nfet_01v8 "src$side vtn vss vss" 576 1.1 192 "3 um fingers as every vtn copy, L 1 keeps 50 mV above vdsat at ff, 1.62 V and 85 C"
 
-    # The bleed carries half of the tail current into the steering node, so the
-    # steering array, its cascodes and the loads carry the other half and need less headroom. The
-    # signal current still passes whole, since the bleed is a current source.
+    # The bleed carries about half of the tail current into the steering node, so the steering
+    # array, its cascodes and the loads carry the rest and need less headroom. The signal current
+    # still passes whole, since the bleed is a current source.
     sch_row "bleed, side $side"
-    pfet MBL$side pfet_01v8_lvt "sn$side vbl vdd vdd" 192 4 64 "16 x the bleed diode, L 3 for low gm against its noise"
+    pfet MBL$side pfet_01v8_lvt "sn$side vbl vdd vdd" 192 3 64 "12.8 x the bleed diode, L 3 for low gm against its noise"
 
     # lvt cascodes, so that vcl sits lower for the same drain voltage of the steering devices
     sch_row "steering, side $side"
@@ -34,7 +34,7 @@ foreach side {p n} {
     }
 
     sch_row "load, side $side"
-    pfet MP$side pfet_01v8 "x$side vgp vdd vdd" 480 1.08 24 "4 x cmfb diode, long for Rout and noise"
+    pfet MP$side pfet_01v8 "x$side vgp vdd vdd" 440 1.08 24 "4 x cmfb diode, long for Rout and noise"
     pfet MPC$side pfet_01v8_lvt "out$side vcp x$side vdd" 240 0.5 24 "lvt so vcp fits at 1.62 V, half the drain capacitance of a full-current cascode"
 }
 

@@ -76,7 +76,7 @@ Power-up transients stopped near 0.13 V of supply
    Every supply-ramp transient of the whole circuit stopped with a time step too small while the supply passed 0.1 to 0.6 V, and only with the p-well to deep n-well junctions in. One kit pw2dn diode alone ran, and so did the replica branch alone with its junction. The kit's pw2dn model carries rs = 9e-10 Ohm, divided by the area, so each junction adds an inner node on a conductance above 1e10 S. At a supply of 0.1 to 0.2 V every other conductance is near gmin, and the matrix can no longer be solved. The same circuit with rs = 0 ran through (start-up bench at tt, nine junctions). Fix: spice/pw2dn.spice holds the kit's pw2dn junction with its own parameters and corner scaling and without rs, as the cell gulsa_pw2dn, and every junction of the input pair, its replica and the constant-gm pair is back in the schematics.
 
 Bias vcl string out of saturation at 1.62 V and 85 C
-   The pmos source that feeds the string from vcd down to vcas had 0.12 V across it at tt, 1.62 V and 85 C, against 0.24 V of vdsat, because vcl sat 0.12 V below the supply. The string then carried 5 uA instead of 6.8 uA, vcas and the steering node fell, and the input pair went into triode (ac bench at that crossing, -2.2 dB at code 0000). Attempt: lvt cascodes and a steering-node string that starts from the replica of the pair's sources, so the pair keeps its drain-source voltage when its vgs falls with temperature. With the other changes of the steering-node reference, vcl fell only from 1.50 to 1.47 V, and the pmos source still has 0.15 V across it against 0.24 V of vdsat (ac bench at that crossing). The gain at code 0000 rose from -2.2 to -0.86 dB, but the crossing still misses; see the crossings in the README.
+   The pmos source that feeds the string from vcd down to vcas had 0.12 V across it at tt, 1.62 V and 85 C, against 0.24 V of vdsat, because vcl sat 0.12 V below the supply. The string then carried 5 uA instead of 6.8 uA, vcas and the steering node fell, and the input pair went into triode (ac bench at that crossing, -2.2 dB at code 0000). Attempt: lvt cascodes and a steering-node string that starts from the replica of the pair's sources, so the pair keeps its drain-source voltage when its vgs falls with temperature. With the other changes of the steering-node reference, vcl fell only from 1.50 to 1.47 V, and the pmos source still has 0.15 V across it against 0.24 V of vdsat (ac bench at that crossing). The gain at code 0000 rose from -2.2 to -0.86 dB, but the crossing still misses; see the crossings in the README. Fix: the string now takes i_b/8 through an nfet mirror into a wide lvt pair (M28, M29, M18, M6, M5), whose vdsat is 0.16 V at ff, 1.62 V and 85 C, and vcl sits lower with the bleed, so the source keeps 53 mV or more (headroom bench on the extracted core).
 
 Gain 0.9 to 2.2 dB low at 1.62 V and 85 C
    At every process, 1.62 V and 85 C, the tail, pair, steering device and cascode need about 0.8 V of vdsat below an output common mode of 0.89 V, and the two PMOS devices about 0.56 V above it, so no device keeps more than a few tens of mV (ac bench at tt, 1.62 V, 85 C, op margins 0.001 to 0.053 V). Three attempts were made, each judged at that crossing on the ac bench at tt. First, lvt cascodes and a steering-node string from the replica of the pair's sources: code 0000 went from -2.2 to -0.86 dB and is kept. Second, vocm at 15/26 of vdd instead of 11/20: -0.72 dB, while the output resistance at code 1111 fell from 91 to 79 kOhm at tt and 60 to 47 kOhm at ff, so it was not kept. Third, a vcp diode of 1.1 um instead of 0.8 um, to give the PMOS cascode more of the PMOS headroom: the output resistance at code 1111 at ss fell from 86 to 21 kOhm, so it was not kept. The crossing stays open. Closing it needs about 0.1 V of vdsat out of the stack, which wider devices would take from the bandwidth.
@@ -99,6 +99,15 @@ Gain at code 0000 beyond 0.6 dB in one mismatch sample at ss
 
 Gain spread under mismatch from the constant-gm pair
    Over 10 mismatch samples of the ac bench at ss on the extracted core of 6c33a54, codes 0000 and 0001 had a sigma of 0.31 and 0.27 dB, and the mismatch of MB1 and MB2 and of the bias mirror M1 and M2 gave about 0.16 dB each (doc/mismatch_groups.rst). The attempts on the constant-gm pair were judged on the same samples with the sizes edited into the netlist, by the gain at code 0000 without mismatch and by its shift for 1 mV on the gate of each device. MB1 and MB2 at L = 1.8 um with the same W/L (36/1.8 and 144/1.8) halved the pair's term, but raised the mirror's by half and lowered the gain by 0.37 dB at ss. MB1 and MB2 both two or four times wider lowered the gain by 1.0 to 2.3 dB and made every shift 2.5 to 5 times larger. K = 16 with RB at 2.25 units raised the gain by 0.7 dB at ss, and RB at 3.5 units or more stopped the loop, with the gain 1.5 dB low. K = 8 with RB at two units raised the gain by 0.28 dB at ss and left 0.34 dB between ss and ff. K = 16 with RB at 8/3 units kept tt and halved the pair's term, but the gain at ss rose by 0.05 dB and the lowest bandwidth at ss fell from 111.24 to 110.99 MHz (ac bench at ss, extracted core). The last attempt, K = 16, RB at 8/3 units and MB1 at 12.25 um, was drawn and passed ``signoff run signoff/core.toml``. Over 30 samples it cut the sigma at code 0000 to 0.16, 0.18 and 0.14 dB at tt, ss and ff, but the larger K tilts the current over the corners: the gain without mismatch fell by 0.06 dB at tt and 0.13 dB at ff, thd_c0 rose from -44.3 to -43.9 dBc at tt and from -46.0 to -45.7 dBc at ff, and the noise at ff from 5.37 to 5.40 nV/rtHz (thd and noise benches, extracted core). It was not kept. The bias mirror's term belongs to gulsa_bias, and the pair's term stays open.
+
+Common-mode loop out of range with a bleed that its replica did not copy
+   A first bleed trial of half the tail current doubled the common-mode loop's diode, so that the replica's current set half the load current, but left the trim DAC's replica at its old weight. The loads then carried the trim current at half weight, the integrator ran to its rail and both outputs fell to 0.47 V at code 1111 at tt, 1.62 V and 85 C (ac bench on copies of the extracted core's runs). A second trial halved the replica's tail copies with 1.5 um fingers instead: they gave 0.45 to 0.51 of a full copy over the corners, the narrow-width effect, and the integrator ran out of range at ss and -40 C. Fix: the diode keeps its ratio and the replica gets a bleed copy of its own from vbl, one finger of the bleed's own 3/3 device for each replica unit, so it follows the bleed at every corner.
+
+Bleed gate at 0.2 V from a regular-threshold diode
+   The first bleed and its diode were pfet_01v8. At about 6 uA a square that device needs 1.3 to 1.45 V of source-gate voltage (one 12/1 finger at 40 uA needs 1.32 V at tt), so vbl sat at 0.17 to 0.24 V, the tail copy that feeds the diode went into triode and the bleed carried 42 % instead of 50 % of the tail. Fix: the bleed, its diode and the replica's copies are pfet_01v8_lvt (0.81 V for the same finger and current).
+
+THD of -23.6 dBc at code 0000 with a two-thirds bleed
+   With the bleed at two thirds of the tail current the steering array carried 0.4 mA against a peak signal current of 0.5 mA at 300 mVppd and code 0000, so every steering device cut off on the troughs (thd bench at tt on the schematic). At half the tail THD at code 0000 was -51.9 dBc at tt but -39.1 dBc at ss and -40 C, where the tail current is lowest and the steering node's impedance rises on each trough against the input device's output resistance. Fix: about 46 % at ss and -40 C and more when hot, set by the trim reference's copy that the bias subtracts at the bleed's diode (-44.4 dBc at ss and -40 C on the extracted core).
 
 Schematics
 ----------

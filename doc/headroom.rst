@@ -48,34 +48,34 @@ Neither the load cascode's bias nor the steering-node string can be placed to su
 Bleed into the steering nodes
 -----------------------------
 
-The stack's headroom is now shared differently. A PMOS current source (MBLp, MBLn, pfet_01v8_lvt, 192/3 in 64 fingers of 3 um) feeds about two thirds of the tail current into each steering node (snp, snn). The input device still carries the whole tail current and its whole signal current, because the bleed is a high-impedance source, but the steering array, the NMOS cascodes and the loads carry only the remaining third. Their vdsat falls with that current, so the stack above the steering node needs less of the supply, and the load sources and cascodes can be half as wide for the same density, which halves the capacitance that the PMOS cascodes put on the outputs.
+The stack now shares the supply differently. A PMOS current source (MBLp, MBLn, pfet_01v8_lvt, 192/3 in 64 fingers of 3 um) feeds about half of the tail current into each steering node (snp, snn). The input device still carries the whole tail current and its whole signal current, because the bleed is a high-impedance source, but the steering array, the NMOS cascodes and the loads carry only the rest. Their vdsat falls with that current, so the devices above the steering node need less of the supply. The load sources and the PMOS cascodes are narrower for the same reason (440/1.08 and 240/0.5), which takes capacitance off the outputs.
 
-The bleed's gate vbl comes from gulsa_bias. A 3/64 copy of a tail (M30, same 3 um fingers and length) with its drain held at the tails' own drain voltage by M31 feeds a 4-finger lvt diode (M32), and each bleed is 16 of those diodes. Every copy of vtn shares the tails' length. The common-mode loop's replica in gulsa_cmfb gets a bleed copy of its own, one finger of the same 3/3 device from vbl per replica unit, so the replica takes out exactly the share that never reaches the loads, whatever the bleed's ratio does over process and temperature. The loop's diode keeps its ratio of a quarter of one side's load.
+The bleed's gate vbl comes from gulsa_bias. A copy of the tail (M30, 10 of its 192 fingers, same length), with its drain held near the tails' own by M31, feeds a five-finger lvt diode (M32), and each bleed has 64 such fingers. A copy of the trim reference's source (M33, taken from rg) is subtracted at the diode. The trim reference's current follows 1/R, while the tail current follows 1/(mu R^2), so the subtraction takes a larger share of the diode's current when cold: the bleed is 43 % of the tail at ff_rc_high and -40 C, 46 % at ss and -40 C and 52 % at ff and 85 C (headroom bench, extracted core). A share above 47 % at ss and -40 C starves the steering array on the signal's troughs at code 0000 and THD there rises above its signed-off -41 dBc (doc/failures.rst). The common-mode loop's replica in gulsa_cmfb has its own bleed copy from vbl, one 3/3 finger for each replica unit, so the replica takes out exactly the share that never reaches the loads, whatever the bleed's ratio does over process and temperature. The loop's diode stays a quarter of one side's load.
 
 The other changes that the freed headroom allows:
 
-* The tails are 576/1.0 instead of 576/1.5 (and so are every copy of vtn), which lowers their vdsat by about 30 mV at the current of ff and 85 C.
-* The NMOS cascodes are 8.5 um a finger instead of 10, for less capacitance on the outputs, and vcl sits about 40 mV lower (shift string units 26 um long instead of 33).
-* The vcas replica M17 is twice as wide, so the steering node sits where the pair and the steering devices share the margin.
-* The load sources are 320/0.9 and the load cascodes 160/0.5, and the common-mode diode is a quarter of them.
+* The tails are 576/1.1 instead of 576/1.5, and so is every copy of vtn, which lowers their vdsat by about 25 mV at the current of ff and 85 C.
+* vocm is 23/40 of the supply instead of 11/20, 40 mV higher at 1.62 V, which moves room from the PMOS half to the NMOS half where the input device needs it.
+* The vcas replica M17 is twice as wide and the shift string to vcl is shorter (units of 22.5 um instead of 33), so the steering node and the NMOS cascodes share the margin at 85 C.
+* The source of the vcl string is a wide lvt pair fed through an nfet mirror (M28, M29, M18, M6, M5), because a source on vgpb had 0.15 V across it against 0.24 V of vdsat at 1.62 V and 85 C.
 
-The table gives current, vdsat and margin (vds less vdsat) of each device of side p at code 1111, without signal, before the change (revision 42e9ee1) and after it, at the two crossings. The figures come from the headroom bench's operating point on copies of its run on the extracted core of 42e9ee1, with the devices changed in the netlist (a trial before the circuit was built), so the drawn figures follow in the sign-off run.
+The table gives current, vdsat and margin (vds less vdsat) of each device of side p at code 1111, without signal, before the change (revision 42e9ee1) and after it, at the two crossings, from the headroom bench's operating point on the extracted core.
 
 =========================== =================== =================== =================== ===================
 Device                      ff, 1.62 V, 85 C,   ff, 1.62 V, 85 C,   ff_rc_high, 1.62 V, ff_rc_high, 1.62 V,
                             before              after               -40 C, before       -40 C, after
                             uA / vdsat / margin uA / vdsat / margin uA / vdsat / margin uA / vdsat / margin
 =========================== =================== =================== =================== ===================
-tail MT                     1723 / 204 / 30     1736 / 173 / 63     934 / 107 / 132     941 / 92 / 147
-input device MI             1723 / 194 / 58     1736 / 193 / 100    934 / 103 / 47      941 / 103 / 56
-steering unit MSA           108 / 152 / 31      34 / 100 / 71       59 / 79 / 112       18 / 54 / 105
-NMOS cascode MCA            108 / 213 / 14      34 / 145 / 53       59 / 108 / 215      18 / 75 / 271
-PMOS cascode MPC            1767 / 349 / 44     596 / 294 / 99      970 / 182 / 322     332 / 153 / 357
-PMOS source MP              1767 / 272 / 53     596 / 227 / 98      970 / 164 / 46      332 / 138 / 65
-bleed MBL                   none                1184 / 750 / 337    none                644 / 445 / 774
+tail MT                     1723 / 204 / 30     1746 / 180 / 55     934 / 107 / 132     936 / 96 / 142
+input device MI             1723 / 194 / 58     1746 / 193 / 101    934 / 103 / 47      936 / 104 / 30
+steering unit MSA           108 / 152 / 31      53 / 116 / 59       59 / 79 / 112       34 / 65 / 96
+NMOS cascode MCA            108 / 213 / 14      53 / 159 / 78       59 / 108 / 215      34 / 86 / 337
+PMOS cascode MPC            1767 / 349 / 44     883 / 296 / 55      970 / 182 / 322     569 / 165 / 291
+PMOS source MP              1767 / 272 / 53     883 / 254 / 69      970 / 164 / 46      569 / 164 / 41
+bleed MBL                   none                907 / 673 / 415     none                402 / 367 / 880
 =========================== =================== =================== =================== ===================
 
-The trial (MCD dump cascodes left at 10 um a finger, vcl moved by an ideal source) gave, on the ac bench at every combination of tt, ss and ff with 1.62 and 1.98 V and -40 and 85 C, gains within 0.42 dB of nominal at every code, the worst -0.419 dB at code 0000 at ff, 1.62 V and 85 C, and a lowest bandwidth of 101 MHz (code 1111, ss, 1.62 V, 85 C). At tt, 1.8 V and 27 C the bandwidth at code 1111 rose from 120.6 to 142 MHz and the noise bench gave 5.13 against 5.23 nV/rtHz, the bleeds adding 1.17 nV/rtHz and the loads falling from 2.70 to about 1.9.
+With fast transistors, high resistors and -40 C the input device keeps only 30 mV, 17 mV less than before, because the steering-node reference (tail_drain in gulsa_bias) sits 79 mV below the tails' own drain there, against 3 mV at ff and 85 C. The gain at code 1111 at that crossing is 0.1 dB short (doc/crossings.rst).
 
 The bandwidth at code 1111 at low supply
 ----------------------------------------

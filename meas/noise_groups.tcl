@@ -85,7 +85,8 @@ set groups {
     load_cascode {xcore\.xmpc[pn]\.}
     rl {xcore\.xrl}
     steering {xcore\.xm(sa|ca|l|d|cl|cd)[0-9]*[pn]\.}
-    bias_pair {xcore\.x(mb|rb)}
+    bleed {xcore\.xmbl[pn]\.}
+    bias_pair {xcore\.x(mb[12]|rb)}
     trim {xtrim\.}
     reference {x(iref|ota_ref)\.}
     cm_loop {xcmfb\.}

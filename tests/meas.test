@@ -410,6 +410,15 @@ test noise_groups-1.2 {a gain of 20 halves every group} -body {
     rounded [measure noise_groups.tcl [noise_raw noise.raw 20 $generators]] %.3f {noise_source_nv noise_pair_nv noise_load_nv}
 } -result {0.250 0.650 1.000}
 
+test noise_groups-1.3 {the bleeds stand apart from the constant-gm pair} -body {
+    set bleeds {
+        onoise.m.xdut.xopen.xcore.xmblp.msky130_fd_pr__pfet_01v8_lvt.id 6e-9
+        onoise.m.xdut.xopen.xcore.xmbln.msky130_fd_pr__pfet_01v8_lvt.id 8e-9
+        onoise.m.xdut.xopen.xcore.xmb1.msky130_fd_pr__nfet_01v8.id 3e-9
+    }
+    rounded [measure noise_groups.tcl [noise_raw noise.raw 10 $bleeds]] %.3f {noise_bleed_nv noise_bias_pair_nv noise_other_nv}
+} -result {1.000 0.300 0.000}
+
 test noise_groups-2.1 {missing file} -body {
     measure noise_groups.tcl $missing
 } -returnCodes error -match glob -result {*cannot read*}

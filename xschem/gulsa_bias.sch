@@ -23,13 +23,13 @@ C {devices/lab_pin.sym} 500 30 0 1 {name=l5 lab=nb2}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l6 lab=vgpb}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M3 W=36 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M3 W=35.6 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {9/8 i_b into the tail reference, which also
+T {8.9/8 i_b into the tail reference, which also
 takes the i_b/8 of the steering string, so the
-tails run 11 % above 24 i_b for THD} 1090 -10 0 0 0.2 0.2 {}
+tails run 10 % above 24 i_b for THD} 1090 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l9 lab=vtn}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l10 lab=vgpb}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l11 lab=vdd}
@@ -199,16 +199,16 @@ C {devices/lab_pin.sym} 1940 230 0 1 {name=l79 lab=vcas}
 C {devices/lab_pin.sym} 1900 260 0 0 {name=l80 lab=vcas}
 C {devices/lab_pin.sym} 1940 290 0 1 {name=l81 lab=steer}
 C {devices/lab_pin.sym} 1940 260 0 1 {name=l82 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6240 780 0 0 {name=M30 W=30 L=1.1 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 6240 780 0 0 {name=M30 W=6 L=1.1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {10/192 of a tail, same fingers} 6370 770 0 0 0.2 0.2 {}
+T {2/192 of a tail, same fingers} 6370 770 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 6260 750 0 1 {name=l83 lab=bleed_drain}
 C {devices/lab_pin.sym} 6220 780 0 0 {name=l84 lab=vtn}
 C {devices/lab_pin.sym} 6260 810 0 1 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 6260 780 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6240 520 0 0 {name=M31 W=13.5 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 6240 520 0 0 {name=M31 W=2.7 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -218,20 +218,20 @@ C {devices/lab_pin.sym} 6260 490 0 1 {name=l87 lab=vbl}
 C {devices/lab_pin.sym} 6220 520 0 0 {name=l88 lab=cas_gate}
 C {devices/lab_pin.sym} 6260 550 0 1 {name=l89 lab=bleed_drain}
 C {devices/lab_pin.sym} 6260 520 0 1 {name=l90 lab=bleed_drain}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 260 0 0 {name=M32 W=15 L=3 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 260 0 0 {name=M32 W=3 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {5 of a bleed's 64 fingers} 6370 250 0 0 0.2 0.2 {}
+T {one of a bleed's 64 fingers} 6370 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 6260 290 0 1 {name=l91 lab=vbl}
 C {devices/lab_pin.sym} 6220 260 0 0 {name=l92 lab=vbl}
 C {devices/lab_pin.sym} 6260 230 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 6260 260 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6720 260 0 0 {name=M33 W=14 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 6720 260 0 0 {name=M33 W=2.8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1.75 x the reference's own source} 6850 250 0 0 0.2 0.2 {}
+T {0.35 x the reference's own source} 6850 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 6740 290 0 1 {name=l95 lab=vbl}
 C {devices/lab_pin.sym} 6700 260 0 0 {name=l96 lab=rg}
 C {devices/lab_pin.sym} 6740 230 0 1 {name=l97 lab=vdd}

@@ -17,7 +17,7 @@ proc mirror {name drain fraction nf col note} {
 }
 mirror M1 nb1 1 $MIR(nf) 0 "i_b into mb1, high threshold keeps vgpb\nwithin the ota output range at ff"
 mirror M2 nb2 1 $MIR(nf) 1 "i_b into mb2"
-mirror M3 vtn [expr {9 / 8.0}] 4 2 "9/8 i_b into the tail reference, which also\ntakes the i_b/8 of the steering string, so the\ntails run 11 % above 24 i_b for THD"
+mirror M3 vtn [expr {8.9 / 8}] 4 2 "8.9/8 i_b into the tail reference, which also\ntakes the i_b/8 of the steering string, so the\ntails run 10 % above 24 i_b for THD"
 mirror M4 cas_gate [expr {1 / 4.0}] 1 3 "i_b/4"
 mirror M7 ib_cm [expr {1 / 5.0}] 1 6 "10 uA out"
 mirror M8 ib_pre [expr {2 / 5.0}] 2 7 "20 uA out"
@@ -51,10 +51,10 @@ fet_at M17 nfet_01v8 "vcas vcas steer vss" $MIR(cas_w) 0.5 1 4 1 "steering unit 
 # The diode takes the tail copy less a copy of the trim reference, so the bleed is 46 % of the tail
 # at ss and -40 C, where a larger share starves the steering array on the signal's troughs, and
 # 51 to 53 % when hot, where the stack needs the room
-fet_at M30 nfet_01v8 "bleed_drain vtn vss vss" 30 1.1 10 13 3 "10/192 of a tail, same fingers"
-fet_at M31 nfet_01v8 "vbl cas_gate bleed_drain bleed_drain" 13.5 0.6 1 13 2 "input device density, body at source as M10,\nholds the copy's drain at the tails' own"
-fet_at M32 pfet_01v8_lvt "vbl vbl vdd vdd" 15 3 5 13 1 "5 of a bleed's 64 fingers"
-fet_at M33 pfet_01v8 "vbl rg vdd vdd" 14 2 4 14 1 "1.75 x the reference's own source"
+fet_at M30 nfet_01v8 "bleed_drain vtn vss vss" 6 1.1 2 13 3 "2/192 of a tail, same fingers"
+fet_at M31 nfet_01v8 "vbl cas_gate bleed_drain bleed_drain" 2.7 0.6 1 13 2 "input device density, body at source as M10,\nholds the copy's drain at the tails' own"
+fet_at M32 pfet_01v8_lvt "vbl vbl vdd vdd" 3 3 1 13 1 "one of a bleed's 64 fingers"
+fet_at M33 pfet_01v8 "vbl rg vdd vdd" 2.8 2 1 14 1 "0.35 x the reference's own source"
 
 # start-up and bias_ok
 fet_at M19 pfet_01v8 "startup vss vdd vdd" 0.42 20 1 10 0 "about 0.3 uA"

@@ -515,7 +515,7 @@ C {devices/lab_pin.sym} 2000 1970 0 0 {name=l232 lab=vint}
 C {devices/lab_pin.sym} 2000 2030 0 0 {name=l233 lab=vss}
 T {3 pF} 2040 2040 0 0 0.2 0.2 {}
 T {integrator output, current into the diode} -200 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MFT W=4 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MFT W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -523,7 +523,7 @@ C {devices/lab_pin.sym} 20 2170 0 0 {name=l234 lab=ftail}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l235 lab=ibias}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l236 lab=vss}
 C {devices/lab_pin.sym} 20 2200 0 0 {name=l237 lab=vss}
-T {20 uA tail, sets the correction range} 40 2240 0 0 0.2 0.2 {}
+T {10 uA tail, sets the correction range} 40 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2200 0 0 {name=MF1 W=4 L=1 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -63,7 +63,7 @@ pfet MAO pfet_01v8 "vint amirror vdd vdd" 2 8 1 "mirror, long for matching"
 mim CINT "vint vss" 39 39 "3 pF"
 
 sch_row "integrator output, current into the diode"
-nfet MFT nfet_01v8 "ftail ibias vss vss" 4 1 1 "20 uA tail, sets the correction range"
+nfet MFT nfet_01v8 "ftail ibias vss vss" 2 1 1 "10 uA tail, sets the correction range"
 nfet MF1 nfet_01v8_lvt "fmirror vint ftail vss" 4 1 1 "gm about 150 uS"
 nfet MF2 nfet_01v8_lvt "vgp vocm ftail vss" 4 1 1 "gm about 150 uS"
 pfet MFM pfet_01v8 "fmirror fmirror vdd vdd" 8 1 1 "mirror"

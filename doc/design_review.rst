@@ -266,3 +266,88 @@ The findings below came from the crossings of process, supply and temperature, t
      - The half-LSB cell was 0.513 of the mean trim step at tt (0.496 at ss, 0.528 at ff, model bench), and the step from trim code 31 to 32 was 4.96 mV against a mean of 5.99 mV at code 1111 (trim bench). Mismatch sample 9 at tt ended its calibration at 4.14 mV, 0.69 of a step, and the 63 logic cases 0.01 steps above a code boundary were listed misses.
      - The minimum-size switches of the small bits had held their sources above those of the large bits, whose sources sat at the edge of triode, and sources drawn with different finger counts did not track over process. Every source, the reference, the replica and the cascode bias source are now one W/L = 1/16 unit with mult, and the half cell is one such unit 16.1 um long. The switches of bits 2 to 0 and of the half cell are 0.42 um wide and 1, 2, 4 and 8 um long, and Rcas is 200 kOhm, so every source stays in saturation. On the schematic the half cell is 0.498 to 0.499 of the trim step at tt, ss and ff (model and trim benches) and the carry step 0.97 to 1.01 steps. Over 10 mismatch samples at tt the carry step is 0.91 to 1.04 steps, and the cal bench ends every sample within 2.97 mV at code 1111, at most 0.2 mV beyond half a step, which is within the comparator's offset.
      - row trim_half (trim bench at tt, ss and ff); row logic with no listed misses; row offset
+
+Review of the bleed change
+--------------------------
+
+The change of the signal stack (doc/headroom.rst, Bleed into the steering nodes) was reviewed before it was committed, by a review that had only the specification and the design note and had no part in either. It worked the headroom at ff, 1.62 V and 85 C on the schematic of that time, ran the psrr and ac benches there with 10 mismatch samples, and estimated the bleed's offset and the vbl pole by hand. It did not run the noise, thd, power, loops, startup, cal and trim benches, nor the cold crossings. At that time the bleed was meant to carry three quarters of the tail current. The responses name the run that answers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - Id
+     - Severity
+     - Finding
+     - Response
+     - Covered by
+   * - AR-8
+     - moderate
+     - The bleed copy's drain was not held at the tails' own: M30 sat at 154 mV against 238 mV, in triode, and the bleed was 0.69 of the tail instead of 0.75, so its share moved with process and temperature.
+     - M31 now has its body at its source and the input device's density, as M10 does, and the bleed's share is set on purpose to fall when cold: a copy of the trim reference's source is taken out at the bleed's diode. The share is 43 % with fast transistors and high resistors at -40 C, 46 % at ss and -40 C and 52 % at ff and 85 C (headroom bench, extracted core). A larger share at the cold corners starved the steering array on the signal's troughs (doc/failures.rst, THD of -23.6 dBc at code 0000 with a two-thirds bleed). The replica in gulsa_cmfb takes its bleed copy from vbl, so the common-mode loop follows whatever share the bleed has.
+     - rows thd_c0_range, cm_error_c0 to cm_error_c4, headroom_c0 and headroom_c4
+   * - AR-9
+     - minor
+     - The note's figures came from a two-thirds trial, not from the schematic as built.
+     - The note now gives the built circuit's operating points on the extracted core and one share for each corner.
+     - doc/headroom.rst
+   * - AR-10
+     - moderate
+     - At ff, 1.62 V and 85 C one of 10 mismatch samples gave -0.71 dB at code 0000, and the spread was about 0.2 dB sigma at every code.
+     - Found and not mended. Under mismatch the steering node moves by up to about 40 mV against the input device's source, because the strings that place it carry i_b R from the bias mirror, and the input device, which keeps 54 mV at ss and -40 C, reaches 20 mV in two of 10 samples there. The gain then falls at every code: at ss one sample of 30 gave -1.15 dB at code 0000 (ac bench, extracted core). The bleed makes this worse than before, because the steering array's impedance is higher at its lower current. It is the gain spread of L-18 and L-24, which the mismatch rows carry, and it stays open there.
+     - rows gain_c0_mismatch, gain_c1_mismatch, gain_c0_3sigma and gain_c1_3sigma, pending and out of reach
+
+Review of the whole-range work
+------------------------------
+
+Held when the rows over the supply and temperature range had landed (main at 42e9ee1), by reading the pending list, doc/headroom.rst, doc/mismatch_groups.rst, the attempt records and doc/failures.rst, with a clean-clone CI run and copies of the ac bench's runs at ff and ss, 1.62 V and 85 C. The figures of the responses name their runs. L-24 and L-29 concern the gain spread under mismatch and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - L-22
+     - serious
+     - The gain rows at 1.62 V and 85 C stood out of reach after attempts that all kept the six-device stack, while a bleed of half the tail current into the steering nodes, tried on copies of the ac bench's run, brought ff code 0111 from 16.49 to 17.55 dB.
+     - A bleed of about half the tail current into each steering node, whose share falls when cold, with its own copy in the common-mode loop's replica, tails and every vtn copy at L = 1.1 um, load sources 440/1.08 and cascodes 240/0.5, vocm at 23/40 of the supply, and a vcl string fed from an lvt pair. Every gain row at 1.62 V and 85 C is met at tt, ss and ff on the extracted core, the worst 0.12 dB inside its window (ff, code 1111), and out_of_reach is gone from these rows.
+     - rows gain_c0_low_supply_hot to gain_c4_low_supply_hot; make crossings (doc/crossings.rst)
+   * - L-23
+     - serious
+     - The bandwidth at code 1111 at 1.62 V and 85 C missed (82.5 MHz at ss, 97.9 MHz at ff), a bleed alone did not bring it back, and the pole that moved was not known.
+     - The pole is the output node's own. From 1.98 to 1.62 V at 85 C its capacitance grows by 145 to 236 fF, most of it in the NMOS load cascodes, which reach the edge of triode because vcl is referred to ground and the output to 0.55 vdd, and the rest in the PMOS cascode (doc/headroom.rst, The bandwidth at code 1111 at low supply). The bleed frees the room that the cascodes need, and the smaller PMOS devices take capacitance off the outputs. The bandwidth at code 1111 at 1.62 V and 85 C is now above 100 MHz at tt, ss and ff, and at the sign-off corners the lowest rose from 120.6, 111.8 and 129.3 MHz to about 130.8, 119.3 and 145.5 MHz (ac bench, extracted core).
+     - rows bw_c3_low_supply_hot and bw_c4_low_supply_hot; doc/headroom.rst
+   * - L-24
+     - serious
+     - The gain spread at ss was listed out of reach although the bias mirror and the constant-gm pair were never changed together.
+     - Not built. The bleed change makes the spread larger (AR-10).
+     - rows gain_c0_mismatch, gain_c1_mismatch, gain_c0_3sigma and gain_c1_3sigma, pending
+   * - L-25
+     - moderate
+     - bw_c3_low_supply_hot cited the vcp change, which was kept, as one of its three attempts.
+     - The rows over 1.62 V and 85 C are met and cite no attempt. The record of the vcp change says that it was kept and is no attempt.
+     - signoff/gulsa.toml; doc/attempts/hot_bandwidth_vcp_tracking.rst
+   * - L-26
+     - serious
+     - The source of the vcl and vcas string in gulsa_bias had 0.15 V across it against 0.24 V of vdsat at tt, 1.62 V and 85 C, and no row watched device margins.
+     - The string takes i_b/8 through an nfet mirror into a wide lvt pair (M28, M29, M18, M6, M5), and the headroom bench prints the smallest margin over every conducting device of the signal stack and of the strings that set vcl, vcas, vcp and vocm, with the bleed and its bias. The project's rows headroom_c0 and headroom_c4 need 50 mV at tt, ss and ff over 1.62 and 1.98 V and -40 and 85 C. They are met at 10 of the 12 points; the load source keeps 43 mV at ff, 1.62 V and -40 C, and they stand in the pending list.
+     - rows headroom_c0 and headroom_c4 (pending)
+   * - L-27
+     - serious
+     - A bleed whose share the replica did not copy drove the common-mode loop's integrator past its range, and the outputs collapsed to about 0.14 V at ff.
+     - The replica has a bleed copy of its own from vbl in every unit. The outputs sit within 18 mV of vocm at every code and corner without mismatch (ac bench, extracted core). A first build held the outputs at 1.57 V for 6.5 us after power-up at ss, because the integrator, which starts at 0 V, asked for more than the halved load current could absorb; its output stage now carries 10 uA instead of 20 uA (doc/failures.rst).
+     - rows cm_error_c0 to cm_error_c4, pm_cm_c0, pm_cm_c4, cm_settling and system
+   * - L-28
+     - moderate
+     - .ci/run stopped before any test where the first python3 is the distribution's own and refuses pip (PEP 668).
+     - .ci/run installs matplotlib into a virtual environment under build/ where the system's python has none, and the datasheet target uses that python. Tried on a clean clone with /usr/bin/python3 first on PATH, an empty HOME and CI=true, running the install part and an import in that python.
+     - .ci/run
+   * - L-29
+     - moderate
+     - The mismatch attempts were judged on the gain rows alone, not on sigma and centre apart.
+     - Not built. It belongs to the work on the gain spread.
+     - doc/mismatch_groups.rst

@@ -36,6 +36,12 @@ PMOS loads gave Rout of 29 kOhm at code 1111
 Common-mode loop
 ----------------
 
+Common-mode loop out of range with a bleed that its replica did not copy
+   A first bleed trial of half the tail current doubled the common-mode loop's diode, so that the replica's current set half the load current, but left the trim DAC's replica at its old weight. The loads then carried the trim current at half weight, the integrator ran to its rail and both outputs fell to 0.47 V at code 1111 at tt, 1.62 V and 85 C (ac bench on copies of the extracted core's runs). A second trial halved the replica's tail copies with 1.5 um fingers instead: they gave 0.45 to 0.51 of a full copy over the corners, the narrow-width effect, and the integrator ran out of range at ss and -40 C. Fix: the diode keeps its ratio and the replica gets a bleed copy of its own from vbl, one finger of the bleed's own 3/3 device for each replica unit, so it follows the bleed at every corner.
+
+Outputs held at the supply for 6.5 us after power-up at ss
+   With the bleed in place the whole-circuit bench at ss found the outputs at 1.57 V from 3 us after power-up until 9.5 us, through the whole search, and the gain at code 0000 in the first tone window 0.89 dB low. The integrator beside the error amplifier starts at 0 V, where its output stage asks for its whole 20 uA into the diode, that is 80 uA more load current. With the loads at half their former current this was more than the error amplifier could take back, and the integrator's 1 uA into 3 pF needs several us to leave the rail at ss. Fix: the output stage's tail is 10 uA, so the loop holds the outputs from the start (0.24 dB at ss on the same bench), and the phase margin at code 0000 rose by about 2.5 degrees.
+
 Output common mode collapsed at code 0111
    The first replica was a cascoded copy of the steering array draining into the diode. The load source is a regular pfet whose |Vth| is near 1 V, so vgp sits near 0.6 V, below what a cascoded NMOS stack needs. Fix: binary-weighted replica sources, each with its own cascode held at the input pair's density, switched by the gain bits straight into the diode or to vdd.
 
@@ -99,9 +105,6 @@ Gain at code 0000 beyond 0.6 dB in one mismatch sample at ss
 
 Gain spread under mismatch from the constant-gm pair
    Over 10 mismatch samples of the ac bench at ss on the extracted core of 6c33a54, codes 0000 and 0001 had a sigma of 0.31 and 0.27 dB, and the mismatch of MB1 and MB2 and of the bias mirror M1 and M2 gave about 0.16 dB each (doc/mismatch_groups.rst). The attempts on the constant-gm pair were judged on the same samples with the sizes edited into the netlist, by the gain at code 0000 without mismatch and by its shift for 1 mV on the gate of each device. MB1 and MB2 at L = 1.8 um with the same W/L (36/1.8 and 144/1.8) halved the pair's term, but raised the mirror's by half and lowered the gain by 0.37 dB at ss. MB1 and MB2 both two or four times wider lowered the gain by 1.0 to 2.3 dB and made every shift 2.5 to 5 times larger. K = 16 with RB at 2.25 units raised the gain by 0.7 dB at ss, and RB at 3.5 units or more stopped the loop, with the gain 1.5 dB low. K = 8 with RB at two units raised the gain by 0.28 dB at ss and left 0.34 dB between ss and ff. K = 16 with RB at 8/3 units kept tt and halved the pair's term, but the gain at ss rose by 0.05 dB and the lowest bandwidth at ss fell from 111.24 to 110.99 MHz (ac bench at ss, extracted core). The last attempt, K = 16, RB at 8/3 units and MB1 at 12.25 um, was drawn and passed ``signoff run signoff/core.toml``. Over 30 samples it cut the sigma at code 0000 to 0.16, 0.18 and 0.14 dB at tt, ss and ff, but the larger K tilts the current over the corners: the gain without mismatch fell by 0.06 dB at tt and 0.13 dB at ff, thd_c0 rose from -44.3 to -43.9 dBc at tt and from -46.0 to -45.7 dBc at ff, and the noise at ff from 5.37 to 5.40 nV/rtHz (thd and noise benches, extracted core). It was not kept. The bias mirror's term belongs to gulsa_bias, and the pair's term stays open.
-
-Common-mode loop out of range with a bleed that its replica did not copy
-   A first bleed trial of half the tail current doubled the common-mode loop's diode, so that the replica's current set half the load current, but left the trim DAC's replica at its old weight. The loads then carried the trim current at half weight, the integrator ran to its rail and both outputs fell to 0.47 V at code 1111 at tt, 1.62 V and 85 C (ac bench on copies of the extracted core's runs). A second trial halved the replica's tail copies with 1.5 um fingers instead: they gave 0.45 to 0.51 of a full copy over the corners, the narrow-width effect, and the integrator ran out of range at ss and -40 C. Fix: the diode keeps its ratio and the replica gets a bleed copy of its own from vbl, one finger of the bleed's own 3/3 device for each replica unit, so it follows the bleed at every corner.
 
 Bleed gate at 0.2 V from a regular-threshold diode
    The first bleed and its diode were pfet_01v8. At about 6 uA a square that device needs 1.3 to 1.45 V of source-gate voltage (one 12/1 finger at 40 uA needs 1.32 V at tt), so vbl sat at 0.17 to 0.24 V, the tail copy that feeds the diode went into triode and the bleed carried 42 % instead of 50 % of the tail. Fix: the bleed, its diode and the replica's copies are pfet_01v8_lvt (0.81 V for the same finger and current).

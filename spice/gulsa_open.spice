@@ -7,7 +7,7 @@
 + half cal_en cmp_clk cmp bias_ok vgpb_o vgpb rg_o rg vgp_o vgp vdd vss
 
 * bias
-xbias nb1 nb2 vgpb vtn vcas vcl vocm bias_ok ib_ota ib_cm ib_pre ib_ota_ref vbl rg vdd vss gulsa_bias
+xbias nb1 nb2 vgpb vtn vcas vcl vocm bias_ok ib_ota ib_cm ib_pre ib_ota_ref vbl rg icm vdd vss gulsa_bias
 xota nb2 nb1 vgpb_o ib_ota vdd vss gulsa_ota
 xiref iref ra rb rg rib vdd vss gulsa_iref
 xota_ref rb ra rg_o rib vdd vss gulsa_ota
@@ -25,7 +25,7 @@ xwellb1 vss vdd gulsa_pw2dn area=49.7 perim=36.1
 
 xsteer gain3 gain2 gain1 gain0 vcas vcl gl3 gl2 gl1 gl0 gd3 gd2 gd1 gd0 gc3 gc2 gc1 gc0 vdd vss
 + gulsa_steer
-xcmfb cm vocm vtn vbl inp inn gain3 gain2 gain1 gain0 ib_cm vgp_o vcp vdd vss gulsa_cmfb
+xcmfb cm vocm vtn vbl inp inn gain3 gain2 gain1 gain0 ib_cm vgp_o vcp icm vdd vss gulsa_cmfb
 
 * offset cancellation
 xtrim trim5 trim4 trim3 trim2 trim1 trim0 half iref outp outn vgp_o vdd vss gulsa_trimdac

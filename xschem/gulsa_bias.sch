@@ -80,10 +80,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {input device replica (input pair density,
-body at source), puts tail_drain
-at cas_gate - vgs_in} 1090 250 0 0 0.2 0.2 {}
+body at source) on the input common mode,
+so tail_drain is the tails' own drain voltage} 1090 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l31 lab=vtn}
-C {devices/lab_pin.sym} 940 260 0 0 {name=l32 lab=cas_gate}
+C {devices/lab_pin.sym} 940 260 0 0 {name=l32 lab=icm}
 C {devices/lab_pin.sym} 980 290 0 1 {name=l33 lab=tail_drain}
 C {devices/lab_pin.sym} 980 260 0 1 {name=l34 lab=tail_drain}
 C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=M11 W=27 L=1.1 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
@@ -377,27 +377,27 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1960 1160 0 0 {name=R15 L=4 model=res_high
 C {devices/lab_pin.sym} 1960 1130 0 1 {name=l177 lab=shift_14}
 C {devices/lab_pin.sym} 1960 1190 0 1 {name=l178 lab=cas_diode}
 C {devices/lab_pin.sym} 1940 1160 0 0 {name=l179 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 1470 0 0 {name=R16 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1470 0 0 {name=R16 L=28 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1440 0 1 {name=l180 lab=steer}
 C {devices/lab_pin.sym} 0 1500 0 1 {name=l181 lab=steer_1}
 C {devices/lab_pin.sym} -20 1470 0 0 {name=l182 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 140 1470 0 0 {name=R17 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 1470 0 0 {name=R17 L=28 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 140 1440 0 1 {name=l183 lab=steer_1}
 C {devices/lab_pin.sym} 140 1500 0 1 {name=l184 lab=steer_2}
 C {devices/lab_pin.sym} 120 1470 0 0 {name=l185 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 280 1470 0 0 {name=R18 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 280 1470 0 0 {name=R18 L=28 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 1440 0 1 {name=l186 lab=steer_2}
 C {devices/lab_pin.sym} 280 1500 0 1 {name=l187 lab=steer_3}
 C {devices/lab_pin.sym} 260 1470 0 0 {name=l188 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 1470 0 0 {name=R19 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 1470 0 0 {name=R19 L=28 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 1440 0 1 {name=l189 lab=steer_3}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l190 lab=steer_4}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l191 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 1470 0 0 {name=R20 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 1470 0 0 {name=R20 L=28 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 1440 0 1 {name=l192 lab=steer_4}
 C {devices/lab_pin.sym} 560 1500 0 1 {name=l193 lab=steer_5}
 C {devices/lab_pin.sym} 540 1470 0 0 {name=l194 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 1470 0 0 {name=R21 L=30 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 1470 0 0 {name=R21 L=28 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1440 0 1 {name=l195 lab=steer_5}
 C {devices/lab_pin.sym} 700 1500 0 1 {name=l196 lab=tail_drain}
 C {devices/lab_pin.sym} 680 1470 0 0 {name=l197 lab=vss}
@@ -619,8 +619,9 @@ C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=ib_pre}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=ib_ota_ref}
 C {devices/opin.sym} -400 480 0 0 {name=p13 lab=vbl}
 C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=rg}
-C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=vdd}
-C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=vss}
+C {devices/ipin.sym} -400 560 0 0 {name=p15 lab=icm}
+C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=vdd}
+C {devices/iopin.sym} -400 640 0 0 {name=p17 lab=vss}
 T {level shift, i_b/4 x 15 units} -20 1070 0 0 0.25 0.25 {}
 T {i_b/8 through this string holds the steering node about 0.25 V
 above the pair sources, whatever their vgs} -20 1380 0 0 0.25 0.25 {}

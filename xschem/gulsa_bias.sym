@@ -48,6 +48,9 @@ T {vbl} 125 96 0 1 0.2 0.2 {}
 B 5 -152.5 -142.5 -147.5 -137.5 {name=rg dir=in}
 L 4 -150 -140 -130 -140 {}
 T {rg} -125 -144 0 0 0.2 0.2 {}
+B 5 -152.5 -122.5 -147.5 -117.5 {name=icm dir=in}
+L 4 -150 -120 -130 -120 {}
+T {icm} -125 -124 0 0 0.2 0.2 {}
 B 5 147.5 117.5 152.5 122.5 {name=vdd dir=inout}
 L 7 130 120 150 120 {}
 T {vdd} 125 116 0 1 0.2 0.2 {}

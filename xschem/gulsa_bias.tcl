@@ -1,14 +1,14 @@
 # writes gulsa_bias.sch: tclsh xschem/gulsa_bias.tcl
 source [file join [file dirname [info script]] sch.tcl]
 set ports {nb1 inout nb2 inout vgpb inout vtn out vcas out vcd out vocm out bias_ok out ib_ota inout
-    ib_cm inout ib_pre inout ib_ota_ref inout vbl out rg in vdd inout vss inout}
+    ib_cm inout ib_pre inout ib_ota_ref inout vbl out rg in icm in vdd inout vss inout}
 grid_open [file join [file dirname [info script]] gulsa_bias.sch] $ports
 
 # the sizing table: the mirror unit (model, W, L, fingers), the bias_ok detector's fraction of
 # it, the loop capacitor's multiplier, the vcas replica's width and the strings' unit lengths and
 # counts; the ota's entries are in gulsa_ota.tcl
 array set MIR [list model pfet_01v8 w 32 l 1 nf 4 det [expr {2.25 / 8}] cc_mf 6 rz 2 cas_w 5.04 \
-    steer_l 30 steer_units 6 shift_l 22.5 shift_units 3]
+    steer_l 28 steer_units 6 shift_l 22.5 shift_units 3]
 
 # mirror row: fraction of the unit's width, on vgpb from vdd
 proc mirror {name drain fraction nf col note} {
@@ -25,7 +25,7 @@ mirror M9 sense $MIR(det) 1 8 "0.28 i_b against M20,\nsets the bias_ok threshold
 mim_at C1 "zero vdd" 25 25 $MIR(cc_mf) 9 0 "dominant pole of the bias loop, 7.6 pF"
 
 # tail reference
-fet_at M10 nfet_01v8 "vtn cas_gate tail_drain tail_drain" 10.125 0.6 1 2 1 "input device replica (input pair density,\nbody at source), puts tail_drain\nat cas_gate - vgs_in"
+fet_at M10 nfet_01v8 "vtn icm tail_drain tail_drain" 10.125 0.6 1 2 1 "input device replica (input pair density,\nbody at source) on the input common mode,\nso tail_drain is the tails' own drain voltage"
 fet_at M11 nfet_01v8 "tail_drain vtn vss vss" 27 1.1 9 2 3 "tail reference, 3 um fingers as the tails,\n9/192 of a tail at 5/4 i_b, drain near 0.23 V"
 fet_at M12 nfet_01v8 "cas_diode cas_diode vss vss" 3 0.6 1 3 3 "mb1 at a quarter, so cas_gate is\nvgs_in + i_b r and tail_drain\nfollows 1 V - vgs_in"
 

@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -60 -6 0 0 0.3 0.3 {}
 T {@name} 135 -22 0 0 0.2 0.2 {}
-P 4 5 130 -10 -130 -10 -130 620 130 620 130 -10 {}
+P 4 5 130 -10 -130 -10 -130 660 130 660 130 -10 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=cm dir=in}
 L 4 -150 10 -130 10 {}
 T {cm} -125 6 0 0 0.2 0.2 {}
@@ -45,9 +45,12 @@ T {vgp} 125 226 0 1 0.2 0.2 {}
 B 5 147.5 247.5 152.5 252.5 {name=vcp dir=out}
 L 4 130 250 150 250 {}
 T {vcp} 125 246 0 1 0.2 0.2 {}
-B 5 147.5 267.5 152.5 272.5 {name=vdd dir=inout}
+B 5 147.5 267.5 152.5 272.5 {name=icm dir=out}
 L 4 130 270 150 270 {}
-T {vdd} 125 266 0 1 0.2 0.2 {}
-B 5 147.5 287.5 152.5 292.5 {name=vss dir=inout}
+T {icm} 125 266 0 1 0.2 0.2 {}
+B 5 147.5 287.5 152.5 292.5 {name=vdd dir=inout}
 L 4 130 290 150 290 {}
-T {vss} 125 286 0 1 0.2 0.2 {}
+T {vdd} 125 286 0 1 0.2 0.2 {}
+B 5 147.5 307.5 152.5 312.5 {name=vss dir=inout}
+L 4 130 310 150 310 {}
+T {vss} 125 306 0 1 0.2 0.2 {}

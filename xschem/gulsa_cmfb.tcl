@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] sch.tcl]
 sch_open [file join [file dirname [info script]] gulsa_cmfb.sch]
 sch_ports ipin {cm vocm vtn vbl inp inn b3 b2 b1 b0 ibias}
-sch_ports opin {vgp vcp}
+sch_ports opin {vgp vcp icm}
 sch_ports iopin {vdd vss}
 sch_text "written by gulsa_cmfb.tcl" -600 -500
 
@@ -73,4 +73,4 @@ sch_row "common-mode capacitor at the load tap"
 mim CMID "cm vss" 70 70 "9.8 pF, sets the loop crossover"
 wire_load CWG "vgp vss" 10f
 sch_close
-sch_symbol [file join [file dirname [info script]] gulsa_cmfb.sym] {cm in vocm in vtn in vbl in inp in inn in b3 in b2 in b1 in b0 in ibias in vgp out vcp out vdd inout vss inout}
+sch_symbol [file join [file dirname [info script]] gulsa_cmfb.sym] {cm in vocm in vtn in vbl in inp in inn in b3 in b2 in b1 in b0 in ibias in vgp out vcp out icm out vdd inout vss inout}

@@ -1,6 +1,6 @@
 # GULSA
 
-GULSA is a fully differential IF programmable-gain amplifier for the first IF strip of a receiver on SKY130. It covers 0 to 24 dB in 6.02 dB steps with at least 100 MHz of bandwidth at every step, cancels its own output offset after reset with a 6-bit trim DAC, and rejects supply noise from the neighbouring digital baseband. The core (input pair, steering arrays, loads, degeneration and the constant-gm pair) is drawn in Magic and simulated from its extraction. Every other cell is simulated from its schematic.
+GULSA is a fully differential IF programmable-gain amplifier for the first IF strip of a receiver on SKY130. It covers 0 to 24 dB in 6.02 dB steps with at least 100 MHz of bandwidth at every step, cancels its own output offset after reset with a 6-bit trim DAC, and rejects supply noise from the neighbouring digital baseband. The core (input pair, steering arrays, bleeds, loads, degeneration and the constant-gm pair) is drawn in Magic and simulated from its extraction. Every other cell is simulated from its schematic.
 
 ## Block diagram
 
@@ -9,15 +9,15 @@ GULSA is a fully differential IF programmable-gain amplifier for the first IF st
                  │ cascoded PMOS loads (vgp, vcp) ◄── gulsa_cmfb ◄┤ cm (RL tap, 9.8 pF)
    inp ──┐       │                     replica, error amplifier │
          │  input pair, split tails, Rdeg     and integrator     │
-   inn ──┤       │                                              │
+   inn ──┤       │   PMOS bleeds into the steering nodes (vbl) │
          │  steering arrays 1+1+2+4+8, lvt cascodes ─ outp/outn ┴── RL 2 x 2.4 kOhm
          │       ▲ gl/gd/gc from gulsa_steer ◄── gain[3:0]         ▲
          │       │                                                 │ trim DAC (gulsa_trimdac ◄ gulsa_iref)
          └── gulsa_calsw ── preamp ── StrongARM ── cmp ──► gulsa_cal (SystemVerilog) ──► trim[5:0], half
-                 gulsa_bias + gulsa_ota: constant-gm bias around MB1, MB2 and RB, vtn, vcas, vcd, vocm, bias_ok
+                 gulsa_bias + gulsa_ota: constant-gm bias around MB1, MB2 and RB, vtn, vcas, vcd, vbl, vocm, bias_ok
 ```
 
-The input pair converts the input voltage into a current that the steering arrays pass to the loads in steps of 2^n/16, and the rest is dumped to vdd. The load cascodes of a segment that dumps are switched off with it, so they add no channel capacitance to the output. The constant-gm bias uses a resistor of the same unit as RL and Rdeg, so the gain is set by resistor and device ratios. The common-mode loop feeds the loads' diode with a replica of the steered current switched by the same gain bits, so its loop gain does not follow the code, and an integrator beside its error amplifier removes the replica's remaining error at DC. The load cascodes' gate vcp comes from a diode that carries a copy of the load current, so the load sources keep about 0.29 V at every code and the cascodes stay out of triode at the low codes when hot. After reset the calibration logic shorts the input, searches the trim code at the gain in use and raises ready. A change of gain_in, held for two clocks, runs the search again.
+The input pair converts the input voltage into a current that the steering arrays pass to the loads in steps of 2^n/16, and the rest is dumped to vdd. A PMOS bleed feeds about half of the tail current into each steering node, so the steering arrays, their cascodes and the loads carry only the rest, and the stack keeps its devices in saturation at 1.62 V and 85 C. The bleed's share falls to about 45 % when cold, where a larger one would starve the steering arrays on the signal's troughs, and the common-mode loop's replica copies the bleed. The load cascodes of a segment that dumps are switched off with it, so they add no channel capacitance to the output. The constant-gm bias uses a resistor of the same unit as RL and Rdeg, so the gain is set by resistor and device ratios. The common-mode loop feeds the loads' diode with a replica of the steered current switched by the same gain bits, so its loop gain does not follow the code, and an integrator beside its error amplifier removes the replica's remaining error at DC. The load cascodes' gate vcp comes from a diode that carries a copy of the load current, so the load sources keep about 0.29 V at every code and the cascodes stay out of triode at the low codes when hot. After reset the calibration logic shorts the input, searches the trim code at the gain in use and raises ready. A change of gain_in, held for two clocks, runs the search again.
 
 ## Results
 
@@ -115,7 +115,7 @@ The project needs the `signoff` command, the sign-off tool installed on this mac
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | inp, inn | input | DC-coupled, common mode 1.0 V |
-| outp, outn | output | common mode 0.55 vdd, 250 fF each |
+| outp, outn | output | common mode 23/40 of vdd (1.035 V at 1.8 V), 250 fF each |
 | clk | input | 20 MHz |
 | rst_n | input | active low, asynchronous assert, released at least 5 us after vdd reaches 90 % |
 | gain_in[3:0] | input | B3..B0; the thermometer codes 0000, 0001, 0011, 0111 and 1111 are specified |

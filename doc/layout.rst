@@ -8,7 +8,7 @@ The core (gulsa_core) is drawn by layout/gulsa_core.tcl in Magic from the kit's 
 Floorplan
 ---------
 
-The cell is 155.2 um wide and 225.8 um high (35033 um2, figure gulsa_core.area_um2 of ``signoff run signoff/core.toml`` on revision 46a9bd4). From the bottom up it contains:
+The cell is 155.2 um wide and 225.8 um high (35008 um2, figure gulsa_core.area_um2 of ``signoff run signoff/core.toml`` on revision f25fa76). From the bottom up it contains:
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The cell is 155.2 um wide and 225.8 um high (35033 um2, figure gulsa_core.area_u
    * - Block
      - Contents
    * - Tails
-     - MTp and MTn in eight rows of eight units of 6 fingers (L 1.0 um), each with its own guard ring on vss. The order p n n p p n n p turns over from row to row.
+     - MTp and MTn in eight rows of eight units of 6 fingers (L 1.1 um), each with its own guard ring on vss. The order p n n p p n n p turns over from row to row.
    * - Lower source straps
      - srcp and srcn on metal 3, fed by the tail drains on metal 4. They join the upper straps on metal 4 near both ends of the straps, clear of rb, and carry only the tail current.
    * - Resistor array
@@ -31,7 +31,7 @@ The cell is 155.2 um wide and 225.8 um high (35033 um2, figure gulsa_core.area_u
    * - Steering
      - The gate buses of the switches on metal 2, the switch row, the cascode row above it and the cascode gate buses (vcl, gc0 to gc3).
    * - Loads
-     - MPCp and MPCn right above the cascode gate buses, then MPp and MPn, each as four units of 8 fingers in one n-well. MB1 and MB2 sit right of the loads in their own deep n-well.
+     - MPCp and MPCn right above the cascode gate buses, then MPp and MPn, each as four units of 6 fingers in one n-well. MB1 and MB2 sit right of the loads in their own deep n-well.
 
 vdd runs on a metal 4 trunk on the left edge and vss on one on the right edge. rb leaves RB1 on metal 4, turns right under the pair, rises beside the bleed rows and the steering array and turns back left to MB2.
 
@@ -42,7 +42,7 @@ The steering array has one column for each single-finger device and one double c
 Output wiring
 -------------
 
-outp and outn each have one 0.5 um metal 2 track over the load cascodes and nowhere else. outn runs near the bottom of the cascode diffusion and outp near its top, 5.5 um apart, with the vdd track of the dump cascodes between them. Each MPC unit has its own drain bar on metal 2 along the bottom of its diffusion, and drops to its track on metal 3. RL1 and RL4 reach the tracks on 0.5 um of metal 4. Apart from the vdd track, 2.35 um away, no wire runs along these nets.
+outp and outn each have one 0.5 um metal 2 track over the load cascodes and nowhere else. outn runs near the bottom of the cascode diffusion and outp near its top, 7.5 um apart, with the vdd track of the dump cascodes between them. Each MPC unit has its own drain bar on metal 2 along the bottom of its diffusion, and drops to its track on metal 3. RL1 and RL4 reach the tracks on 0.5 um of metal 4. Apart from the vdd track, 3.1 um away, no wire runs along these nets.
 
 Metal 1 covers a drain or source contact only where a track takes it off. This holds for the cascode drains, the switch and cascode sources, the drains of MPC and MP and the sources of MPC (a 3 um patch in the middle of the finger). The full contact stays on local interconnect, and the sources of MP, the pair and the tails keep metal 1 over their whole length. The resistance that this adds sits at the drains and sources of cascodes (the switches are cascodes of the pair too) and at the drains of the loads, where it changes no current ratio.
 
@@ -140,7 +140,7 @@ The pair, the straps and the resistor array lie below the bleed rows and the ste
 Verification
 ------------
 
-``signoff run signoff/core.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the transconductance row and the planted fault. The extracted netlist adds 2971 fF of wiring capacitance (figure gulsa_core.wiring_fF, same run). The nets of the signal path carry (sums of the capacitors on each net in build/extracted/gulsa_core.spice):
+``signoff run signoff/core.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the transconductance row and the planted fault. The extracted netlist adds 3583 fF of wiring capacitance (figure gulsa_core.wiring_fF of the same run on revision f25fa76). The nets of the signal path carry (sums of the capacitors on each net in build/extracted/gulsa_core.spice):
 
 .. list-table::
    :header-rows: 1
@@ -149,27 +149,30 @@ Verification
      - Wiring (fF)
      - Largest parts (fF)
    * - outp
-     - 56.3
-     - xp 13.9, vcp 9.3, vss 5.9, vdd 4.9
+     - 52.7
+     - xp 10.4, vcp 7.0, vss 6.4, vdd 4.9
    * - outn
-     - 60.2
-     - xn 13.9, vcp 9.3, vss 5.9, vdd 5.1
+     - 58.6
+     - xn 10.4, vcp 7.0, vss 6.5, vdd 5.1
    * - xp
-     - 89.2
-     - vdd 37.1, vgp 23.1, outp 13.9, vcp 13.4
+     - 66.3
+     - vdd 26.5, vgp 17.4, outp 10.4, vcp 10.2
    * - xn
-     - 84.2
-     - vdd 34.0, vgp 23.0, outn 13.9, vcp 11.9
+     - 62.0
+     - vdd 23.8, vgp 17.3, outn 10.4, vcp 9.2
    * - snp
-     - 169.1
-     - srcp 28.9, snn 24.9, vss 22.8, inp 15.3
+     - 270.9
+     - snn 40.1, vbl 38.0, vss 30.1, srcp 28.9
    * - snn
-     - 172.5
-     - srcn 28.8, snp 24.9, vss 23.9, inn 14.9
+     - 270.8
+     - snp 40.1, vbl 36.9, vss 30.6, srcn 28.8
+   * - vbl
+     - 298.9
+     - vdd 213.7, snp 38.0, snn 36.9, vss 6.2
 
 Most of what is left on the outputs lies inside the devices, between the local interconnect of the drain contacts and the neighbouring sources and gates of MPC and the load cascodes.
 
-The core's own bench, tb/core.sp, holds the outputs at 0.55 vdd, biases the core with the voltages that the bias cells give at tt and applies the static gate levels of code 1111. It prints the differential transconductance at 10 MHz.
+The core's own bench, tb/core.sp, holds the outputs at vocm (23/40 of the supply), biases the core with the voltages that the bias cells give at tt, feeds vbl from a tail copy and a bleed diode as gulsa_bias does (without the reference's share) and applies the static gate levels of code 1111. It prints the differential transconductance at 10 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -179,18 +182,18 @@ The core's own bench, tb/core.sp, holds the outputs at 0.55 vdd, biases the core
      - ss
      - ff
      - Limit
-   * - Schematic (``signoff sim signoff/core.toml gm --schematic``)
-     - 3.439
-     - 2.879
-     - 3.845
+   * - Schematic (``signoff sim signoff/core.toml gm --schematic``, revision f25fa76)
+     - 3.355
+     - 2.741
+     - 3.737
      - 2.5 to 4.2
-   * - Extracted layout (``signoff sim signoff/core.toml gm``)
-     - 3.450
-     - 2.862
-     - 3.872
+   * - Extracted layout (``signoff sim signoff/core.toml gm``, clean-clone sign-off run on f25fa76)
+     - 3.367
+     - 2.720
+     - 3.762
      - 2.5 to 4.2
 
-The ac bench of the whole circuit was run with the extracted core (``signoff sim signoff/gulsa.toml ac --samples 0``, whose gulsa_core entry names build/layout/gulsa_core.gds) and with the schematic core (the same command with ``--schematic``), both without mismatch, on revision a6d69a3. Gains are at 10 MHz.
+The ac bench of the whole circuit was run with the extracted core (``signoff sim signoff/gulsa.toml ac --samples 0``, whose gulsa_core entry names build/layout/gulsa_core.gds) and with the schematic core (the same command with ``--schematic``), both without mismatch, on revision f25fa76 (the extracted figures are those of its clean-clone sign-off run). Gains are at 10 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -203,94 +206,94 @@ The ac bench of the whole circuit was run with the extracted core (``signoff sim
      - Bandwidth, extracted (MHz)
    * - 0000
      - tt
-     - -0.031
-     - -0.021
-     - 146.7
-     - 132.8
+     - -0.049
+     - -0.036
+     - 155.2
+     - 138.9
    * - 0001
      - tt
      - 5.964
-     - 5.974
-     - 145.7
-     - 132.0
+     - 5.976
+     - 154.4
+     - 138.3
    * - 0011
      - tt
-     - 11.940
-     - 11.950
-     - 143.7
-     - 130.4
+     - 11.971
+     - 11.983
+     - 153.0
+     - 137.2
    * - 0111
      - tt
-     - 17.898
-     - 17.909
-     - 139.5
-     - 127.3
+     - 17.970
+     - 17.982
+     - 150.0
+     - 134.9
    * - 1111
      - tt
-     - 23.855
-     - 23.868
-     - 131.2
-     - 120.6
-   * - 0000
-     - ss
-     - 0.178
-     - 0.187
-     - 131.0
-     - 118.8
-   * - 0001
-     - ss
-     - 6.180
-     - 6.189
+     - 23.949
+     - 23.963
+     - 144.1
      - 130.5
-     - 118.4
+   * - 0000
+     - ss
+     - 0.062
+     - 0.073
+     - 138.6
+     - 124.3
+   * - 0001
+     - ss
+     - 6.074
+     - 6.085
+     - 138.1
+     - 123.9
    * - 0011
      - ss
-     - 12.173
-     - 12.182
-     - 129.4
-     - 117.5
+     - 12.087
+     - 12.098
+     - 137.2
+     - 123.3
    * - 0111
      - ss
-     - 18.143
-     - 18.153
-     - 126.9
-     - 115.7
+     - 18.086
+     - 18.098
+     - 135.3
+     - 121.9
    * - 1111
      - ss
-     - 24.087
-     - 24.099
-     - 121.8
-     - 111.8
+     - 24.057
+     - 24.070
+     - 131.3
+     - 119.0
    * - 0000
      - ff
-     - -0.081
-     - -0.068
-     - 168.7
-     - 152.6
+     - -0.061
+     - -0.049
+     - 178.3
+     - 159.3
    * - 0001
      - ff
-     - 5.892
-     - 5.906
-     - 167.0
-     - 151.1
+     - 5.951
+     - 5.964
+     - 177.1
+     - 158.3
    * - 0011
      - ff
-     - 11.833
-     - 11.849
-     - 163.6
-     - 148.5
+     - 11.953
+     - 11.965
+     - 174.8
+     - 156.5
    * - 0111
      - ff
-     - 17.766
-     - 17.784
-     - 156.3
-     - 142.7
+     - 17.950
+     - 17.962
+     - 170.3
+     - 153.0
    * - 1111
      - ff
-     - 23.798
-     - 23.814
-     - 140.2
-     - 129.3
+     - 23.940
+     - 23.953
+     - 161.3
+     - 146.0
 
 The extraction costs 7.7 to 9.5 % of the bandwidth and moves the gain by at most 0.02 dB.
 

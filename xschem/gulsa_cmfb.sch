@@ -511,10 +511,10 @@ C {devices/lab_pin.sym} 1580 2000 0 0 {name=l230 lab=amirror}
 C {devices/lab_pin.sym} 1620 1970 0 0 {name=l231 lab=vdd}
 C {devices/lab_pin.sym} 1620 2000 0 0 {name=l232 lab=vdd}
 T {mirror, long for matching} 1640 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=CINT model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=CINT model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1970 0 0 {name=l233 lab=vint}
 C {devices/lab_pin.sym} 2000 2030 0 0 {name=l234 lab=vss}
-T {3 pF} 2040 2040 0 0 0.2 0.2 {}
+T {1.5 pF} 2040 2040 0 0 0.2 0.2 {}
 T {integrator output, current into the diode} -200 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MFT W=2 L=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -533,7 +533,7 @@ C {devices/lab_pin.sym} 420 2170 0 0 {name=l239 lab=fmirror}
 C {devices/lab_pin.sym} 380 2200 0 0 {name=l240 lab=vint}
 C {devices/lab_pin.sym} 420 2230 0 0 {name=l241 lab=ftail}
 C {devices/lab_pin.sym} 420 2200 0 0 {name=l242 lab=vss}
-T {gm about 150 uS} 440 2240 0 0 0.2 0.2 {}
+T {gm about 100 uS} 440 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2200 0 0 {name=MF2 W=4 L=1 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -542,7 +542,7 @@ C {devices/lab_pin.sym} 820 2170 0 0 {name=l243 lab=vgp}
 C {devices/lab_pin.sym} 780 2200 0 0 {name=l244 lab=vocm}
 C {devices/lab_pin.sym} 820 2230 0 0 {name=l245 lab=ftail}
 C {devices/lab_pin.sym} 820 2200 0 0 {name=l246 lab=vss}
-T {gm about 150 uS} 840 2240 0 0 0.2 0.2 {}
+T {gm about 100 uS} 840 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=MFM W=8 L=1 nf=1 model=pfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

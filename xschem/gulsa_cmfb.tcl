@@ -53,19 +53,20 @@ pfet MEO pfet_01v8 "vgp emirror vdd vdd" 4 1 1 "mirror"
 
 # The error amplifier alone leaves the replica's mismatch divided by its gm on the output common
 # mode, an estimated 180 mV at 3 sigma and code 1111, so a slow integrator beside it supplies
-# the DC correction. Its zero sits near 150 kHz, well below the crossover.
+# the DC correction, with its zero well below the crossover. Its output stage carries only 10 uA,
+# so that it cannot hold the loads at the supply while it leaves its rail after power-up.
 sch_row "integrator"
 nfet MAT nfet_01v8 "atail ibias vss vss" 0.5 2.5 1 "1 uA"
 nfet MA1 nfet_01v8_lvt "amirror cm atail vss" 0.42 16 1 "gm about 1 uS"
 nfet MA2 nfet_01v8_lvt "vint vocm atail vss" 0.42 16 1 "gm about 1 uS"
 pfet MAM pfet_01v8 "amirror amirror vdd vdd" 2 8 1 "mirror, long for matching"
 pfet MAO pfet_01v8 "vint amirror vdd vdd" 2 8 1 "mirror, long for matching"
-mim CINT "vint vss" 39 39 "3 pF"
+mim CINT "vint vss" 27.5 27.5 "1.5 pF"
 
 sch_row "integrator output, current into the diode"
 nfet MFT nfet_01v8 "ftail ibias vss vss" 2 1 1 "10 uA tail, sets the correction range"
-nfet MF1 nfet_01v8_lvt "fmirror vint ftail vss" 4 1 1 "gm about 150 uS"
-nfet MF2 nfet_01v8_lvt "vgp vocm ftail vss" 4 1 1 "gm about 150 uS"
+nfet MF1 nfet_01v8_lvt "fmirror vint ftail vss" 4 1 1 "gm about 100 uS"
+nfet MF2 nfet_01v8_lvt "vgp vocm ftail vss" 4 1 1 "gm about 100 uS"
 pfet MFM pfet_01v8 "fmirror fmirror vdd vdd" 8 1 1 "mirror"
 pfet MFO pfet_01v8 "vgp fmirror vdd vdd" 8 1 1 "mirror"
 

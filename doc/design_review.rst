@@ -259,7 +259,7 @@ The findings below came from the crossings of process, supply and temperature, t
    * - L-20
      - minor
      - At ff the gains at codes 0011 and 0111 sat 0.30 and 0.40 dB below nominal, while ss sat 0.18 dB above.
-     - Partly. The gains at codes 0011 and 0111 at ff are now 0.19 and 0.28 dB below nominal, after the wider steering units, but code 1111 at ff and tt sits 0.27 and 0.21 dB below after the load cascode gate change, and code 0000 at ss 0.19 dB above (ac bench on the extracted core, revision a6d69a3, without mismatch). The aim of 0.15 dB is not met and stands in the pending list.
+     - Partly. The gains at codes 0011 and 0111 at ff are now 0.19 and 0.28 dB below nominal, after the wider steering units, but code 1111 at ff and tt sits 0.27 and 0.21 dB below after the load cascode gate change, and code 0000 at ss 0.19 dB above (ac bench on the extracted core, revision a6d69a3, without mismatch). The aim of 0.15 dB is not met and stands in the pending list. With the bleed, the PMOS devices of half the width and the reference on the input common mode, every code at tt, ss and ff lies within 0.13 dB of nominal without mismatch (largest -0.127 dB at code 1111 at ff, clean-clone sign-off run on f25fa76), so the aim is met; the spread under mismatch is L-24.
      - rows gain_c0 to gain_c4; the README's results table
    * - L-21
      - minor
@@ -294,8 +294,8 @@ The change of the signal stack (doc/headroom.rst, Bleed into the steering nodes)
    * - AR-10
      - moderate
      - At ff, 1.62 V and 85 C one of 10 mismatch samples gave -0.71 dB at code 0000, and the spread was about 0.2 dB sigma at every code.
-     - Found and not mended. Under mismatch the steering node moves by up to about 40 mV against the input device's source, because the strings that place it carry i_b R from the bias mirror, and the input device, which keeps 54 mV at ss and -40 C, reaches 20 mV in two of 10 samples there. The gain then falls at every code: at ss one sample of 30 gave -1.15 dB at code 0000 (ac bench, extracted core). The bleed makes this worse than before, because the steering array's impedance is higher at its lower current. It is the gain spread of L-18 and L-24, which the mismatch rows carry, and it stays open there.
-     - rows gain_c0_mismatch, gain_c1_mismatch, gain_c0_3sigma and gain_c1_3sigma, pending and out of reach
+     - Found and mended. Under mismatch the steering node moved by up to about 40 mV against the input device's source, because its reference, tail_drain in gulsa_bias, took its gate from a string that carried i_b R from the bias mirror. The input device, which kept 54 mV at ss and -40 C, then reached 20 mV in two of 10 samples there, and one sample gave -1.15 dB at code 0000 (ac bench, extracted core, revision bf4a602). The bleed had made this worse than before, because the steering array's impedance is higher at its lower current. tail_drain now comes from a replica of the input device whose gate is the input common mode, so it sits at the tails' own drain voltage at every corner and sample. Over 30 samples the gain at codes 0000 and 0001 now stays inside its window at tt, ss and ff (-0.23 to 0.58 dB and 5.74 to 6.48 dB at ss), and mean and 3 sigma meet it at tt and ff and reach 0.78 dB at ss (clean-clone sign-off run on f25fa76).
+     - rows gain_c0_mismatch and gain_c1_mismatch (met); gain_c0_3sigma and gain_c1_3sigma (pending at ss)
 
 Review of the whole-range work
 ------------------------------
@@ -314,17 +314,17 @@ Held when the rows over the supply and temperature range had landed (main at 42e
    * - L-22
      - serious
      - The gain rows at 1.62 V and 85 C stood out of reach after attempts that all kept the six-device stack, while a bleed of half the tail current into the steering nodes, tried on copies of the ac bench's run, brought ff code 0111 from 16.49 to 17.55 dB.
-     - A bleed of about half the tail current into each steering node, whose share falls when cold, with its own copy in the common-mode loop's replica, tails and every vtn copy at L = 1.1 um, load sources 440/1.08 and cascodes 240/0.5, vocm at 23/40 of the supply, and a vcl string fed from an lvt pair. Every gain row at 1.62 V and 85 C is met at tt, ss and ff on the extracted core, the worst 0.12 dB inside its window (ff, code 1111), and out_of_reach is gone from these rows.
+     - A bleed of about half the tail current into each steering node, whose share falls when cold, with its own copy in the common-mode loop's replica, tails and every vtn copy at L = 1.1 um, load sources 440/1.08 and cascodes 240/0.5, vocm at 23/40 of the supply, and a vcl string fed from an lvt pair. The steering-node reference follows the input common mode (AR-10). Every gain row at 1.62 V and 85 C is met at tt, ss and ff on the extracted core, the closest 0.04 dB inside its window (23.52 dB at ff, code 1111), and out_of_reach is gone from these rows (clean-clone sign-off run on f25fa76). make crossings on that revision meets every gating row at 19 of the 20 crossings; at fast transistors, high resistors, 1.62 V and -40 C the gain at code 1111 was 23.34 dB before the reference moved to the input common mode and 24.04 dB after it (ac bench at that crossing, doc/crossings.rst).
      - rows gain_c0_low_supply_hot to gain_c4_low_supply_hot; make crossings (doc/crossings.rst)
    * - L-23
      - serious
      - The bandwidth at code 1111 at 1.62 V and 85 C missed (82.5 MHz at ss, 97.9 MHz at ff), a bleed alone did not bring it back, and the pole that moved was not known.
-     - The pole is the output node's own. From 1.98 to 1.62 V at 85 C its capacitance grows by 145 to 236 fF, most of it in the NMOS load cascodes, which reach the edge of triode because vcl is referred to ground and the output to 0.55 vdd, and the rest in the PMOS cascode (doc/headroom.rst, The bandwidth at code 1111 at low supply). The bleed frees the room that the cascodes need, and the smaller PMOS devices take capacitance off the outputs. The bandwidth at code 1111 at 1.62 V and 85 C is now above 100 MHz at tt, ss and ff, and at the sign-off corners the lowest rose from 120.6, 111.8 and 129.3 MHz to about 130.8, 119.3 and 145.5 MHz (ac bench, extracted core).
+     - The pole is the output node's own. From 1.98 to 1.62 V at 85 C its capacitance grows by 145 to 236 fF, most of it in the NMOS load cascodes, which reach the edge of triode because vcl is referred to ground and the output to 0.55 vdd, and the rest in the PMOS cascode (doc/headroom.rst, The bandwidth at code 1111 at low supply). The bleed frees the room that the cascodes need, and the smaller PMOS devices take capacitance off the outputs. The bandwidth at code 1111 at 1.62 V and 85 C is now above 100 MHz at tt, ss and ff (100.49 MHz at ss, the closest), and at the sign-off corners the lowest rose from 120.6, 111.8 and 129.3 MHz to 130.5, 119.0 and 146.0 MHz (ac bench, extracted core, clean-clone sign-off run on f25fa76).
      - rows bw_c3_low_supply_hot and bw_c4_low_supply_hot; doc/headroom.rst
    * - L-24
      - serious
      - The gain spread at ss was listed out of reach although the bias mirror and the constant-gm pair were never changed together.
-     - Not built. The bleed change makes the spread larger (AR-10).
+     - The joint change is not built. The reference on the input common mode (AR-10) brought the 10-sample rows inside their window at every corner, and mean and 3 sigma still reach 0.78 dB at ss.
      - rows gain_c0_mismatch, gain_c1_mismatch, gain_c0_3sigma and gain_c1_3sigma, pending
    * - L-25
      - moderate
@@ -334,12 +334,12 @@ Held when the rows over the supply and temperature range had landed (main at 42e
    * - L-26
      - serious
      - The source of the vcl and vcas string in gulsa_bias had 0.15 V across it against 0.24 V of vdsat at tt, 1.62 V and 85 C, and no row watched device margins.
-     - The string takes i_b/8 through an nfet mirror into a wide lvt pair (M28, M29, M18, M6, M5), and the headroom bench prints the smallest margin over every conducting device of the signal stack and of the strings that set vcl, vcas, vcp and vocm, with the bleed and its bias. The project's rows headroom_c0 and headroom_c4 need 50 mV at tt, ss and ff over 1.62 and 1.98 V and -40 and 85 C. They are met at 10 of the 12 points; the load source keeps 43 mV at ff, 1.62 V and -40 C, and they stand in the pending list.
-     - rows headroom_c0 and headroom_c4 (pending)
+     - The string takes i_b/8 through an nfet mirror into a wide lvt pair (M28, M29, M18, M6, M5), and the headroom bench prints the smallest margin over every conducting device of the signal stack and of the strings that set vcl, vcas, vcp and vocm, with the bleed and its bias. The project's rows headroom_c0 and headroom_c4 need 50 mV at tt, ss and ff over 1.62 and 1.98 V and -40 and 85 C. headroom_c0 is met at all 12 points (50.7 mV or more). headroom_c4 misses at two: the load source MPp keeps 40.8 mV at ff, 1.62 V and -40 C and 46.1 mV at tt, 1.62 V and -40 C (clean-clone sign-off run on f25fa76), and it stands in the pending list.
+     - rows headroom_c0 (met) and headroom_c4 (pending)
    * - L-27
      - serious
      - A bleed whose share the replica did not copy drove the common-mode loop's integrator past its range, and the outputs collapsed to about 0.14 V at ff.
-     - The replica has a bleed copy of its own from vbl in every unit. The outputs sit within 18 mV of vocm at every code and corner without mismatch (ac bench, extracted core). A first build held the outputs at 1.57 V for 6.5 us after power-up at ss, because the integrator, which starts at 0 V, asked for more than the halved load current could absorb; its output stage now carries 10 uA instead of 20 uA (doc/failures.rst).
+     - The replica has a bleed copy of its own from vbl in every unit. The outputs sit within 18 mV of vocm at every code and corner without mismatch (ac bench, extracted core). A first build held the outputs at 1.57 V for 6.5 us after power-up at ss, because the integrator, which starts at 0 V, asked for more than the loads at their new current could absorb; its output stage now carries 10 uA instead of 20 uA and its capacitor is 1.5 pF instead of 3 pF, so the common mode settles within 10 mV in 1.5 us at ss after a change from code 1111 to 0000 (doc/failures.rst).
      - rows cm_error_c0 to cm_error_c4, pm_cm_c0, pm_cm_c4, cm_settling and system
    * - L-28
      - moderate

@@ -4,7 +4,7 @@
 
 GULSA is a fully differential IF programmable-gain amplifier on SKY130 with gains of 0 to 24 dB in 6.02 dB steps, at least 100 MHz of bandwidth at every step, and an offset calibration that runs after reset and after every change of gain.
 
-The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revision fa89e55, unless a section names another run. In that run the core (input pair, steering arrays, loads, degeneration and constant-gm pair) was simulated from its extracted layout, with capacitance only, and every other cell from its schematic. The source column says which: extracted core, schematic (a block alone), model (the real-number model in Icarus) or OpenROAD (the calibration logic's flow).
+The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revision 768ee8d, unless a section names another run. In that run the core (input pair, steering arrays, loads, degeneration and constant-gm pair) was simulated from its extracted layout, with capacitance only, and every other cell from its schematic. The source column says which: extracted core, schematic (a block alone), model (the real-number model in Icarus) or OpenROAD (the calibration logic's flow).
 
 ## Conditions of use
 
@@ -41,87 +41,89 @@ Full scale is 9.4 mV peak at the source, 300 mVppd at the output at code 1111.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| gain_c0 | gain at 10 MHz, code 0000 (nominal 0 dB) (dB) | ≥ -0.6 and ≤ 0.6 | -0.02137 | 0.1865 | -0.06789 | extracted core |
-| gain_c1 | gain at 10 MHz, code 0001 (nominal 6.02 dB) (dB) | ≥ 5.42 and ≤ 6.62 | 5.974 | 6.189 | 5.906 | extracted core |
-| gain_c2 | gain at 10 MHz, code 0011 (nominal 12.04 dB) (dB) | ≥ 11.44 and ≤ 12.64 | 11.95 | 12.18 | 11.85 | extracted core |
-| gain_c3 | gain at 10 MHz, code 0111 (nominal 18.06 dB) (dB) | ≥ 17.46 and ≤ 18.66 | 17.91 | 18.15 | 17.78 | extracted core |
-| gain_c4 | gain at 10 MHz, code 1111 (nominal 24.08 dB) (dB) | ≥ 23.48 and ≤ 24.68 | 23.87 | 24.1 | 23.81 | extracted core |
-| bw_c0 | -3 dB bandwidth, code 0000 (MHz) | ≥ 100 | 132.8 | 118.8 | 152.6 | extracted core |
-| bw_c1 | -3 dB bandwidth, code 0001 (MHz) | ≥ 100 | 132 | 118.4 | 151.1 | extracted core |
-| bw_c2 | -3 dB bandwidth, code 0011 (MHz) | ≥ 100 | 130.4 | 117.5 | 148.5 | extracted core |
-| bw_c3 | -3 dB bandwidth, code 0111 (MHz) | ≥ 100 | 127.3 | 115.7 | 142.7 | extracted core |
-| bw_c4 | -3 dB bandwidth, code 1111 (MHz) | ≥ 100 | 120.6 | 111.8 | 129.3 | extracted core |
-| step_c1 | gain step from code 0000 to 0001 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.995 | 6.002 | 5.974 | extracted core |
-| step_c2 | gain step from code 0001 to 0011 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.977 | 5.994 | 5.943 | extracted core |
-| step_c3 | gain step from code 0011 to 0111 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.958 | 5.97 | 5.935 | extracted core |
-| step_c4 | gain step from code 0111 to 1111 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.959 | 5.946 | 6.03 | extracted core |
-| thd_c0 | THD at 300 mVppd output, 10 MHz, code 0000 (dBc) | ≤ -38 | -44.39 | -41.04 | -46.59 | extracted core |
-| thd_c4 | THD at 300 mVppd output, 10 MHz, code 1111 (dBc) | ≤ -38 | -64.05 | -68.02 | -59.05 | extracted core |
-| thd_c0_stretch | THD at 300 mVppd output, 10 MHz, code 0000 (stretch) (dBc) | ≤ -46 (stretch) | -44.39 | -41.04 | -46.59 | extracted core |
-| thd_c4_stretch | THD at 300 mVppd output, 10 MHz, code 1111 (stretch) (dBc) | ≤ -46 (stretch) | -64.05 | -68.02 | -59.05 | extracted core |
-| noise | input-referred noise density at 10 MHz, code 1111, from .noise (nV/rtHz) | ≤ 6 | 5.228 | 4.819 | 5.331 | extracted core |
-| offset | magnitude of the output offset after calibration, code 1111 (mV) | ≤ 10 | 0.2049 to 3.172 | 0.05736 to 2.722 | 0.3764 to 3.441 | extracted core |
+| gain_c0 | gain at 10 MHz, code 0000 (nominal 0 dB) (dB) | ≥ -0.6 and ≤ 0.6 | -0.0365 | 0.0731 | -0.04871 | extracted core |
+| gain_c1 | gain at 10 MHz, code 0001 (nominal 6.02 dB) (dB) | ≥ 5.42 and ≤ 6.62 | 5.976 | 6.085 | 5.964 | extracted core |
+| gain_c2 | gain at 10 MHz, code 0011 (nominal 12.04 dB) (dB) | ≥ 11.44 and ≤ 12.64 | 11.98 | 12.1 | 11.96 | extracted core |
+| gain_c3 | gain at 10 MHz, code 0111 (nominal 18.06 dB) (dB) | ≥ 17.46 and ≤ 18.66 | 17.98 | 18.1 | 17.96 | extracted core |
+| gain_c4 | gain at 10 MHz, code 1111 (nominal 24.08 dB) (dB) | ≥ 23.48 and ≤ 24.68 | 23.96 | 24.07 | 23.95 | extracted core |
+| bw_c0 | -3 dB bandwidth, code 0000 (MHz) | ≥ 100 | 138.9 | 124.3 | 159.3 | extracted core |
+| bw_c1 | -3 dB bandwidth, code 0001 (MHz) | ≥ 100 | 138.3 | 123.9 | 158.3 | extracted core |
+| bw_c2 | -3 dB bandwidth, code 0011 (MHz) | ≥ 100 | 137.2 | 123.3 | 156.5 | extracted core |
+| bw_c3 | -3 dB bandwidth, code 0111 (MHz) | ≥ 100 | 134.9 | 121.9 | 153 | extracted core |
+| bw_c4 | -3 dB bandwidth, code 1111 (MHz) | ≥ 100 | 130.5 | 119 | 146 | extracted core |
+| step_c1 | gain step from code 0000 to 0001 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 6.013 | 6.012 | 6.012 | extracted core |
+| step_c2 | gain step from code 0001 to 0011 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 6.007 | 6.013 | 6.001 | extracted core |
+| step_c3 | gain step from code 0011 to 0111 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.999 | 6 | 5.997 | extracted core |
+| step_c4 | gain step from code 0111 to 1111 (dB) | ≥ 5.82 and ≤ 6.22 (stretch) | 5.981 | 5.972 | 5.991 | extracted core |
+| thd_c0 | THD at 300 mVppd output, 10 MHz, code 0000 (dBc) | ≤ -38 | -47.57 | -41.94 | -51.19 | extracted core |
+| thd_c4 | THD at 300 mVppd output, 10 MHz, code 1111 (dBc) | ≤ -38 | -72.63 | -74.95 | -69.74 | extracted core |
+| thd_c0_stretch | THD at 300 mVppd output, 10 MHz, code 0000 (stretch) (dBc) | ≤ -46 (stretch) | -47.57 | -41.94 | -51.19 | extracted core |
+| thd_c4_stretch | THD at 300 mVppd output, 10 MHz, code 1111 (stretch) (dBc) | ≤ -46 (stretch) | -72.63 | -74.95 | -69.74 | extracted core |
+| noise | input-referred noise density at 10 MHz, code 1111, from .noise (nV/rtHz) | ≤ 6 | 5.16 | 4.754 | 5.313 | extracted core |
+| offset | magnitude of the output offset after calibration, code 1111 (mV) | ≤ 10 | 0.3843 to 2.764 | 0.328 to 4.064 | 1.117 to 2.762 | extracted core |
 | cal_clocks | clocks from reset release until calibration is done (clocks) | ≤ 64 | 50.21 to 50.21 | 50.21 to 50.21 | 50.21 to 50.21 | extracted core |
-| offset_pre | magnitude of the output offset before trim, code 1111 (printed) (mV) | printed (stretch) | 2.415 to 15.59 | 0.9975 to 10.22 | 2.469 to 14.27 | extracted core |
-| trim_up | output shift from the middle of the trim range to code 63, code 1111 (mV) | ≥ 160 | 183.3 | 180.8 | 185.3 | extracted core |
-| trim_down | output shift from the middle of the trim range to code 0, code 1111 (mV) | ≥ 160 | 183.3 | 180.8 | 185.3 | extracted core |
+| offset_pre | magnitude of the output offset before trim, code 1111 (printed) (mV) | printed (stretch) | 1.626 to 17.84 | 1.184 to 18.94 | 1.865 to 16.38 | extracted core |
+| trim_up | output shift from the middle of the trim range to code 63, code 1111 (mV) | ≥ 160 | 186.7 | 182.7 | 190.9 | extracted core |
+| trim_down | output shift from the middle of the trim range to code 0, code 1111 (mV) | ≥ 160 | 186.7 | 182.7 | 190.9 | extracted core |
 | preamp_offset | comparator preamp input offset, standard deviation (mV) | ≤ 1.5 | 0.4766 | 0.4789 | 0.4747 | schematic |
-| psrr | differential gain over supply-to-differential-output gain, lowest from DC to 20 MHz, code 1111 (dB) | ≥ 40 | 63.14 to 81.41 | 60.92 to 85.21 | 63.28 to 82.96 | extracted core |
-| power | supply power after calibration, 20 MHz clock running (mW) | ≤ 8 | 6.021 |  |  | extracted core |
-| pm_bias | phase margin of the constant-gm bias loop around its OTA (deg) | ≥ 45 | 59.61 | 62.74 | 56.88 | extracted core |
-| pm_ref | phase margin of the trim DAC's current reference loop (deg) | ≥ 45 | 89.03 | 87.13 | 90.89 | extracted core |
-| pm_cm_c0 | phase margin of the common-mode loop, code 0000 (deg) | ≥ 45 | 58.15 | 61.48 | 56.49 | extracted core |
-| pm_cm_c4 | phase margin of the common-mode loop, code 1111 (deg) | ≥ 45 | 85.24 | 86.31 | 87.09 | extracted core |
-| startup | time from the supply reaching 90 % until the constant-gm and reference currents are within 5 % of their final values (us) | ≤ 5 | 0.4811 | 1.133 | 0.2057 | extracted core |
-| system_tt | whole circuit: largest gain error over the five codes, typical corner (dB) | ≤ 0.6 | 0.2178 |  |  | extracted core |
-| system | whole circuit: largest gain error over the five codes (dB) | ≤ 0.6 | 0.2178 | 0.1863 | 0.2823 | extracted core |
-| model | largest difference between the model's and the transistors' gain over the five codes (dB) | ≤ 0.2 | 0.0059 | 0.0089 | 0.0044 | model and extracted core |
+| psrr | differential gain over supply-to-differential-output gain, lowest from DC to 20 MHz, code 1111 (dB) | ≥ 40 | 67.28 to 77.41 | 61.43 to 72.64 | 67.82 to 78.08 | extracted core |
+| power | supply power after calibration, 20 MHz clock running (mW) | ≤ 8 | 5.899 |  |  | extracted core |
+| pm_bias | phase margin of the constant-gm bias loop around its OTA (deg) | ≥ 45 | 59.75 | 63.05 | 56.92 | extracted core |
+| pm_ref | phase margin of the trim DAC's current reference loop (deg) | ≥ 45 | 89.06 | 87.19 | 90.91 | extracted core |
+| pm_cm_c0 | phase margin of the common-mode loop, code 0000 (deg) | ≥ 45 | 55.25 | 61.36 | 51.91 | extracted core |
+| pm_cm_c4 | phase margin of the common-mode loop, code 1111 (deg) | ≥ 45 | 78.11 | 82.97 | 76.91 | extracted core |
+| startup | time from the supply reaching 90 % until the constant-gm and reference currents are within 5 % of their final values (us) | ≤ 5 | 0.4489 | 1.091 | 0.1829 | extracted core |
+| system_tt | whole circuit: largest gain error over the five codes, typical corner (dB) | ≤ 0.6 | 0.1214 |  |  | extracted core |
+| system | whole circuit: largest gain error over the five codes (dB) | ≤ 0.6 | 0.1214 | 0.0724 | 0.1319 | extracted core |
+| model | largest difference between the model's and the transistors' gain over the five codes (dB) | ≤ 0.2 | 0.0033 | 0.0059 | 0.002 | model and extracted core |
 | logic | self-checking calibration bench around the model (failures) | ≤ 0 | 0 |  |  | model |
 | logic_reset | outputs unknown after reset (outputs) | ≤ 0 | 0 |  |  | model |
 | flow_drc | routing and antenna violations after the OpenROAD flow (violations) | ≤ 0 | 0 |  |  | OpenROAD |
 | flow_setup | worst setup slack at the slow and fast corners, 5 % derate (ns) | ≥ 0 | 37.91 |  |  | OpenROAD |
 | flow_hold | worst hold slack at the slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.0661 |  |  | OpenROAD |
-| cm_settling | time for the output common mode to settle within 10 mV after a code change from 1111 to 0000 (ns) | ≤ 2000 | 1606 | 1706 | 1250 | model and extracted core |
-| trim_half | half-LSB cell over the mean trim step, code 1111 (steps) | ≤ 0.5 | 0.4981 | 0.4981 | 0.4986 | extracted core |
+| cm_settling | time for the output common mode to settle within 10 mV after a code change from 1111 to 0000 (ns) | ≤ 2000 | 1320 | 1496 | 935.5 | model and extracted core |
+| trim_half | half-LSB cell over the mean trim step, code 1111 (steps) | ≤ 0.5 | 0.4978 | 0.498 | 0.4978 | extracted core |
 | cal_ready | offset windows of the calibration bench in which ready is low (windows) | ≤ 0 | 0 | 0 | 0 | extracted core |
 | system_ready | tone windows of the whole-circuit bench in which ready is low (windows) | ≤ 0 | 0 | 0 | 0 | extracted core |
-| gain_c0_mismatch | gain at 10 MHz, code 0000, every mismatch sample (dB) | ≥ -0.6 and ≤ 0.6 | -0.3805 to 0.5158 | -0.2317 to 0.8238 | -0.351 to 0.3533 | extracted core |
-| gain_c1_mismatch | gain at 10 MHz, code 0001, every mismatch sample (dB) | ≥ 5.42 and ≤ 6.62 | 5.609 to 6.423 | 5.762 to 6.698 | 5.623 to 6.246 | extracted core |
-| cm_error_c0 | output common mode less vocm, code c0 (mV) | ≥ -30 and ≤ 30 | 4.198 | 6.641 | 3.041 | extracted core |
-| cm_error_c1 | output common mode less vocm, code c1 (mV) | ≥ -30 and ≤ 30 | 4.2 | 6.632 | 3.055 | extracted core |
-| cm_error_c2 | output common mode less vocm, code c2 (mV) | ≥ -30 and ≤ 30 | 4.204 | 6.618 | 3.082 | extracted core |
-| cm_error_c3 | output common mode less vocm, code c3 (mV) | ≥ -30 and ≤ 30 | 4.204 | 6.582 | 3.116 | extracted core |
-| cm_error_c4 | output common mode less vocm, code c4 (mV) | ≥ -30 and ≤ 30 | 4.137 | 6.416 | 3.072 | extracted core |
+| gain_c0_mismatch | gain at 10 MHz, code 0000, every mismatch sample (dB) | ≥ -0.6 and ≤ 0.6 | -0.2344 to 0.3536 | -0.207 to 0.5793 | -0.2107 to 0.2782 | extracted core |
+| gain_c1_mismatch | gain at 10 MHz, code 0001, every mismatch sample (dB) | ≥ 5.42 and ≤ 6.62 | 5.744 to 6.312 | 5.759 to 6.485 | 5.775 to 6.275 | extracted core |
+| cm_error_c0 | output common mode less vocm, code c0 (mV) | ≥ -30 and ≤ 30 | 5.702 | 11.18 | 4.12 | extracted core |
+| cm_error_c1 | output common mode less vocm, code c1 (mV) | ≥ -30 and ≤ 30 | 5.705 | 11.16 | 4.142 | extracted core |
+| cm_error_c2 | output common mode less vocm, code c2 (mV) | ≥ -30 and ≤ 30 | 5.711 | 11.13 | 4.179 | extracted core |
+| cm_error_c3 | output common mode less vocm, code c3 (mV) | ≥ -30 and ≤ 30 | 5.709 | 11.04 | 4.229 | extracted core |
+| cm_error_c4 | output common mode less vocm, code c4 (mV) | ≥ -30 and ≤ 30 | 5.626 | 10.59 | 4.238 | extracted core |
 | startup_reference | trim reference current at the end of the start-up run (a false point sat near 55 % of it) (uA) | ≥ 7 and ≤ 14 | 10.08 | 8.973 | 11.63 | extracted core |
 | startup_bias | constant-gm voltage across RB at the end of the start-up run (mV) | ≥ 50 and ≤ 140 | 86.39 | 69.88 | 104.5 | extracted core |
-| thd_c0_range | THD at 300 mVppd output, 10 MHz, code 0000, at 1.62 and 1.98 V, -40 and 85 C (dBc) | ≤ -38 | -46.49 to -40.49 | -46.25 to -41 | -46.59 to -40.21 | extracted core |
-| thd_c4_range | THD at 300 mVppd output, 10 MHz, code 1111, at 1.62 and 1.98 V, -40 and 85 C (dBc) | ≤ -38 | -80.69 to -49.33 | -81.9 to -50.12 | -79.04 to -48.09 | extracted core |
-| gain_c0_cold | gain at 10 MHz, code 0000, at 1.62 and 1.98 V, -40 C (dB) | ≥ -0.6 and ≤ 0.6 | 0.08293 to 0.144 | 0.1865 to 0.237 | -0.03396 to 0.04317 | extracted core |
-| gain_c0_hot | gain at 10 MHz, code 0000, at 1.98 V, 85 C (dB) | ≥ -0.6 and ≤ 0.6 | 0.01475 | 0.09327 | -0.06789 | extracted core |
-| gain_c0_low_supply_hot | gain at 10 MHz, code 0000, at 1.62 V, 85 C (dB) | ≥ -0.6 and ≤ 0.6 | -0.5394 | -0.3323 | -0.8333 | extracted core |
-| gain_c1_cold | gain at 10 MHz, code 0001, at 1.62 and 1.98 V, -40 C (dB) | ≥ 5.42 and ≤ 6.62 | 6.083 to 6.151 | 6.189 to 6.245 | 5.964 to 6.049 | extracted core |
-| gain_c1_hot | gain at 10 MHz, code 0001, at 1.98 V, 85 C (dB) | ≥ 5.42 and ≤ 6.62 | 6.003 | 6.087 | 5.906 | extracted core |
-| gain_c1_low_supply_hot | gain at 10 MHz, code 0001, at 1.62 V, 85 C (dB) | ≥ 5.42 and ≤ 6.62 | 5.355 | 5.594 | 5.005 | extracted core |
-| gain_c2_cold | gain at 10 MHz, code 0011, at 1.62 and 1.98 V, -40 C (dB) | ≥ 11.44 and ≤ 12.64 | 12.07 to 12.15 | 12.18 to 12.25 | 11.94 to 12.04 | extracted core |
-| gain_c2_hot | gain at 10 MHz, code 0011, at 1.98 V, 85 C (dB) | ≥ 11.44 and ≤ 12.64 | 11.97 | 12.07 | 11.85 | extracted core |
-| gain_c2_low_supply_hot | gain at 10 MHz, code 0011, at 1.62 V, 85 C (dB) | ≥ 11.44 and ≤ 12.64 | 11.18 | 11.47 | 10.74 | extracted core |
-| gain_c3_cold | gain at 10 MHz, code 0111, at 1.62 and 1.98 V, -40 C (dB) | ≥ 17.46 and ≤ 18.66 | 18.02 to 18.12 | 18.15 to 18.24 | 17.87 to 18 | extracted core |
-| gain_c3_hot | gain at 10 MHz, code 0111, at 1.98 V, 85 C (dB) | ≥ 17.46 and ≤ 18.66 | 17.93 | 18.05 | 17.78 | extracted core |
-| gain_c3_low_supply_hot | gain at 10 MHz, code 0111, at 1.62 V, 85 C (dB) | ≥ 17.46 and ≤ 18.66 | 17.01 | 17.36 | 16.49 | extracted core |
-| gain_c4_cold | gain at 10 MHz, code 1111, at 1.62 and 1.98 V, -40 C (dB) | ≥ 23.48 and ≤ 24.68 | 23.9 to 24.06 | 24.1 to 24.22 | 23.68 to 23.9 | extracted core |
-| gain_c4_hot | gain at 10 MHz, code 1111, at 1.98 V, 85 C (dB) | ≥ 23.48 and ≤ 24.68 | 23.97 | 24.12 | 23.81 | extracted core |
-| gain_c4_low_supply_hot | gain at 10 MHz, code 1111, at 1.62 V, 85 C (dB) | ≥ 23.48 and ≤ 24.68 | 23.28 | 23.63 | 22.75 | extracted core |
-| bw_c0_range | -3 dB bandwidth, code 0000, at 1.62 and 1.98 V, -40 and 85 C (MHz) | ≥ 100 | 125.3 to 140.3 | 109.4 to 122.3 | 147.8 to 165.6 | extracted core |
-| bw_c1_range | -3 dB bandwidth, code 0001, at 1.62 and 1.98 V, -40 and 85 C (MHz) | ≥ 100 | 123.9 to 139.7 | 108.4 to 121.9 | 146 to 164.7 | extracted core |
-| bw_c2_range | -3 dB bandwidth, code 0011, at 1.62 and 1.98 V, -40 and 85 C (MHz) | ≥ 100 | 120.9 to 138.8 | 106.2 to 121.3 | 141.8 to 163.1 | extracted core |
-| bw_c3_cold | -3 dB bandwidth, code 0111, at 1.62 and 1.98 V, -40 C (MHz) | ≥ 100 | 131.7 to 137 | 115.7 to 120.1 | 153.5 to 160.4 | extracted core |
-| bw_c3_hot | -3 dB bandwidth, code 0111, at 1.98 V, 85 C (MHz) | ≥ 100 | 123.7 | 109.2 | 142.7 | extracted core |
-| bw_c3_low_supply_hot | -3 dB bandwidth, code 0111, at 1.62 V, 85 C (MHz) | ≥ 100 | 112.2 | 99.99 | 129.3 | extracted core |
-| bw_c4_cold | -3 dB bandwidth, code 1111, at 1.62 and 1.98 V, -40 C (MHz) | ≥ 100 | 127.2 to 133.9 | 111.8 to 117.4 | 147.5 to 156.6 | extracted core |
-| bw_c4_hot | -3 dB bandwidth, code 1111, at 1.98 V, 85 C (MHz) | ≥ 100 | 115.2 | 102.8 | 129.3 | extracted core |
-| bw_c4_low_supply_hot | -3 dB bandwidth, code 1111, at 1.62 V, 85 C (MHz) | ≥ 100 | 89.46 | 82.53 | 97.86 | extracted core |
-| gain_c0_3sigma | gain at 10 MHz, code 0000, mean less and plus three sigma over 30 mismatch samples (dB) | ≥ -0.6 and ≤ 0.6 | -0.6635 to 0.6237 | -0.5587 to 0.945 | -0.5908 to 0.4486 | extracted core |
-| gain_c1_3sigma | gain at 10 MHz, code 0001, mean less and plus three sigma over 30 mismatch samples (dB) | ≥ 5.42 and ≤ 6.62 | 5.374 to 6.562 | 5.502 to 6.867 | 5.429 to 6.364 | extracted core |
+| thd_c0_range | THD at 300 mVppd output, 10 MHz, code 0000, at 1.62 and 1.98 V, -40 and 85 C (dBc) | ≤ -38 | -49.3 to -42.8 | -47.66 to -40.72 | -51.19 to -45.19 | extracted core |
+| thd_c4_range | THD at 300 mVppd output, 10 MHz, code 1111, at 1.62 and 1.98 V, -40 and 85 C (dBc) | ≤ -38 | -83.97 to -54.9 | -84.63 to -57.01 | -82.91 to -53.16 | extracted core |
+| gain_c0_cold | gain at 10 MHz, code 0000, at 1.62 and 1.98 V, -40 C (dB) | ≥ -0.6 and ≤ 0.6 | 0.03911 to 0.1768 | 0.0731 to 0.2191 | -0.02677 to 0.1061 | extracted core |
+| gain_c0_hot | gain at 10 MHz, code 0000, at 1.98 V, 85 C (dB) | ≥ -0.6 and ≤ 0.6 | 0.01158 | 0.06003 | -0.04871 | extracted core |
+| gain_c0_low_supply_hot | gain at 10 MHz, code 0000, at 1.62 V, 85 C (dB) | ≥ -0.6 and ≤ 0.6 | -0.2183 | -0.1502 | -0.3222 | extracted core |
+| gain_c1_cold | gain at 10 MHz, code 0001, at 1.62 and 1.98 V, -40 C (dB) | ≥ 5.42 and ≤ 6.62 | 6.051 to 6.191 | 6.085 to 6.234 | 5.985 to 6.121 | extracted core |
+| gain_c1_hot | gain at 10 MHz, code 0001, at 1.98 V, 85 C (dB) | ≥ 5.42 and ≤ 6.62 | 6.025 | 6.074 | 5.964 | extracted core |
+| gain_c1_low_supply_hot | gain at 10 MHz, code 0001, at 1.62 V, 85 C (dB) | ≥ 5.42 and ≤ 6.62 | 5.783 | 5.855 | 5.675 | extracted core |
+| gain_c2_cold | gain at 10 MHz, code 0011, at 1.62 and 1.98 V, -40 C (dB) | ≥ 11.44 and ≤ 12.64 | 12.05 to 12.2 | 12.1 to 12.25 | 11.98 to 12.12 | extracted core |
+| gain_c2_hot | gain at 10 MHz, code 0011, at 1.98 V, 85 C (dB) | ≥ 11.44 and ≤ 12.64 | 12.03 | 12.09 | 11.96 | extracted core |
+| gain_c2_low_supply_hot | gain at 10 MHz, code 0011, at 1.62 V, 85 C (dB) | ≥ 11.44 and ≤ 12.64 | 11.77 | 11.86 | 11.65 | extracted core |
+| gain_c3_cold | gain at 10 MHz, code 0111, at 1.62 and 1.98 V, -40 C (dB) | ≥ 17.46 and ≤ 18.66 | 18.04 to 18.2 | 18.1 to 18.26 | 17.95 to 18.11 | extracted core |
+| gain_c3_hot | gain at 10 MHz, code 0111, at 1.98 V, 85 C (dB) | ≥ 17.46 and ≤ 18.66 | 18.04 | 18.11 | 17.96 | extracted core |
+| gain_c3_low_supply_hot | gain at 10 MHz, code 0111, at 1.62 V, 85 C (dB) | ≥ 17.46 and ≤ 18.66 | 17.76 | 17.86 | 17.61 | extracted core |
+| gain_c4_cold | gain at 10 MHz, code 1111, at 1.62 and 1.98 V, -40 C (dB) | ≥ 23.48 and ≤ 24.68 | 23.96 to 24.17 | 24.07 to 24.26 | 23.83 to 24.06 | extracted core |
+| gain_c4_hot | gain at 10 MHz, code 1111, at 1.98 V, 85 C (dB) | ≥ 23.48 and ≤ 24.68 | 24.05 | 24.15 | 23.95 | extracted core |
+| gain_c4_low_supply_hot | gain at 10 MHz, code 1111, at 1.62 V, 85 C (dB) | ≥ 23.48 and ≤ 24.68 | 23.73 | 23.88 | 23.52 | extracted core |
+| bw_c0_range | -3 dB bandwidth, code 0000, at 1.62 and 1.98 V, -40 and 85 C (MHz) | ≥ 100 | 131 to 146.2 | 114.7 to 127.6 | 153.4 to 172.3 | extracted core |
+| bw_c1_range | -3 dB bandwidth, code 0001, at 1.62 and 1.98 V, -40 and 85 C (MHz) | ≥ 100 | 129.7 to 145.6 | 113.9 to 127.2 | 151.2 to 171.5 | extracted core |
+| bw_c2_range | -3 dB bandwidth, code 0011, at 1.62 and 1.98 V, -40 and 85 C (MHz) | ≥ 100 | 127.2 to 144.8 | 112.4 to 126.7 | 147.1 to 170.3 | extracted core |
+| bw_c3_cold | -3 dB bandwidth, code 0111, at 1.62 and 1.98 V, -40 C (MHz) | ≥ 100 | 139 to 143.2 | 121.9 to 125.5 | 162.5 to 167.9 | extracted core |
+| bw_c3_hot | -3 dB bandwidth, code 0111, at 1.98 V, 85 C (MHz) | ≥ 100 | 131.3 | 115.5 | 153 | extracted core |
+| bw_c3_low_supply_hot | -3 dB bandwidth, code 0111, at 1.62 V, 85 C (MHz) | ≥ 100 | 121.9 | 108.8 | 138.4 | extracted core |
+| bw_c4_cold | -3 dB bandwidth, code 1111, at 1.62 and 1.98 V, -40 C (MHz) | ≥ 100 | 135.6 to 140.4 | 119 to 123.1 | 157.8 to 164.2 | extracted core |
+| bw_c4_hot | -3 dB bandwidth, code 1111, at 1.98 V, 85 C (MHz) | ≥ 100 | 126.4 | 111.6 | 146 | extracted core |
+| bw_c4_low_supply_hot | -3 dB bandwidth, code 1111, at 1.62 V, 85 C (MHz) | ≥ 100 | 110.4 | 100.5 | 121.4 | extracted core |
+| headroom_c0 | smallest vds less vdsat over the conducting devices of the signal stack and the bias strings, code 0000, at 1.62 and 1.98 V, -40 and 85 C (mV) | ≥ 50 | 54.73 to 62.17 | 50.69 to 62.92 | 50.98 to 61.17 | extracted core |
+| headroom_c4 | smallest vds less vdsat over the conducting devices of the signal stack and the bias strings, code 1111, at 1.62 and 1.98 V, -40 and 85 C (mV) | ≥ 50 | 46.15 to 60.99 | 50.32 to 62.92 | 40.84 to 56.74 | extracted core |
+| gain_c0_3sigma | gain at 10 MHz, code 0000, mean less and plus three sigma over 30 mismatch samples (dB) | ≥ -0.6 and ≤ 0.6 | -0.5809 to 0.5313 | -0.6189 to 0.7836 | -0.5276 to 0.4577 | extracted core |
+| gain_c1_3sigma | gain at 10 MHz, code 0001, mean less and plus three sigma over 30 mismatch samples (dB) | ≥ 5.42 and ≤ 6.62 | 5.469 to 6.503 | 5.446 to 6.738 | 5.51 to 6.441 | extracted core |
 
 Rows with mismatch give the range over their samples, and preamp_offset gives its sigma over 30 samples.
 
@@ -139,41 +141,15 @@ The THD curve comes from the model with the parameters fitted at tt (doc/model_r
 
 ## Crossings
 
-The short benches were also run at every combination of process, supply and temperature of the specification's ranges (doc/crossings.rst). 460 of 460 results were reported, and 52 of them missed. The gating rows that missed are:
+The short benches were also run at every combination of process, supply and temperature of the specification's ranges (doc/crossings.rst). 460 of 460 results were reported, and 7 of them missed. The gating rows that missed are:
 
 | Row | Corner | Supply (V) | Temperature (C) | Value | Unit |
 |---|---|---|---|---|---|
-| gain_c1 | tt | 1.62 | 85 | 5.355 | dB |
-| gain_c2 | tt | 1.62 | 85 | 11.18 | dB |
-| gain_c3 | tt | 1.62 | 85 | 17.01 | dB |
-| gain_c4 | tt | 1.62 | 85 | 23.28 | dB |
-| bw_c4 | tt | 1.62 | 85 | 89.46 | MHz |
-| gain_c3 | ss | 1.62 | 85 | 17.36 | dB |
-| bw_c3 | ss | 1.62 | 85 | 99.99 | MHz |
-| bw_c4 | ss | 1.62 | 85 | 82.53 | MHz |
-| gain_c0 | ff | 1.62 | 85 | -0.8333 | dB |
-| gain_c1 | ff | 1.62 | 85 | 5.005 | dB |
-| gain_c2 | ff | 1.62 | 85 | 10.74 | dB |
-| gain_c3 | ff | 1.62 | 85 | 16.49 | dB |
-| gain_c4 | ff | 1.62 | 85 | 22.75 | dB |
-| bw_c4 | ff | 1.62 | 85 | 97.86 | MHz |
-| gain_c0 | ss_rc_low | 1.62 | 85 | -0.7112 | dB |
-| gain_c1 | ss_rc_low | 1.62 | 85 | 5.125 | dB |
-| gain_c2 | ss_rc_low | 1.62 | 85 | 10.87 | dB |
-| gain_c3 | ss_rc_low | 1.62 | 85 | 16.65 | dB |
-| gain_c4 | ss_rc_low | 1.62 | 85 | 23.29 | dB |
-| bw_c4 | ss_rc_low | 1.62 | 85 | 96.84 | MHz |
-| gain_c2 | ff_rc_high | 1.62 | 85 | 11.34 | dB |
-| gain_c3 | ff_rc_high | 1.62 | 85 | 17.2 | dB |
-| gain_c4 | ff_rc_high | 1.62 | 85 | 23.25 | dB |
-| bw_c3 | ff_rc_high | 1.62 | 85 | 99.26 | MHz |
-| bw_c4 | ff_rc_high | 1.62 | 85 | 82.79 | MHz |
+| gain_c4 | ff_rc_high | 1.62 | -40 | 23.34 | dB |
 
 ## Open items
 
 | Item | Reason |
 |---|---|
-| gulsa:spec:*_low_supply_hot | out of reach: the gain rows and the bandwidth at codes 0111 and 1111 at 1.62 V and 85 C each miss at one or more of tt, ss and ff (worst gain_c3 16.49 dB at ff, 0.97 dB below its row, gain_c0 -0.833 dB at ff, bw_c3 99.99 MHz and bw_c4 82.5 MHz at ss, make crossings on the extracted core), because the six devices of each side keep 14 to 58 mV of margin at the currents of 85 C; the bandwidth at codes 0000 to 0011 meets it and stands in bw_c0_range to bw_c2_range; three attempts in doc/attempts and doc/failures.rst |
-| gulsa:spec:gain_c*_mismatch | out of reach: at ss mismatch sample 6 gives 0.824 dB at code 0000 and 6.698 dB at code 0001, beyond the 0.6 dB window (ac bench, extracted core; sigma 0.31 dB at ss over 10 samples, of which the bias mirror and the constant-gm pair give about 0.16 dB each, doc/mismatch_groups.rst); three attempts in doc/attempts and doc/failures.rst |
-| gulsa:spec:gain_c*_3sigma | out of reach: mean and 3 sigma over 30 samples reach 0.945 dB at ss and -0.664 dB at tt at code 0000, and 6.867 and 5.374 dB at code 0001 (ac bench, extracted core); ff meets it (-0.591 and 5.429 dB); the spread comes from the bias mirror and the constant-gm pair (doc/mismatch_groups.rst); three attempts in doc/attempts and doc/failures.rst |
-| gain_centring | the gains stand more than 0.15 dB from nominal at ff (code 0111 -0.28, code 1111 -0.27 dB), at tt (code 1111 -0.21 dB) and at ss (code 0000 +0.19 dB), ac bench on the extracted core without mismatch, revision a6d69a3; the aim of L-20 in doc/design_review.rst |
+| gulsa:spec:gain_c*_3sigma | open: mean and 3 sigma over 30 samples reach 0.78 dB at code 0000 and 6.74 dB at code 0001 at ss (ac bench on the extracted core, clean-clone sign-off run on f25fa76); tt and ff meet it; the joint change of the bias mirror and the constant-gm pair (L-24 in doc/design_review.rst) is not built yet |
+| gulsa:spec:headroom_c4 | open: the smallest vds less vdsat over the signal stack and the bias strings at code 1111 is 40.8 mV at ff, 1.62 V and -40 C and 46.1 mV at tt, 1.62 V and -40 C, both in the load source MPp, against 50 mV (headroom bench, extracted core, clean-clone sign-off run on f25fa76); the other ten points keep 50.3 mV or more, and headroom_c0 is met at all twelve |

@@ -314,7 +314,7 @@ Held when the rows over the supply and temperature range had landed (main at 42e
    * - L-22
      - serious
      - The gain rows at 1.62 V and 85 C stood out of reach after attempts that all kept the six-device stack, while a bleed of half the tail current into the steering nodes, tried on copies of the ac bench's run, brought ff code 0111 from 16.49 to 17.55 dB.
-     - A bleed of about half the tail current into each steering node, whose share falls when cold, with its own copy in the common-mode loop's replica, tails and every vtn copy at L = 1.1 um, load sources 440/1.08 and cascodes 240/0.5, vocm at 23/40 of the supply, and a vcl string fed from an lvt pair. The steering-node reference follows the input common mode (AR-10). Every gain row at 1.62 V and 85 C is met at tt, ss and ff on the extracted core, the closest 0.04 dB inside its window (23.52 dB at ff, code 1111), and out_of_reach is gone from these rows (clean-clone sign-off run on f25fa76). make crossings on that revision meets every gating row at 19 of the 20 crossings; at fast transistors, high resistors, 1.62 V and -40 C the gain at code 1111 was 23.34 dB before the reference moved to the input common mode and 24.04 dB after it (ac bench at that crossing, doc/crossings.rst).
+     - A bleed of about half the tail current into each steering node, whose share falls when cold, with its own copy in the common-mode loop's replica, tails and every vtn copy at L = 1.1 um, load sources 440/1.08 and cascodes 240/0.5, vocm at 23/40 of the supply, and a vcl string fed from an lvt pair. The steering-node reference follows the input common mode (AR-10). Every gain row at 1.62 V and 85 C is met at tt, ss and ff on the extracted core, the closest 0.04 dB inside its window (23.52 dB at ff, code 1111), and out_of_reach is gone from these rows (clean-clone sign-off run on f25fa76). With fast transistors, high resistors, 1.62 V and -40 C the gain at code 1111 was 23.34 dB before the reference moved to the input common mode and 24.04 dB after it (ac bench at that crossing). make crossings on revision 2913cbf meets every locked row at 19 of the 20 crossings; with fast transistors, high resistors and capacitors at 1.62 V and 85 C the bandwidth at code 1111 is 97.0 MHz, and that crossing stays open in signoff/pending (doc/crossings.rst).
      - rows gain_c0_low_supply_hot to gain_c4_low_supply_hot; make crossings (doc/crossings.rst)
    * - L-23
      - serious

@@ -5,8 +5,8 @@ vss vss 0 0
 ven en 0 {vdd}
 ibias vdd ibias 20u
 
-* differential input around 0.55 vdd, through the amplifier's 2.4 kohm output
-vcm cm 0 {0.55*vdd}
+* differential input around vocm (23/40 of the supply), through the amplifier's 2.4 kohm output
+vcm cm 0 {0.575*vdd}
 vin vin 0 0
 esp spx cm vin 0 0.5
 esn snx cm vin 0 -0.5

@@ -21,65 +21,70 @@ The input pair converts the input voltage into a current that the steering array
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision fa89e55, made by `.ci/run` in a clean clone in 1621 s of wall time (its table is build/signoff/gulsa/spec/table.md). The clean-clone run on f395f5b, which carries these documents, gave the same figures in 1453 s. doc/datasheet.md has every row of that run at each corner, with the source of each figure, the conditions of use and the plots. The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. Rows with mismatch give the range over their 10 samples. The run ends SIGNOFF OPEN: every row that failed stands in signoff/pending as out of reach, with its three attempts in doc/attempts.
+Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision 768ee8d, made by `.ci/run` in a clean clone in 1513 s of wall time (its table is build/signoff/gulsa/spec/table.md). doc/datasheet.md has every row of that run at each corner, with the source of each figure, the conditions of use and the plots. The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. The run ends SIGNOFF OPEN: the three rows that failed stand in signoff/pending as open items (mean and 3 sigma of the gain under mismatch at ss, and the headroom at code 1111 at 1.62 V and -40 C).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Gain, code 0000 (dB) | -0.021 | 0.187 | -0.068 | 0 ± 0.6 | ac |
-| Gain, code 0001 (dB) | 5.974 | 6.189 | 5.906 | 6.02 ± 0.6 | ac |
-| Gain, code 0011 (dB) | 11.95 | 12.18 | 11.85 | 12.04 ± 0.6 | ac |
-| Gain, code 0111 (dB) | 17.91 | 18.15 | 17.78 | 18.06 ± 0.6 | ac |
-| Gain, code 1111 (dB) | 23.87 | 24.10 | 23.81 | 24.08 ± 0.6 | ac |
-| Gain, code 0000, 10 samples (dB) | -0.38 to 0.52 | -0.23 to 0.82 (missed) | -0.35 to 0.35 | 0 ± 0.6 | ac |
-| Gain, code 0000, mean and 3 sigma over 30 samples (dB) | -0.66 to 0.62 (missed) | -0.56 to 0.94 (missed) | -0.59 to 0.45 | 0 ± 0.6 | ac |
-| Gain, worst distance from nominal over the codes at 1.62 and 1.98 V, -40 C and at 1.98 V, 85 C (dB) | 0.18 | 0.24 | 0.40 | 0.6 | ac |
-| Gain, worst distance from nominal at 1.62 V, 85 C (dB) | 1.05 (missed) | 0.70 (missed) | 1.57 (missed) | 0.6 | ac |
-| -3 dB bandwidth, lowest over the codes, at code 1111 (MHz) | 120.6 | 111.8 | 129.3 | at least 100 | ac |
-| -3 dB bandwidth, lowest at -40 C and at 1.98 V, 85 C, code 1111 (MHz) | 115.2 | 102.8 | 129.3 | at least 100 | ac |
-| -3 dB bandwidth at 1.62 V, 85 C, codes 0000 to 0011 (MHz) | 120.9 | 106.2 | 141.8 | at least 100 | ac |
-| -3 dB bandwidth at 1.62 V, 85 C, codes 0111 and 1111 (MHz) | 112.2, 89.5 (missed) | 99.99, 82.5 (missed) | 129.3, 97.9 (missed) | at least 100 | ac |
-| Output common mode less vocm, worst code (mV) | 4.2 | 6.6 | 3.1 | ± 30 | ac |
-| THD, code 0000, 300 mVppd out (dBc) | -44.4 | -41.0 | -46.6 | at most -38 | thd |
-| THD, code 0000, worst at 1.62 and 1.98 V, -40 and 85 C (dBc) | -40.5 | -41.0 | -40.2 | at most -38 | thd |
-| THD, code 1111, 300 mVppd out (dBc) | -64.1 | -68.0 | -59.1 | at most -38 | thd |
-| THD, code 1111, worst at 1.62 and 1.98 V, -40 and 85 C (dBc) | -49.3 | -50.1 | -48.1 | at most -38 | thd |
-| Input-referred noise at 10 MHz, code 1111 (nV/rtHz) | 5.23 | 4.82 | 5.33 | at most 6 | noise |
-| Offset after calibration, code 1111, 10 samples (mV) | 0.20 to 3.17 | 0.06 to 2.72 | 0.38 to 3.44 | at most 10 | cal |
-| Offset after calibration, worst of the five codes, 10 samples (mV) | 3.40 | 3.27 | 3.44 | printed | cal |
-| Offset before trim, code 1111, 10 samples (mV) | 2.4 to 15.6 | 1.0 to 10.2 | 2.5 to 14.3 | printed | cal |
+| Gain, code 0000 (dB) | -0.036 | 0.073 | -0.049 | 0 ± 0.6 | ac |
+| Gain, code 0001 (dB) | 5.976 | 6.085 | 5.964 | 6.02 ± 0.6 | ac |
+| Gain, code 0011 (dB) | 11.98 | 12.10 | 11.96 | 12.04 ± 0.6 | ac |
+| Gain, code 0111 (dB) | 17.98 | 18.10 | 17.96 | 18.06 ± 0.6 | ac |
+| Gain, code 1111 (dB) | 23.96 | 24.07 | 23.95 | 24.08 ± 0.6 | ac |
+| Gain, code 0000, 10 samples (dB) | -0.23 to 0.35 | -0.21 to 0.58 | -0.21 to 0.28 | 0 ± 0.6 | ac |
+| Gain, code 0001, 10 samples (dB) | 5.74 to 6.31 | 5.76 to 6.48 | 5.78 to 6.28 | 6.02 ± 0.6 | ac |
+| Gain, code 0000, mean and 3 sigma over 30 samples (dB) | -0.58 to 0.53 | -0.62 to 0.78 (missed) | -0.53 to 0.46 | 0 ± 0.6 | ac |
+| Gain, code 0001, mean and 3 sigma over 30 samples (dB) | 5.47 to 6.50 | 5.45 to 6.74 (missed) | 5.51 to 6.44 | 6.02 ± 0.6 | ac |
+| Gain, worst distance from nominal over the codes at 1.62 and 1.98 V, -40 C and at 1.98 V, 85 C (dB) | 0.18 | 0.22 | 0.25 | 0.6 | ac |
+| Gain, worst distance from nominal at 1.62 V, 85 C (dB) | 0.35 | 0.20 | 0.56 | 0.6 | ac |
+| -3 dB bandwidth, lowest over the codes, at code 1111 (MHz) | 130.5 | 119.0 | 146.0 | at least 100 | ac |
+| -3 dB bandwidth, lowest at -40 C and at 1.98 V, 85 C, code 1111 (MHz) | 126.4 | 111.6 | 146.0 | at least 100 | ac |
+| -3 dB bandwidth at 1.62 V, 85 C, codes 0000 to 0011 (MHz) | 127.2 | 112.4 | 147.1 | at least 100 | ac |
+| -3 dB bandwidth at 1.62 V, 85 C, codes 0111 and 1111 (MHz) | 121.9, 110.4 | 108.8, 100.5 | 138.4, 121.4 | at least 100 | ac |
+| Output common mode less vocm, worst code (mV) | 5.7 | 11.2 | 4.2 | ± 30 | ac |
+| Smallest vds less vdsat over the signal stack and bias strings, code 0000, worst of 1.62 and 1.98 V, -40 and 85 C (mV) | 54.7 | 50.7 | 51.0 | at least 50 | headroom |
+| The same at code 1111 (mV) | 46.1 (missed) | 50.3 | 40.8 (missed) | at least 50 | headroom |
+| THD, code 0000, 300 mVppd out (dBc) | -47.6 | -41.9 | -51.2 | at most -38 | thd |
+| THD, code 0000, worst at 1.62 and 1.98 V, -40 and 85 C (dBc) | -42.8 | -40.7 | -45.2 | at most -38 | thd |
+| THD, code 1111, 300 mVppd out (dBc) | -72.6 | -75.0 | -69.7 | at most -38 | thd |
+| THD, code 1111, worst at 1.62 and 1.98 V, -40 and 85 C (dBc) | -54.9 | -57.0 | -53.2 | at most -38 | thd |
+| Input-referred noise at 10 MHz, code 1111 (nV/rtHz) | 5.16 | 4.75 | 5.31 | at most 6 | noise |
+| Offset after calibration, code 1111, 10 samples (mV) | 0.38 to 2.76 | 0.33 to 4.06 | 1.12 to 2.76 | at most 10 | cal |
+| Offset before trim, code 1111, 10 samples (mV) | 1.6 to 17.8 | 1.2 to 18.9 | 1.9 to 16.4 | printed | cal |
 | Clocks from reset release to ready | 50.2 | 50.2 | 50.2 | at most 64 | cal |
-| Trim span from mid-range, code 1111 (mV) | 183.3 | 180.8 | 185.3 | at least 160 | trim |
-| Half-LSB cell over the mean trim step | 0.498 | 0.498 | 0.499 | at most 0.5 | trim |
+| Trim span from mid-range, code 1111 (mV) | 186.7 | 182.7 | 190.9 | at least 160 | trim |
+| Half-LSB cell over the mean trim step | 0.498 | 0.498 | 0.498 | at most 0.5 | trim |
 | Preamp offset sigma, 30 samples (mV) | 0.48 | 0.48 | 0.47 | at most 1.5 | preamp |
-| Supply rejection, lowest to 20 MHz, code 1111, worst of 10 samples (dB) | 63.1 | 60.9 | 63.3 | at least 40 | psrr |
-| Power after calibration (mW) | 6.02 | | | at most 8 | power |
-| Phase margin, bias loop (deg) | 59.6 | 62.7 | 56.9 | at least 45 | loops |
-| Phase margin, reference loop (deg) | 89.0 | 87.1 | 90.9 | at least 45 | loops |
-| Phase margin, common-mode loop, code 0000 (deg) | 58.2 | 61.5 | 56.5 | at least 45 | loops |
-| Phase margin, common-mode loop, code 1111 (deg) | 85.2 | 86.3 | 87.1 | at least 45 | loops |
-| Start-up after the supply reaches 90 % (us) | 0.48 | 1.13 | 0.21 | at most 5 | startup |
-| Whole circuit, largest gain error over the five codes, tone running through every search (dB) | 0.218 | 0.186 | 0.282 | at most 0.6 | system |
-| Model against transistors, largest gain gap at 10 MHz (dB) | 0.0059 | 0.0089 | 0.0044 | at most 0.2 | model |
-| Output common mode within 10 mV after a change from code 1111 to 0000 (ns) | 1606 | 1706 | 1250 | at most 2000 | model |
+| Supply rejection, lowest to 20 MHz, code 1111, worst of 10 samples (dB) | 67.3 | 61.4 | 67.8 | at least 40 | psrr |
+| Power after calibration (mW) | 5.90 | | | at most 8 | power |
+| Phase margin, bias loop (deg) | 59.8 | 63.1 | 56.9 | at least 45 | loops |
+| Phase margin, reference loop (deg) | 89.1 | 87.2 | 90.9 | at least 45 | loops |
+| Phase margin, common-mode loop, code 0000 (deg) | 55.3 | 61.4 | 51.9 | at least 45 | loops |
+| Phase margin, common-mode loop, code 1111 (deg) | 78.1 | 83.0 | 76.9 | at least 45 | loops |
+| Start-up after the supply reaches 90 % (us) | 0.45 | 1.09 | 0.18 | at most 5 | startup |
+| Whole circuit, largest gain error over the five codes, tone running through every search (dB) | 0.121 | 0.072 | 0.132 | at most 0.6 | system |
+| Model against transistors, largest gain gap at 10 MHz (dB) | 0.003 | 0.006 | 0.002 | at most 0.2 | model |
+| Output common mode within 10 mV after a change from code 1111 to 0000 (ns) | 1320 | 1496 | 936 | at most 2000 | model |
 | Logic bench failures, of 371 cases | 0 | | | at most 0 | logic |
 | Unknown outputs after reset | 0 | | | at most 0 | logic |
 | OpenROAD flow: violations, worst setup and hold slack (ns) | 0, 37.91, 0.066 | | | 0, at least 0, at least 0 | flow |
 
-The noise bench prints its breakdown by device group. The psrr bench finds its trim by an ideal search on DC operating points, with the half-LSB cell on and the logic's bit order, and not by the calibration logic itself. The gains at ff stand 0.28 and 0.27 dB below nominal at codes 0111 and 1111, and at ss 0.19 dB above at code 0000, which is more than the 0.15 dB aimed for (gain_centring in signoff/pending). The spread of the gain under mismatch comes mostly from the bias mirror and the constant-gm pair (doc/mismatch_groups.rst).
+The preamp row's figures are those of the preamp bench run on its own at tt, ss and ff after its input common mode was moved to the new vocm; the sign-off run on 768ee8d still had it at 0.55 vdd and gave the same sigma to within 0.001 mV. The noise bench prints its breakdown by device group, the bleeds (bleed) apart. The psrr bench finds its trim by an ideal search on DC operating points, with the half-LSB cell on and the logic's bit order, and not by the calibration logic itself. Without mismatch every code at every corner lies within 0.13 dB of nominal. Under mismatch the gain at codes 0000 and 0001 stays inside its window in every sample, and mean and 3 sigma miss only at ss (gain_c*_3sigma in signoff/pending); the bias mirror and the constant-gm pair are not yet changed together (L-24 in doc/design_review.rst).
 
-The rows over the supply and temperature range run the ac and thd benches at 1.62 and 1.98 V and -40 and 85 C at tt, ss and ff in CI. At 1.62 V and 85 C the stack of six devices on each side keeps only 14 to 58 mV of margin at the currents of 85 C (doc/headroom.rst), and the gain rows and the bandwidth at codes 0111 and 1111 miss there. These rows stand out of reach after the attempts in doc/attempts. The two skewed processes stay in make crossings (doc/crossings.rst, revision 98ff683), where the same crossing misses with slow transistors and low resistors and with fast transistors and high resistors, and every other crossing meets every gating row. THD at code 0000 with fast transistors and high resistors at -40 C is -38.73 dBc at 1.62 V and -39.06 dBc at 1.98 V. The start-up holds at every corner from -40 to 85 C in 5 C steps (doc/startup_temperatures.rst), and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff (doc/slow_ramp.rst), both on earlier revisions that they name.
+Compared with the run on fa89e55 before the bleed (doc/headroom.rst), the lowest bandwidth rose from 120.6, 111.8 and 129.3 MHz at tt, ss and ff, THD at code 0000 improved from -44.4, -41.0 and -46.6 dBc, the noise fell from 5.23, 4.82 and 5.33 nV/rtHz, the supply rejection rose from 63.1, 60.9 and 63.3 dB and the power fell from 6.02 mW. The common-mode loop's phase margin at code 0000 fell from 58.2, 61.5 and 56.5 degrees, and the offset before trim widened from at most 15.6 mV to 18.9 mV, which the bleeds' mismatch adds.
+
+The rows over the supply and temperature range run the ac, thd and headroom benches at 1.62 and 1.98 V and -40 and 85 C at tt, ss and ff in CI, and every gain and bandwidth row is met there. At 1.62 V and 85 C the closest are the gain at code 1111 at ff (23.52 dB against 23.48) and the bandwidth at code 1111 at ss (100.5 MHz). The headroom rows need every conducting device of the signal stack and of the bias strings that set vcl, vcas, vcp and vocm to keep 50 mV above vdsat. At code 1111 the load source keeps only 46.1 and 40.8 mV at tt and ff at 1.62 V and -40 C, and that row stands open. The two skewed processes stay in make crossings (doc/crossings.rst, revision 2913cbf, whose circuit is that of 768ee8d), where every locked row is met at 19 of the 20 crossings. With fast transistors, high resistors and capacitors at 1.62 V and 85 C the bandwidth at code 1111 is 97.0 MHz, and at ff, 1.62 V and -40 C the output common mode sits 30.4 to 30.6 mV above vocm at codes 0000 to 0111 against the project's 30 mV rows, which CI judges at the sign-off corners only. Both stand in signoff/pending. The start-up holds at every corner from -40 to 85 C in 5 C steps (doc/startup_temperatures.rst), and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff (doc/slow_ramp.rst), both on earlier revisions that they name and not run again on this one.
 
 ### Real-number model
 
-model/gulsa_model.sv holds the analog part as equations: a gain, an output pole and a third-order coefficient at each thermometer code, the input-referred offset, the trim DAC's step and the half-LSB cell, the input short, the amplifier's own noise as a seeded sequence, the supply-to-output gain and the output common mode's settling after a code change. The model bench (model/fit.tcl) fits them at each corner from runs of the whole analog part, extracted core included, and compares the model's gain at 10 MHz with the transistors' in the same run. In the sign-off run on fa89e55 the largest gap over the five codes was 0.0059, 0.0089 and 0.0044 dB at tt, ss and ff. The same runs found the output common mode 1.6, 1.7 and 1.25 us from settling within 10 mV after a change from code 1111 to 0000 at tt, ss and ff, which the row cm_settling holds below 2 us. At tt this is longer than the 0.25 us of revision a31d3eb, and the cause was not analysed. The records too long for CI (doc/model_records.rst) come from the model fitted at tt on revision fa89e55, and its 1000 calibrations left at most 5.88 mV of residual with the model's noise on and 2.92 mV with it off.
+model/gulsa_model.sv holds the analog part as equations: a gain, an output pole and a third-order coefficient at each thermometer code, the input-referred offset, the trim DAC's step and the half-LSB cell, the input short, the amplifier's own noise as a seeded sequence, the supply-to-output gain and the output common mode's settling after a code change. The model bench (model/fit.tcl) fits them at each corner from runs of the whole analog part, extracted core included, and compares the model's gain at 10 MHz with the transistors' in the same run. In the sign-off run on 768ee8d the largest gap over the five codes was 0.003, 0.006 and 0.002 dB at tt, ss and ff, and the output common mode settled within 10 mV 1320, 1496 and 936 ns after a change from code 1111 to 0000, which the row cm_settling holds below 2 us. The records too long for CI (doc/model_records.rst) come from the model fitted at tt on revision 768ee8d, and its 1000 calibrations left at most 6.07 mV of residual with the model's noise on and 2.96 mV with it off.
 
 ### Calibration logic bench
 
-tests/logic/run.tcl runs gulsa_cal against the model in Icarus over the cases in tests/cases: every trim code, offsets 0.05 and 0.01 steps either side of every code boundary and beyond both ends, resets, gain changes and glitches mid-search and around ready, the non-thermometer codes, a late bias_ok and cases with the model's noise on. The reset test drives unknown inputs and checks every output bit after reset. The half-LSB cell is 0.498 of the mean trim step in the fit at tt, so the cases 0.01 steps above a boundary end at the right code, and tests/cases/logic_misses.txt lists no miss. In the sign-off run on fa89e55 every case passed and no output was unknown.
+tests/logic/run.tcl runs gulsa_cal against the model in Icarus over the cases in tests/cases: every trim code, offsets 0.05 and 0.01 steps either side of every code boundary and beyond both ends, resets, gain changes and glitches mid-search and around ready, the non-thermometer codes, a late bias_ok and cases with the model's noise on. The reset test drives unknown inputs and checks every output bit after reset. The half-LSB cell is 0.498 of the mean trim step in the fit at tt, so the cases 0.01 steps above a boundary end at the right code, and tests/cases/logic_misses.txt lists no miss. In the sign-off run on 768ee8d every case passed and no output was unknown.
 
 ### Calibration logic through OpenROAD
 
-`make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In the sign-off run on fa89e55 the flow left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
+`make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In the sign-off run on 768ee8d the flow left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
 
 ### Planted faults
 
@@ -87,8 +92,8 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 
 | Fault | Block | Caught by | Why |
 |---|---|---|---|
-| inverted_load_gate_driver | gulsa_steer | gain_c3 | the weight-4 load gates are driven the wrong way, so the gain at code 0111 falls to about -0.1 dB |
-| short_trim_msb | gulsa_trimdac | trim_up | bit 5's current source has bit 4's multiplier, so the DAC spans 47 units instead of 63 and the span above mid-range falls to 138.8 mV at tt |
+| inverted_load_gate_driver | gulsa_steer | gain_c3 | the weight-4 load gates are driven the wrong way, so the gain at code 0111 falls to 4.3 to 6.7 dB over tt, ss and ff (sign-off run on 768ee8d) |
+| short_trim_msb | gulsa_trimdac | trim_up | bit 5's current source has bit 4's multiplier, so the DAC spans 47 units instead of 63 and the span above mid-range falls to 136.6 to 142.9 mV over tt, ss and ff (sign-off run on 768ee8d) |
 | dump_cascode_gate | layout of gulsa_core | lvs (signoff/core.toml) | the dump cascodes of the weight-8 segment take their gate from gc3 in place of vcl, so the drawn core no longer matches its schematic |
 | gain_sync_single_stage | gulsa_cal | logic | a code seen at one clock edge only is acted on, which the glitch and bit-skew cases see |
 

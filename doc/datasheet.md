@@ -4,7 +4,7 @@
 
 GULSA is a fully differential IF programmable-gain amplifier on SKY130 with gains of 0 to 24 dB in 6.02 dB steps, at least 100 MHz of bandwidth at every step, and an offset calibration that runs after reset and after every change of gain.
 
-The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revision 768ee8d, unless a section names another run. In that run the core (input pair, steering arrays, loads, degeneration and constant-gm pair) was simulated from its extracted layout, with capacitance only, and every other cell from its schematic. The source column says which: extracted core, schematic (a block alone), model (the real-number model in Icarus) or OpenROAD (the calibration logic's flow).
+The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revision 768ee8d, unless a section names another run. In that run the core (input pair, steering arrays, bleeds, loads, degeneration and constant-gm pair) was simulated from its extracted layout, with capacitance only, and every other cell from its schematic. The source column says which: extracted core, schematic (a block alone), model (the real-number model in Icarus) or OpenROAD (the calibration logic's flow).
 
 ## Conditions of use
 
@@ -14,7 +14,7 @@ The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revis
 | Temperature | -40 to 85 C |
 | Input | 100 Ohm differential source at a common mode of 1.0 V, the only common mode simulated |
 | Load | 250 fF on each output, no resistive load |
-| Output common mode | 0.55 vdd |
+| Output common mode | 23/40 of vdd (1.035 V at 1.8 V) |
 | Clock | 20 MHz on clk |
 | Reset | rst_n low while the supply rises, and released at least 5 us after the supply reaches 90 %, as in every bench. Calibration then waits for bias_ok. |
 
@@ -137,7 +137,7 @@ Rows with mismatch give the range over their samples, and preamp_offset gives it
 
 ![layout of the core](gulsa_core.png)
 
-The THD curve comes from the model with the parameters fitted at tt (doc/model_records.rst, revision fa89e55). The layout is drawn by layout/gulsa_core.tcl.
+The THD curve comes from the model with the parameters fitted at tt (doc/model_records.rst, revision 768ee8d). The layout is drawn by layout/gulsa_core.tcl.
 
 ## Crossings
 

@@ -21,7 +21,7 @@ The input pair converts the input voltage into a current that the steering array
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision 768ee8d, made by `.ci/run` in a clean clone in 1513 s of wall time (its table is build/signoff/gulsa/spec/table.md). doc/datasheet.md has every row of that run at each corner, with the source of each figure, the conditions of use and the plots. The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. The run ends SIGNOFF OPEN: the three rows that failed stand in signoff/pending as open items (mean and 3 sigma of the gain under mismatch at ss, and the headroom at code 1111 at 1.62 V and -40 C).
+Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa.toml` on revision d02e5c0, made by `.ci/run` in a clean clone in 1559 s of wall time (its table is build/signoff/gulsa/spec/table.md). The clean-clone run on 768ee8d, whose circuit is the same, gave the same figures in 1513 s, except the preamp's sigma before its bench moved to the new vocm. doc/datasheet.md has every row of that run at each corner, with the source of each figure, the conditions of use and the plots. The core was simulated from its extracted layout (capacitance only, fingers merged into devices) and every other cell from its schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and 85 C with low ones. The run ends SIGNOFF OPEN: the three rows that failed stand in signoff/pending as open items (mean and 3 sigma of the gain under mismatch at ss, and the headroom at code 1111 at 1.62 V and -40 C).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/gulsa
 | Unknown outputs after reset | 0 | | | at most 0 | logic |
 | OpenROAD flow: violations, worst setup and hold slack (ns) | 0, 37.91, 0.066 | | | 0, at least 0, at least 0 | flow |
 
-The preamp row's figures are those of the preamp bench run on its own at tt, ss and ff after its input common mode was moved to the new vocm; the sign-off run on 768ee8d still had it at 0.55 vdd and gave the same sigma to within 0.001 mV. The noise bench prints its breakdown by device group, the bleeds (bleed) apart. The psrr bench finds its trim by an ideal search on DC operating points, with the half-LSB cell on and the logic's bit order, and not by the calibration logic itself. Without mismatch every code at every corner lies within 0.13 dB of nominal. Under mismatch the gain at codes 0000 and 0001 stays inside its window in every sample, and mean and 3 sigma miss only at ss (gain_c*_3sigma in signoff/pending); the bias mirror and the constant-gm pair are not yet changed together (L-24 in doc/design_review.rst).
+The noise bench prints its breakdown by device group, the bleeds (bleed) apart. The psrr bench finds its trim by an ideal search on DC operating points, with the half-LSB cell on and the logic's bit order, and not by the calibration logic itself. Without mismatch every code at every corner lies within 0.13 dB of nominal. Under mismatch the gain at codes 0000 and 0001 stays inside its window in every sample, and mean and 3 sigma miss only at ss (gain_c*_3sigma in signoff/pending); the bias mirror and the constant-gm pair are not yet changed together (L-24 in doc/design_review.rst).
 
 Compared with the run on fa89e55 before the bleed (doc/headroom.rst), the lowest bandwidth rose from 120.6, 111.8 and 129.3 MHz at tt, ss and ff, THD at code 0000 improved from -44.4, -41.0 and -46.6 dBc, the noise fell from 5.23, 4.82 and 5.33 nV/rtHz, the supply rejection rose from 63.1, 60.9 and 63.3 dB and the power fell from 6.02 mW. The common-mode loop's phase margin at code 0000 fell from 58.2, 61.5 and 56.5 degrees, and the offset before trim widened from at most 15.6 mV to 18.9 mV, which the bleeds' mismatch adds.
 
@@ -76,15 +76,15 @@ The rows over the supply and temperature range run the ac, thd and headroom benc
 
 ### Real-number model
 
-model/gulsa_model.sv holds the analog part as equations: a gain, an output pole and a third-order coefficient at each thermometer code, the input-referred offset, the trim DAC's step and the half-LSB cell, the input short, the amplifier's own noise as a seeded sequence, the supply-to-output gain and the output common mode's settling after a code change. The model bench (model/fit.tcl) fits them at each corner from runs of the whole analog part, extracted core included, and compares the model's gain at 10 MHz with the transistors' in the same run. In the sign-off run on 768ee8d the largest gap over the five codes was 0.003, 0.006 and 0.002 dB at tt, ss and ff, and the output common mode settled within 10 mV 1320, 1496 and 936 ns after a change from code 1111 to 0000, which the row cm_settling holds below 2 us. The records too long for CI (doc/model_records.rst) come from the model fitted at tt on revision 768ee8d, and its 1000 calibrations left at most 6.07 mV of residual with the model's noise on and 2.96 mV with it off.
+model/gulsa_model.sv holds the analog part as equations: a gain, an output pole and a third-order coefficient at each thermometer code, the input-referred offset, the trim DAC's step and the half-LSB cell, the input short, the amplifier's own noise as a seeded sequence, the supply-to-output gain and the output common mode's settling after a code change. The model bench (model/fit.tcl) fits them at each corner from runs of the whole analog part, extracted core included, and compares the model's gain at 10 MHz with the transistors' in the same run. In the sign-off run on d02e5c0 the largest gap over the five codes was 0.003, 0.006 and 0.002 dB at tt, ss and ff, and the output common mode settled within 10 mV 1320, 1496 and 936 ns after a change from code 1111 to 0000, which the row cm_settling holds below 2 us. The records too long for CI (doc/model_records.rst) come from the model fitted at tt on revision 768ee8d, and its 1000 calibrations left at most 6.07 mV of residual with the model's noise on and 2.96 mV with it off.
 
 ### Calibration logic bench
 
-tests/logic/run.tcl runs gulsa_cal against the model in Icarus over the cases in tests/cases: every trim code, offsets 0.05 and 0.01 steps either side of every code boundary and beyond both ends, resets, gain changes and glitches mid-search and around ready, the non-thermometer codes, a late bias_ok and cases with the model's noise on. The reset test drives unknown inputs and checks every output bit after reset. The half-LSB cell is 0.498 of the mean trim step in the fit at tt, so the cases 0.01 steps above a boundary end at the right code, and tests/cases/logic_misses.txt lists no miss. In the sign-off run on 768ee8d every case passed and no output was unknown.
+tests/logic/run.tcl runs gulsa_cal against the model in Icarus over the cases in tests/cases: every trim code, offsets 0.05 and 0.01 steps either side of every code boundary and beyond both ends, resets, gain changes and glitches mid-search and around ready, the non-thermometer codes, a late bias_ok and cases with the model's noise on. The reset test drives unknown inputs and checks every output bit after reset. The half-LSB cell is 0.498 of the mean trim step in the fit at tt, so the cases 0.01 steps above a boundary end at the right code, and tests/cases/logic_misses.txt lists no miss. In the sign-off run on d02e5c0 every case passed and no output was unknown.
 
 ### Calibration logic through OpenROAD
 
-`make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In the sign-off run on 768ee8d the flow left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
+`make flow` (flow/run.sh) takes rtl/gulsa_cal.sv through the stock OpenROAD-flow-scripts flow on sky130hd from flow/config.mk and flow/constraint.sdc, working in build/flow: 38 flops and 242 cells in all (tap cells aside, 39 % of an 80 um square core), repaired at ss_100C_1v60 and ff_n40C_1v95 together, with the port delays counted from the registers' mean clock arrival once the tree is built. The script then times the final layout in OpenROAD with each corner loaded on its own, parasitics from the kit's max and min rules and a 5 % derate. In the sign-off run on d02e5c0 the flow left no routing or antenna violation, a worst setup slack of 37.91 ns (slow) and a worst hold slack of 0.066 ns (fast: the removal check where the reset synchroniser releases the sequencer's registers).
 
 ### Planted faults
 
@@ -92,8 +92,8 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 
 | Fault | Block | Caught by | Why |
 |---|---|---|---|
-| inverted_load_gate_driver | gulsa_steer | gain_c3 | the weight-4 load gates are driven the wrong way, so the gain at code 0111 falls to 4.3 to 6.7 dB over tt, ss and ff (sign-off run on 768ee8d) |
-| short_trim_msb | gulsa_trimdac | trim_up | bit 5's current source has bit 4's multiplier, so the DAC spans 47 units instead of 63 and the span above mid-range falls to 136.6 to 142.9 mV over tt, ss and ff (sign-off run on 768ee8d) |
+| inverted_load_gate_driver | gulsa_steer | gain_c3 | the weight-4 load gates are driven the wrong way, so the gain at code 0111 falls to 4.3 to 6.7 dB over tt, ss and ff (sign-off run on d02e5c0) |
+| short_trim_msb | gulsa_trimdac | trim_up | bit 5's current source has bit 4's multiplier, so the DAC spans 47 units instead of 63 and the span above mid-range falls to 136.6 to 142.9 mV over tt, ss and ff (sign-off run on d02e5c0) |
 | dump_cascode_gate | layout of gulsa_core | lvs (signoff/core.toml) | the dump cascodes of the weight-8 segment take their gate from gc3 in place of vcl, so the drawn core no longer matches its schematic |
 | gain_sync_single_stage | gulsa_cal | logic | a code seen at one clock edge only is acted on, which the glitch and bit-skew cases see |
 

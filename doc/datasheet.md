@@ -4,7 +4,7 @@
 
 GULSA is a fully differential IF programmable-gain amplifier on SKY130 with gains of 0 to 24 dB in 6.02 dB steps, at least 100 MHz of bandwidth at every step, and an offset calibration that runs after reset and after every change of gain.
 
-The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revision 768ee8d, unless a section names another run. In that run the core (input pair, steering arrays, bleeds, loads, degeneration and constant-gm pair) was simulated from its extracted layout, with capacitance only, and every other cell from its schematic. The source column says which: extracted core, schematic (a block alone), model (the real-number model in Icarus) or OpenROAD (the calibration logic's flow).
+The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revision d02e5c0, unless a section names another run. In that run the core (input pair, steering arrays, bleeds, loads, degeneration and constant-gm pair) was simulated from its extracted layout, with capacitance only, and every other cell from its schematic. The source column says which: extracted core, schematic (a block alone), model (the real-number model in Icarus) or OpenROAD (the calibration logic's flow).
 
 ## Conditions of use
 
@@ -65,7 +65,7 @@ Full scale is 9.4 mV peak at the source, 300 mVppd at the output at code 1111.
 | offset_pre | magnitude of the output offset before trim, code 1111 (printed) (mV) | printed (stretch) | 1.626 to 17.84 | 1.184 to 18.94 | 1.865 to 16.38 | extracted core |
 | trim_up | output shift from the middle of the trim range to code 63, code 1111 (mV) | ≥ 160 | 186.7 | 182.7 | 190.9 | extracted core |
 | trim_down | output shift from the middle of the trim range to code 0, code 1111 (mV) | ≥ 160 | 186.7 | 182.7 | 190.9 | extracted core |
-| preamp_offset | comparator preamp input offset, standard deviation (mV) | ≤ 1.5 | 0.4766 | 0.4789 | 0.4747 | schematic |
+| preamp_offset | comparator preamp input offset, standard deviation (mV) | ≤ 1.5 | 0.4767 | 0.479 | 0.4749 | schematic |
 | psrr | differential gain over supply-to-differential-output gain, lowest from DC to 20 MHz, code 1111 (dB) | ≥ 40 | 67.28 to 77.41 | 61.43 to 72.64 | 67.82 to 78.08 | extracted core |
 | power | supply power after calibration, 20 MHz clock running (mW) | ≤ 8 | 5.899 |  |  | extracted core |
 | pm_bias | phase margin of the constant-gm bias loop around its OTA (deg) | ≥ 45 | 59.75 | 63.05 | 56.92 | extracted core |
@@ -141,15 +141,17 @@ The THD curve comes from the model with the parameters fitted at tt (doc/model_r
 
 ## Crossings
 
-The short benches were also run at every combination of process, supply and temperature of the specification's ranges (doc/crossings.rst). 460 of 460 results were reported, and 7 of them missed. The gating rows that missed are:
+The short benches were also run at every combination of process, supply and temperature of the specification's ranges (doc/crossings.rst). 460 of 460 results were reported, and 11 of them missed. The gating rows that missed are:
 
 | Row | Corner | Supply (V) | Temperature (C) | Value | Unit |
 |---|---|---|---|---|---|
-| gain_c4 | ff_rc_high | 1.62 | -40 | 23.34 | dB |
+| bw_c4 | ff_rc_high | 1.62 | 85 | 97 | MHz |
 
 ## Open items
 
 | Item | Reason |
 |---|---|
-| gulsa:spec:gain_c*_3sigma | open: mean and 3 sigma over 30 samples reach 0.78 dB at code 0000 and 6.74 dB at code 0001 at ss (ac bench on the extracted core, clean-clone sign-off run on f25fa76); tt and ff meet it; the joint change of the bias mirror and the constant-gm pair (L-24 in doc/design_review.rst) is not built yet |
-| gulsa:spec:headroom_c4 | open: the smallest vds less vdsat over the signal stack and the bias strings at code 1111 is 40.8 mV at ff, 1.62 V and -40 C and 46.1 mV at tt, 1.62 V and -40 C, both in the load source MPp, against 50 mV (headroom bench, extracted core, clean-clone sign-off run on f25fa76); the other ten points keep 50.3 mV or more, and headroom_c0 is met at all twelve |
+| gulsa:spec:gain_c*_3sigma | open: mean and 3 sigma over 30 samples reach 0.78 dB at code 0000 and 6.74 dB at code 0001 at ss (ac bench on the extracted core, clean-clone sign-off run on 768ee8d); tt and ff meet it; the joint change of the bias mirror and the constant-gm pair (L-24 in doc/design_review.rst) is not built yet |
+| gulsa:spec:headroom_c4 | open: the smallest vds less vdsat over the signal stack and the bias strings at code 1111 is 40.8 mV at ff, 1.62 V and -40 C and 46.1 mV at tt, 1.62 V and -40 C, both in the load source MPp, against 50 mV (headroom bench, extracted core, clean-clone sign-off run on 768ee8d); the other ten points keep 50.3 mV or more, and headroom_c0 is met at all twelve |
+| crossing_ff_rc_high_hot | with fast transistors, high resistors and capacitors, 1.62 V and 85 C the bandwidth at code 1111 is 97.0 MHz against 100 MHz (make crossings on revision 2913cbf, doc/crossings.rst); every other locked row is met at all 20 crossings |
+| crossing_ff_cold_cm_error | at ff, 1.62 V and -40 C the output common mode sits 30.4 to 30.6 mV above vocm at codes 0000 to 0111 against the project's 30 mV rows cm_error_c0 to cm_error_c4, which CI judges at the sign-off corners only (make crossings on revision 2913cbf) |

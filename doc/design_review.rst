@@ -284,7 +284,7 @@ The change of the signal stack (doc/headroom.rst, Bleed into the steering nodes)
    * - AR-8
      - moderate
      - The bleed copy's drain was not held at the tails' own: M30 sat at 154 mV against 238 mV, in triode, and the bleed was 0.69 of the tail instead of 0.75, so its share moved with process and temperature.
-     - M31 now has its body at its source and the input device's density, as M10 does, and the bleed's share is set on purpose to fall when cold: a copy of the trim reference's source is taken out at the bleed's diode. The share is 43 % with fast transistors and high resistors at -40 C, 46 % at ss and -40 C and 52 % at ff and 85 C (headroom bench, extracted core). A larger share at the cold corners starved the steering array on the signal's troughs (doc/failures.rst, THD of -23.6 dBc at code 0000 with a two-thirds bleed). The replica in gulsa_cmfb takes its bleed copy from vbl, so the common-mode loop follows whatever share the bleed has.
+     - M31 now has its body at its source and the input device's density, as M10 does, and the bleed's share is set on purpose to fall when cold: a copy of the trim reference's source is taken out at the bleed's diode. The share is 40 % with fast transistors and high resistors at 1.62 V and -40 C, 41 % at ss and -40 C, 47 % at tt and 51 % at ff, 1.62 V and 85 C (headroom bench, extracted core, revision d02e5c0). A larger share at the cold corners starved the steering array on the signal's troughs (doc/failures.rst, THD of -23.6 dBc at code 0000 with a two-thirds bleed). The replica in gulsa_cmfb takes its bleed copy from vbl, so the common-mode loop follows whatever share the bleed has.
      - rows thd_c0_range, cm_error_c0 to cm_error_c4, headroom_c0 and headroom_c4
    * - AR-9
      - minor

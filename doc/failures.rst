@@ -40,7 +40,7 @@ Common-mode loop out of range with a bleed that its replica did not copy
    A first bleed trial of half the tail current doubled the common-mode loop's diode, so that the replica's current set half the load current, but left the trim DAC's replica at its old weight. The loads then carried the trim current at half weight, the integrator ran to its rail and both outputs fell to 0.47 V at code 1111 at tt, 1.62 V and 85 C (ac bench on copies of the extracted core's runs). A second trial halved the replica's tail copies with 1.5 um fingers instead: they gave 0.45 to 0.51 of a full copy over the corners, the narrow-width effect, and the integrator ran out of range at ss and -40 C. Fix: the diode keeps its ratio and the replica gets a bleed copy of its own from vbl, one finger of the bleed's own 3/3 device for each replica unit, so it follows the bleed at every corner.
 
 Outputs held at the supply for 6.5 us after power-up at ss
-   With the bleed in place the whole-circuit bench at ss found the outputs at 1.57 V from 3 us after power-up until 9.5 us, through the whole search, and the gain at code 0000 in the first tone window 0.89 dB low. The integrator beside the error amplifier starts at 0 V, where its output stage asks for its whole 20 uA into the diode, that is 80 uA more load current. With the loads at half their former current this was more than the error amplifier could take back, and the integrator's 1 uA into 3 pF needs several us to leave the rail at ss. Fix: the output stage's tail is 10 uA, so the loop holds the outputs from the start (0.24 dB at ss on the same bench), and the phase margin at code 0000 rose by about 2.5 degrees.
+   With the bleed in place the whole-circuit bench at ss found the outputs at 1.57 V from 3 us after power-up until 9.5 us, through the whole search, and the gain at code 0000 in the first tone window 0.89 dB low. The integrator beside the error amplifier starts at 0 V, where its output stage asks for its whole 20 uA into the diode, that is 80 uA more load current. With the loads at half their former current this was more than the error amplifier could take back, and the integrator's 1 uA into 3 pF needs several us to leave the rail at ss. Fix: the output stage's tail is 10 uA, so the loop holds the outputs from the start, and the integrator's capacitor is 1.5 pF instead of 3 pF, so the halved output stage still settles the common mode in time (0.07 dB at ss on the same bench, and 1496 ns at ss on the model bench's settling from code 1111 to 0000). The smaller range costs DC accuracy: at ff, 1.62 V and -40 C the output common mode sits 30.6 mV above vocm (make crossings). Starting the integrator near its operating point instead would keep the range, and is not built.
 
 Output common mode collapsed at code 0111
    The first replica was a cascoded copy of the steering array draining into the diode. The load source is a regular pfet whose |Vth| is near 1 V, so vgp sits near 0.6 V, below what a cascoded NMOS stack needs. Fix: binary-weighted replica sources, each with its own cascode held at the input pair's density, switched by the gain bits straight into the diode or to vdd.
@@ -110,7 +110,7 @@ Bleed gate at 0.2 V from a regular-threshold diode
    The first bleed and its diode were pfet_01v8. At about 6 uA a square that device needs 1.3 to 1.45 V of source-gate voltage (one 12/1 finger at 40 uA needs 1.32 V at tt), so vbl sat at 0.17 to 0.24 V, the tail copy that feeds the diode went into triode and the bleed carried 42 % instead of 50 % of the tail. Fix: the bleed, its diode and the replica's copies are pfet_01v8_lvt (0.81 V for the same finger and current).
 
 THD of -23.6 dBc at code 0000 with a two-thirds bleed
-   With the bleed at two thirds of the tail current the steering array carried 0.4 mA against a peak signal current of 0.5 mA at 300 mVppd and code 0000, so every steering device cut off on the troughs (thd bench at tt on the schematic). At half the tail THD at code 0000 was -51.9 dBc at tt but -39.1 dBc at ss and -40 C, where the tail current is lowest and the steering node's impedance rises on each trough against the input device's output resistance. Fix: about 46 % at ss and -40 C and more when hot, set by the trim reference's copy that the bias subtracts at the bleed's diode (-44.4 dBc at ss and -40 C on the extracted core).
+   With the bleed at two thirds of the tail current the steering array carried 0.4 mA against a peak signal current of 0.5 mA at 300 mVppd and code 0000, so every steering device cut off on the troughs (thd bench at tt on the schematic). At half the tail THD at code 0000 was -51.9 dBc at tt but -39.1 dBc at ss and -40 C, where the tail current is lowest and the steering node's impedance rises on each trough against the input device's output resistance. Fix: 41 % at ss and -40 C and 51 % at ff and 85 C, set by the trim reference's copy that the bias subtracts at the bleed's diode (-41.9 dBc at ss and -40 C, clean-clone sign-off run on d02e5c0, against -41.0 dBc before the bleed).
 
 Schematics
 ----------

@@ -8,13 +8,13 @@ Bleed into the steering nodes
 
 The stack now shares the supply differently. A PMOS current source (MBLp, MBLn, pfet_01v8_lvt, 192/3 in 64 fingers of 3 um) feeds about half of the tail current into each steering node (snp, snn). The input device still carries the whole tail current and its whole signal current, because the bleed is a high-impedance source, but the steering array, the NMOS cascodes and the loads carry only the rest. Their vdsat falls with that current, so the devices above the steering node need less of the supply. The load sources and the PMOS cascodes are narrower for the same reason (440/1.08 and 240/0.5), which takes capacitance off the outputs.
 
-The bleed's gate vbl comes from gulsa_bias. A copy of the tail (M30, 2 of its 192 fingers, same length), with its drain held near the tails' own by M31, feeds a one-finger lvt diode (M32), and each bleed has 64 such fingers. A copy of 0.35 of the trim reference's own source (M33, taken from rg) is subtracted at the diode. The branch carries 14 uA at tt. The trim reference's current follows 1/R, while the tail current follows 1/(mu R^2), so the subtraction takes a larger share of the diode's current when cold: the bleed is 40 % of the tail with fast transistors and high resistors at 1.62 V and -40 C and 51 % at ff, 1.62 V and 85 C (headroom bench, extracted core, revision f25fa76). A share above 47 % at ss and -40 C starves the steering array on the signal's troughs at code 0000 and THD there rises above its signed-off -41 dBc (doc/failures.rst). The common-mode loop's replica in gulsa_cmfb has its own bleed copy from vbl, one 3/3 finger for each replica unit, so the replica takes out exactly the share that never reaches the loads, whatever the bleed's ratio does over process and temperature. The loop's diode stays a quarter of one side's load.
+The bleed's gate vbl comes from gulsa_bias. A copy of the tail (M30, 2 of its 192 fingers, same length), with its drain held near the tails' own by M31, feeds a one-finger lvt diode (M32), and each bleed has 64 such fingers. A copy of 0.35 of the trim reference's own source (M33, taken from rg) is subtracted at the diode. The branch carries 13 uA at tt. The trim reference's current follows 1/R, while the tail current follows 1/(mu R^2), so the subtraction takes a larger share of the diode's current when cold: the bleed is 40 % of the tail with fast transistors and high resistors at 1.62 V and -40 C and 51 % at ff, 1.62 V and 85 C (headroom bench, extracted core, revision f25fa76). A share above 47 % at ss and -40 C starves the steering array on the signal's troughs at code 0000 and THD there rises above its signed-off -41 dBc (doc/failures.rst). The common-mode loop's replica in gulsa_cmfb has its own bleed copy from vbl, one 3/3 finger for each replica unit, so the replica takes out exactly the share that never reaches the loads, whatever the bleed's ratio does over process and temperature. The loop's diode stays a quarter of one side's load.
 
 The other changes that the freed headroom allows:
 
 * The tails are 576/1.1 instead of 576/1.5, and so is every copy of vtn, which lowers their vdsat by about 25 mV at the current of ff and 85 C.
 * vocm is 23/40 of the supply instead of 11/20, 40 mV higher at 1.62 V, which moves room from the PMOS half to the NMOS half where the input device needs it.
-* The vcas replica M17 is twice as wide and the shift string to vcl is shorter (units of 22.5 um instead of 33), so the steering node and the NMOS cascodes share the margin at 85 C.
+* The vcas replica M17 is twice as wide, the steering string's units are 28 um instead of 30 and the shift string to vcl is shorter (units of 22.5 um instead of 33), so the steering node and the NMOS cascodes share the margin at 85 C.
 * The source of the vcl string is a wide lvt pair fed through an nfet mirror (M28, M29, M18, M6, M5), because a source on vgpb had 0.15 V across it against 0.24 V of vdsat at 1.62 V and 85 C.
 
 The table gives current, vdsat and margin (vds less vdsat) of each device of side p at code 1111, without signal, before the change (revision 42e9ee1) and after it (revision f25fa76), at the two crossings, from the headroom bench's operating point on the extracted core.

@@ -172,7 +172,7 @@ Verification
 
 Most of what is left on the outputs lies inside the devices, between the local interconnect of the drain contacts and the neighbouring sources and gates of MPC and the load cascodes.
 
-The core's own bench, tb/core.sp, holds the outputs at vocm (23/40 of the supply), biases the core with the voltages that the bias cells give at tt, feeds vbl from a tail copy and a bleed diode as gulsa_bias does (without the reference's share) and applies the static gate levels of code 1111. It prints the differential transconductance at 10 MHz.
+The core's own bench, tb/core.sp, holds the outputs at vocm (23/40 of the supply), biases the core with the voltages that the bias cells give at tt, feeds vbl from a 7/192 tail copy and a five-finger bleed diode, which sets each bleed at 7/15 of its tail, near the 47 % that gulsa_bias gives at tt, and applies the static gate levels of code 1111. It prints the differential transconductance at 10 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -182,15 +182,15 @@ The core's own bench, tb/core.sp, holds the outputs at vocm (23/40 of the supply
      - ss
      - ff
      - Limit
-   * - Schematic (``signoff sim signoff/core.toml gm --schematic``, revision f25fa76)
-     - 3.355
-     - 2.741
-     - 3.737
+   * - Schematic (``signoff sim signoff/core.toml gm --schematic``)
+     - 3.356
+     - 2.700
+     - 3.778
      - 2.5 to 4.2
-   * - Extracted layout (``signoff sim signoff/core.toml gm``, clean-clone sign-off run on f25fa76)
-     - 3.367
-     - 2.720
-     - 3.762
+   * - Extracted layout (``signoff run signoff/core.toml``)
+     - 3.368
+     - 2.677
+     - 3.806
      - 2.5 to 4.2
 
 The ac bench of the whole circuit was run with the extracted core (``signoff sim signoff/gulsa.toml ac --samples 0``, whose gulsa_core entry names build/layout/gulsa_core.gds) and with the schematic core (the same command with ``--schematic``), both without mismatch, on revision f25fa76 (the extracted figures are those of its clean-clone sign-off run). Gains are at 10 MHz.

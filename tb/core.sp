@@ -3,16 +3,17 @@
 * bias voltages as the bias cells give them at tt; at code 1111 gulsa_steer drives every gl to vcas,
 * every gc to vcl and every gd low
 vdd vdd 0 {vdd}
-vgp vgp 0 0.567
-vcp vcp 0 0.801
-vcl vcl 0 1.351
-vtn vtn 0 0.722
-vcas vcas 0 1.243
+vgp vgp 0 0.561
+vcp vcp 0 0.823
+vcl vcl 0 1.378
+vtn vtn 0 0.719
+vcas vcas 0 1.269
 vnb1 nb1 0 0.733
 vnb2 nb2 0 0.732
 
-* the bleed gate from its own diode and tail copy, as in gulsa_bias, so that each bleed carries 7/15
-* of its tail current at every corner
+* The bleed gate comes from a 7/192 tail copy into a five-finger diode, so each bleed carries 7/15
+* of its tail at every corner, near the 47 % that gulsa_bias gives at tt. A fixed vbl would let the
+* bleeds take the whole tail current at ss.
 xbleed_copy vbl vtn 0 0 sky130_fd_pr__nfet_01v8 L=1.1 W=21 nf=7
 xbleed_diode vbl vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=15 nf=5
 

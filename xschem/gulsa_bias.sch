@@ -101,8 +101,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {mb1 at a quarter, so cas_gate is
-vgs_in + i_b r and tail_drain
-follows 1 V - vgs_in} 1570 770 0 0 0.2 0.2 {}
+vgs_in + i_b r for the cascodes
+M13, M15 and M31} 1570 770 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 750 0 1 {name=l39 lab=cas_diode}
 C {devices/lab_pin.sym} 1420 780 0 0 {name=l40 lab=cas_diode}
 C {devices/lab_pin.sym} 1460 810 0 1 {name=l41 lab=vss}
@@ -192,9 +192,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 1920 260 0 0 {name=M17 W=5.04 L=0.5 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {steering unit replica, w=24 l=0.5
-at 75 uA scaled to i_b/8, twice the
-density of a unit behind the bleed} 2050 250 0 0 0.2 0.2 {}
+T {steering unit replica at i_b/8,
+twice the width for the units' share
+behind the bleed} 2050 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1940 230 0 1 {name=l79 lab=vcas}
 C {devices/lab_pin.sym} 1900 260 0 0 {name=l80 lab=vcas}
 C {devices/lab_pin.sym} 1940 290 0 1 {name=l81 lab=steer}
@@ -213,7 +213,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {input device density, body at source as M10,
-holds the copy's drain at the tails' own} 6370 510 0 0 0.2 0.2 {}
+holds the copy's drain near the tails' own} 6370 510 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 6260 490 0 1 {name=l87 lab=vbl}
 C {devices/lab_pin.sym} 6220 520 0 0 {name=l88 lab=cas_gate}
 C {devices/lab_pin.sym} 6260 550 0 1 {name=l89 lab=bleed_drain}

@@ -27,7 +27,7 @@ mim_at C1 "zero vdd" 25 25 $MIR(cc_mf) 9 0 "dominant pole of the bias loop, 7.6 
 # tail reference
 fet_at M10 nfet_01v8 "vtn icm tail_drain tail_drain" 10.125 0.6 1 2 1 "input device replica (input pair density,\nbody at source) on the input common mode,\nso tail_drain is the tails' own drain voltage"
 fet_at M11 nfet_01v8 "tail_drain vtn vss vss" 27 1.1 9 2 3 "tail reference, 3 um fingers as the tails,\n9/192 of a tail at 5/4 i_b, drain near 0.23 V"
-fet_at M12 nfet_01v8 "cas_diode cas_diode vss vss" 3 0.6 1 3 3 "mb1 at a quarter, so cas_gate is\nvgs_in + i_b r and tail_drain\nfollows 1 V - vgs_in"
+fet_at M12 nfet_01v8 "cas_diode cas_diode vss vss" 3 0.6 1 3 3 "mb1 at a quarter, so cas_gate is\nvgs_in + i_b r for the cascodes\nM13, M15 and M31"
 
 # ota bias outputs
 fet_at M13 nfet_01v8 "ib_ota cas_gate ota_bias_drain vss" 1.2 0.3 1 11 1 "cascode, keeps the drain\nof M14 near tail_drain"
@@ -45,14 +45,15 @@ fet_at M6 pfet_01v8_lvt "string_bias string_bias vdd vdd" 20 1 2 5 0 "lvt, near 
 fet_at M5 pfet_01v8_lvt "vcd string_bias vdd vdd" 20 1 2 5 1 "as M6"
 
 # vcas
-fet_at M17 nfet_01v8 "vcas vcas steer vss" $MIR(cas_w) 0.5 1 4 1 "steering unit replica, w=24 l=0.5\nat 75 uA scaled to i_b/8, twice the\ndensity of a unit behind the bleed"
+fet_at M17 nfet_01v8 "vcas vcas steer vss" $MIR(cas_w) 0.5 1 4 1 "steering unit replica at i_b/8,\ntwice the width for the units' share\nbehind the bleed"
 
 # bleed gate
-# The diode takes the tail copy less a copy of the trim reference, so the bleed is 46 % of the tail
-# at ss and -40 C, where a larger share starves the steering array on the signal's troughs, and
-# 51 to 53 % when hot, where the stack needs the room
+# The diode takes the tail copy less a copy of the trim reference, so the bleed is 41 % of the tail
+# at ss and -40 C, where a larger share starves the steering array on the signal's troughs, 47 % at
+# tt and 51 % at ff and 85 C, where the stack needs the room. M31 is on cas_gate and not on icm, so
+# the copy's drain, and with it the share, also falls a little when cold.
 fet_at M30 nfet_01v8 "bleed_drain vtn vss vss" 6 1.1 2 13 3 "2/192 of a tail, same fingers"
-fet_at M31 nfet_01v8 "vbl cas_gate bleed_drain bleed_drain" 2.7 0.6 1 13 2 "input device density, body at source as M10,\nholds the copy's drain at the tails' own"
+fet_at M31 nfet_01v8 "vbl cas_gate bleed_drain bleed_drain" 2.7 0.6 1 13 2 "input device density, body at source as M10,\nholds the copy's drain near the tails' own"
 fet_at M32 pfet_01v8_lvt "vbl vbl vdd vdd" 3 3 1 13 1 "one of a bleed's 64 fingers"
 fet_at M33 pfet_01v8 "vbl rg vdd vdd" 2.8 2 1 14 1 "0.35 x the reference's own source"
 

@@ -391,7 +391,7 @@ C {devices/lab_pin.sym} 820 1570 0 0 {name=l177 lab=vcp}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l178 lab=copy}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 820 1600 0 0 {name=l180 lab=vss}
-T {twice the copy, 8.4 uA at code 1111 and tt} 840 1640 0 0 0.2 0.2 {}
+T {twice the copy, 6.5 uA at code 1111 and tt} 840 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MNV W=1.5 L=1.1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -39,7 +39,7 @@ pfet MPDC pfet_01v8_lvt "vgp vcp xd vdd" 60 0.5 6 "1/4 of a load cascode"
 sch_row "load cascode gate"
 pfet MPM pfet_01v8 "copy vgp vdd vdd" 1.14 1.08 1 "1/386 of a load source by size"
 nfet MNM1 nfet_01v8 "copy copy vss vss" 2 1 1 "mirror in"
-nfet MNM2 nfet_01v8 "vcp copy vss vss" 4 1 1 "twice the copy, 8.4 uA at code 1111 and tt"
+nfet MNM2 nfet_01v8 "vcp copy vss vss" 4 1 1 "twice the copy, 6.5 uA at code 1111 and tt"
 nfet MNV nfet_01v8 "vcp vtn vss vss" 1.5 1.1 1 "half a tail finger"
 pfet MPV pfet_01v8_lvt "vcp vcp vdd vdd" 0.5 0.5 1 "narrow, 0.29 V across the load source at codes 0000 and 1111 at tt"
 

@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l35 lab=srcp}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l36 lab=vtn}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l38 lab=vss}
-T {3 um fingers as every vtn copy, L 1 keeps 50 mV above vdsat at ff, 1.62 V and 85 C} 440 240 0 0 0.2 0.2 {}
+T {3 um fingers as every vtn copy, L 1.1 for 50 mV above vdsat at ff, 1.62 V and 85 C} 440 240 0 0 0.2 0.2 {}
 T {bleed, side p} -200 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MBLp W=192 L=3 nf=64 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=l39 lab=snp}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l40 lab=vbl}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l42 lab=vdd}
-T {12.8 x the bleed diode, L 3 for low gm against its noise} 40 440 0 0 0.2 0.2 {}
+T {64 x the one-finger bleed diode, L 3 for low gm against its noise} 40 440 0 0 0.2 0.2 {}
 T {steering, side p} -200 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSAp W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l43 lab=lap}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l44 lab=vcas}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l45 lab=snp}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l46 lab=vss}
-T {always-on unit, 75 uA, 24 um wide for headroom at 1.62 V and 12 um2 for matching} 40 640 0 0 0.2 0.2 {}
+T {always-on unit, 42 uA at tt behind the bleed, 24 um wide for headroom and 12 um2 for matching} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MCAp W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 420 570 0 0 {name=l47 lab=outp}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l48 lab=vcl}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l49 lab=lap}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l50 lab=vss}
-T {load cascode, L 0.5 for the load and dump split, 8.5 um for less output capacitance} 440 640 0 0 0.2 0.2 {}
+T {load cascode, L 0.5 for the load and dump split} 440 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=ML0p W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 420 830 0 0 {name=l119 lab=outp}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l120 lab=vcp}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l121 lab=xp}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l122 lab=vdd}
-T {lvt so vcp fits at 1.62 V, half the drain capacitance of a full-current cascode} 440 840 0 0 0.2 0.2 {}
+T {lvt so vcp fits at 1.62 V, 3/4 of the width a full-current cascode had} 440 840 0 0 0.2 0.2 {}
 T {input pair and tail, side n} -200 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MIn W=240 L=0.6 nf=64 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 420 970 0 0 {name=l127 lab=srcn}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l128 lab=vtn}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l130 lab=vss}
-T {3 um fingers as every vtn copy, L 1 keeps 50 mV above vdsat at ff, 1.62 V and 85 C} 440 1040 0 0 0.2 0.2 {}
+T {3 um fingers as every vtn copy, L 1.1 for 50 mV above vdsat at ff, 1.62 V and 85 C} 440 1040 0 0 0.2 0.2 {}
 T {bleed, side n} -200 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MBLn W=192 L=3 nf=64 model=pfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l131 lab=snn}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l132 lab=vbl}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l134 lab=vdd}
-T {12.8 x the bleed diode, L 3 for low gm against its noise} 40 1240 0 0 0.2 0.2 {}
+T {64 x the one-finger bleed diode, L 3 for low gm against its noise} 40 1240 0 0 0.2 0.2 {}
 T {steering, side n} -200 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MSAn W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -284,7 +284,7 @@ C {devices/lab_pin.sym} 20 1370 0 0 {name=l135 lab=lan}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l136 lab=vcas}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l137 lab=snn}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l138 lab=vss}
-T {always-on unit, 75 uA, 24 um wide for headroom at 1.62 V and 12 um2 for matching} 40 1440 0 0 0.2 0.2 {}
+T {always-on unit, 42 uA at tt behind the bleed, 24 um wide for headroom and 12 um2 for matching} 40 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1400 0 0 {name=MCAn W=10 L=0.5 nf=1 model=nfet_01v8_lvt mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 420 1370 0 0 {name=l139 lab=outn}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l140 lab=vcl}
 C {devices/lab_pin.sym} 420 1430 0 0 {name=l141 lab=lan}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l142 lab=vss}
-T {load cascode, L 0.5 for the load and dump split, 8.5 um for less output capacitance} 440 1440 0 0 0.2 0.2 {}
+T {load cascode, L 0.5 for the load and dump split} 440 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=ML0n W=24 L=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -456,7 +456,7 @@ C {devices/lab_pin.sym} 420 1630 0 0 {name=l211 lab=outn}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l212 lab=vcp}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l213 lab=xn}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l214 lab=vdd}
-T {lvt so vcp fits at 1.62 V, half the drain capacitance of a full-current cascode} 440 1640 0 0 0.2 0.2 {}
+T {lvt so vcp fits at 1.62 V, 3/4 of the width a full-current cascode had} 440 1640 0 0 0.2 0.2 {}
 T {load resistors, with the common-mode tap} -200 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 1800 0 0 {name=RL1 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l215 lab=outp}

@@ -11,18 +11,18 @@ sch_text "written by gulsa_core.tcl" -600 -500
 foreach side {p n} {
     sch_row "input pair and tail, side $side"
     nfet MI$side nfet_01v8 "sn$side in$side src$side src$side" 240 0.6 64 "L 0.6 for flicker at 10 MHz, W sets the gain with the tail current"
-    nfet MT$side nfet_01v8 "src$side vtn vss vss" 576 1.1 192 "3 um fingers as every vtn copy, L 1 keeps 50 mV above vdsat at ff, 1.62 V and 85 C"
+    nfet MT$side nfet_01v8 "src$side vtn vss vss" 576 1.1 192 "3 um fingers as every vtn copy, L 1.1 for 50 mV above vdsat at ff, 1.62 V and 85 C"
 
     # The bleed carries about half of the tail current into the steering node, so the steering
     # array, its cascodes and the loads carry the rest and need less headroom. The signal current
     # still passes whole, since the bleed is a current source.
     sch_row "bleed, side $side"
-    pfet MBL$side pfet_01v8_lvt "sn$side vbl vdd vdd" 192 3 64 "12.8 x the bleed diode, L 3 for low gm against its noise"
+    pfet MBL$side pfet_01v8_lvt "sn$side vbl vdd vdd" 192 3 64 "64 x the one-finger bleed diode, L 3 for low gm against its noise"
 
     # lvt cascodes, so that vcl sits lower for the same drain voltage of the steering devices
     sch_row "steering, side $side"
-    nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 24 0.5 1 "always-on unit, 75 uA, 24 um wide for headroom at 1.62 V and 12 um2 for matching"
-    nfet MCA$side nfet_01v8_lvt "out$side vcl la$side vss" 10 0.5 1 "load cascode, L 0.5 for the load and dump split, 8.5 um for less output capacitance"
+    nfet MSA$side nfet_01v8 "la$side vcas sn$side vss" 24 0.5 1 "always-on unit, 42 uA at tt behind the bleed, 24 um wide for headroom and 12 um2 for matching"
+    nfet MCA$side nfet_01v8_lvt "out$side vcl la$side vss" 10 0.5 1 "load cascode, L 0.5 for the load and dump split"
     foreach bit {0 1 2 3} {
         set weight [expr {1 << $bit}]
         set w [expr {24 * $weight}]
@@ -35,7 +35,7 @@ foreach side {p n} {
 
     sch_row "load, side $side"
     pfet MP$side pfet_01v8 "x$side vgp vdd vdd" 440 1.08 24 "4 x cmfb diode, long for Rout and noise"
-    pfet MPC$side pfet_01v8_lvt "out$side vcp x$side vdd" 240 0.5 24 "lvt so vcp fits at 1.62 V, half the drain capacitance of a full-current cascode"
+    pfet MPC$side pfet_01v8_lvt "out$side vcp x$side vdd" 240 0.5 24 "lvt so vcp fits at 1.62 V, 3/4 of the width a full-current cascode had"
 }
 
 sch_row "load resistors, with the common-mode tap"

@@ -17,7 +17,7 @@ GULSA is a fully differential IF programmable-gain amplifier for the first IF st
                  gulsa_bias + gulsa_ota: constant-gm bias around MB1, MB2 and RB, vtn, vcas, vcd, vbl, vocm, bias_ok
 ```
 
-The input pair converts the input voltage into a current that the steering arrays pass to the loads in steps of 2^n/16, and the rest is dumped to vdd. A PMOS bleed feeds about half of the tail current into each steering node, so the steering arrays, their cascodes and the loads carry only the rest, and the stack keeps its devices in saturation at 1.62 V and 85 C. The bleed's share falls to about 45 % when cold, where a larger one would starve the steering arrays on the signal's troughs, and the common-mode loop's replica copies the bleed. The load cascodes of a segment that dumps are switched off with it, so they add no channel capacitance to the output. The constant-gm bias uses a resistor of the same unit as RL and Rdeg, so the gain is set by resistor and device ratios. The common-mode loop feeds the loads' diode with a replica of the steered current switched by the same gain bits, so its loop gain does not follow the code, and an integrator beside its error amplifier removes the replica's remaining error at DC. The load cascodes' gate vcp comes from a diode that carries a copy of the load current, so the load sources keep about 0.29 V at every code and the cascodes stay out of triode at the low codes when hot. After reset the calibration logic shorts the input, searches the trim code at the gain in use and raises ready. A change of gain_in, held for two clocks, runs the search again.
+The input pair converts the input voltage into a current that the steering arrays pass to the loads in steps of 2^n/16, and the rest is dumped to vdd. A PMOS bleed feeds about half of the tail current into each steering node, so the steering arrays, their cascodes and the loads carry only the rest, and the stack keeps its devices in saturation at 1.62 V and 85 C. The bleed's share falls to about 40 % when cold, where a larger one would starve the steering arrays on the signal's troughs, and the common-mode loop's replica copies the bleed. The load cascodes of a segment that dumps are switched off with it, so they add no channel capacitance to the output. The constant-gm bias uses a resistor of the same unit as RL and Rdeg, so the gain is set by resistor and device ratios. The common-mode loop feeds the loads' diode with a replica of the steered current switched by the same gain bits, so its loop gain does not follow the code, and an integrator beside its error amplifier removes the replica's remaining error at DC. The load cascodes' gate vcp comes from a diode that carries a copy of the load current, so the load sources keep about 0.29 V at every code and the cascodes stay out of triode at the low codes when hot. After reset the calibration logic shorts the input, searches the trim code at the gain in use and raises ready. A change of gain_in, held for two clocks, runs the search again.
 
 ## Results
 

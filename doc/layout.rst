@@ -182,12 +182,12 @@ The core's own bench, tb/core.sp, holds the outputs at vocm (23/40 of the supply
      - ss
      - ff
      - Limit
-   * - Schematic (``signoff sim signoff/core.toml gm --schematic``)
+   * - Schematic (``signoff sim signoff/core.toml gm --schematic``, revision 6e9b5d6)
      - 3.356
      - 2.700
      - 3.778
      - 2.5 to 4.2
-   * - Extracted layout (``signoff run signoff/core.toml``)
+   * - Extracted layout (``signoff run signoff/core.toml``, revision 6e9b5d6)
      - 3.368
      - 2.677
      - 3.806

@@ -235,7 +235,7 @@ The findings below came from the crossings of process, supply and temperature, t
      - serious
      - With fast transistors, high resistors and capacitors at -40 C, THD at code 0000 was -37.4 dBc at 1.62 V and -37.8 dBc at 1.98 V, because the steering-node reference left the input pair 38 mV above vdsat.
      - Steering units of 24/0.5 instead of 12/0.5, with the vcas replica widened with them. THD at code 0000 at that corner is -38.73 dBc at 1.62 V and -39.06 dBc at 1.98 V, and every other crossing is at -40.07 dBc or better (make crossings on revision 98ff683). The margin at that corner is 0.7 dB.
-     - rows thd_c0_range and thd_c4_range at tt, ss and ff; make crossings for the two skewed processes (doc/crossings.rst)
+     - rows thd_c0_range and thd_c4_range at tt, ss and ff; make crossings for the two crossed corners (doc/crossings.rst)
    * - L-16
      - serious
      - A change of code from 0000 to 1111 at ss throws the output common mode to 1.571 V and it settles within 10 mV only after 2172 ns (model bench's settling deck, step reversed).
@@ -351,3 +351,8 @@ Held when the rows over the supply and temperature range had landed (main at 42e
      - The mismatch attempts were judged on the gain rows alone, not on sigma and centre apart.
      - Not built. It belongs to the work on the gain spread.
      - doc/mismatch_groups.rst
+   * - L-30
+     - minor
+     - The README called ss_rc_low and ff_rc_high skewed processes, read as sf and fs.
+     - Named crossed corners; the README says sf and fs are not among them and sf fails at code 1111 at 1.62 V.
+     - README

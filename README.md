@@ -72,7 +72,7 @@ The noise bench prints its breakdown by device group, the bleeds (bleed) apart. 
 
 Compared with the run on fa89e55 before the bleed (doc/headroom.rst), the lowest bandwidth rose from 120.6, 111.8 and 129.3 MHz at tt, ss and ff, THD at code 0000 improved from -44.4, -41.0 and -46.6 dBc, the noise fell from 5.23, 4.82 and 5.33 nV/rtHz, the supply rejection rose from 63.1, 60.9 and 63.3 dB and the power fell from 6.02 mW. The common-mode loop's phase margin at code 0000 fell from 58.2, 61.5 and 56.5 degrees, and the offset before trim widened from at most 15.6 mV to 18.9 mV, which the bleeds' mismatch adds.
 
-The rows over the supply and temperature range run the ac, thd and headroom benches at 1.62 and 1.98 V and -40 and 85 C at tt, ss and ff in CI, and every gain and bandwidth row is met there. At 1.62 V and 85 C the closest are the gain at code 1111 at ff (23.52 dB against 23.48) and the bandwidth at code 1111 at ss (100.5 MHz). The headroom rows need every conducting device of the signal stack and of the bias strings that set vcl, vcas, vcp and vocm to keep 50 mV above vdsat. At code 1111 the load source keeps only 46.1 and 40.8 mV at tt and ff at 1.62 V and -40 C, and that row stands open. The two skewed processes stay in make crossings (doc/crossings.rst, revision 2913cbf, whose circuit is that of 768ee8d), where every locked row is met at 19 of the 20 crossings. With fast transistors, high resistors and capacitors at 1.62 V and 85 C the bandwidth at code 1111 is 97.0 MHz, and at ff, 1.62 V and -40 C the output common mode sits 30.4 to 30.6 mV above vocm at codes 0000 to 0111 against the project's 30 mV rows, which CI judges at the sign-off corners only. Both stand in signoff/pending. The start-up holds at every corner from -40 to 85 C in 5 C steps (doc/startup_temperatures.rst), and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff (doc/slow_ramp.rst), both on earlier revisions that they name and not run again on this one.
+The rows over the supply and temperature range run the ac, thd and headroom benches at 1.62 and 1.98 V and -40 and 85 C at tt, ss and ff in CI, and every gain and bandwidth row is met there. At 1.62 V and 85 C the closest are the gain at code 1111 at ff (23.52 dB against 23.48) and the bandwidth at code 1111 at ss (100.5 MHz). The headroom rows need every conducting device of the signal stack and of the bias strings that set vcl, vcas, vcp and vocm to keep 50 mV above vdsat. At code 1111 the load source keeps only 46.1 and 40.8 mV at tt and ff at 1.62 V and -40 C, and that row stands open. The crossed corners ss_rc_low and ff_rc_high (slow transistors with low resistors and capacitors, fast transistors with high ones) stay in make crossings (doc/crossings.rst, revision 2913cbf, whose circuit is that of 768ee8d), where every locked row is met at 19 of the 20 crossings. The skewed corners sf and fs are not among them. With slow NMOS and fast PMOS at 1.62 V the common-mode loop has no margin at code 1111 and fails to hold the output there. With fast transistors, high resistors and capacitors at 1.62 V and 85 C the bandwidth at code 1111 is 97.0 MHz, and at ff, 1.62 V and -40 C the output common mode sits 30.4 to 30.6 mV above vocm at codes 0000 to 0111 against the project's 30 mV rows, which CI judges at the sign-off corners only. Both stand in signoff/pending. The start-up holds at every corner from -40 to 85 C in 5 C steps (doc/startup_temperatures.rst), and after a 100 us supply ramp the calibration ends within 1.4 mV at tt, ss and ff (doc/slow_ramp.rst), both on earlier revisions that they name and not run again on this one.
 
 ### Real-number model
 

@@ -4,7 +4,7 @@
 
 GULSA is a fully differential IF programmable-gain amplifier on SKY130 with gains of 0 to 24 dB in 6.02 dB steps, at least 100 MHz of bandwidth at every step, and an offset calibration that runs after reset and after every change of gain.
 
-The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revision f25bec1, unless a section names another run. In that run the core (input pair, steering arrays, bleeds, loads, degeneration and constant-gm pair) was simulated from its extracted layout, with capacitance only, and every other cell from its schematic. The source column says which: extracted core, schematic (a block alone), model (the real-number model in Icarus) or OpenROAD (the calibration logic's flow).
+The figures come from the sign-off run `signoff run signoff/gulsa.toml` on revision d02e5c0, unless a section names another run. In that run the core (input pair, steering arrays, bleeds, loads, degeneration and constant-gm pair) was simulated from its extracted layout, with capacitance only, and every other cell from its schematic. The source column says which: extracted core, schematic (a block alone), model (the real-number model in Icarus) or OpenROAD (the calibration logic's flow).
 
 ## Conditions of use
 

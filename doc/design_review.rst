@@ -266,6 +266,11 @@ The findings below came from the crossings of process, supply and temperature, t
      - The half-LSB cell was 0.513 of the mean trim step at tt (0.496 at ss, 0.528 at ff, model bench), and the step from trim code 31 to 32 was 4.96 mV against a mean of 5.99 mV at code 1111 (trim bench). Mismatch sample 9 at tt ended its calibration at 4.14 mV, 0.69 of a step, and the 63 logic cases 0.01 steps above a code boundary were listed misses.
      - The minimum-size switches of the small bits had held their sources above those of the large bits, whose sources sat at the edge of triode, and sources drawn with different finger counts did not track over process. Every source, the reference, the replica and the cascode bias source are now one W/L = 1/16 unit with mult, and the half cell is one such unit 16.1 um long. The switches of bits 2 to 0 and of the half cell are 0.42 um wide and 1, 2, 4 and 8 um long, and Rcas is 200 kOhm, so every source stays in saturation. On the schematic the half cell is 0.498 to 0.499 of the trim step at tt, ss and ff (model and trim benches) and the carry step 0.97 to 1.01 steps. Over 10 mismatch samples at tt the carry step is 0.91 to 1.04 steps, and the cal bench ends every sample within 2.97 mV at code 1111, at most 0.2 mV beyond half a step, which is within the comparator's offset.
      - row trim_half (trim bench at tt, ss and ff); row logic with no listed misses; row offset
+   * - L-30
+     - minor
+     - The README called ss_rc_low and ff_rc_high skewed processes, read as sf and fs.
+     - Now named crossed corners; the README says sf and fs are not among them and that sf fails at code 1111 at 1.62 V.
+     - README
 
 Review of the bleed change
 --------------------------
@@ -351,8 +356,3 @@ Held when the rows over the supply and temperature range had landed (main at 42e
      - The mismatch attempts were judged on the gain rows alone, not on sigma and centre apart.
      - Not built. It belongs to the work on the gain spread.
      - doc/mismatch_groups.rst
-   * - L-30
-     - minor
-     - The README called ss_rc_low and ff_rc_high skewed processes, read as sf and fs.
-     - Named crossed corners; the README says sf and fs are not among them and sf fails at code 1111 at 1.62 V.
-     - README
